@@ -1,0 +1,82 @@
+* HOLIS transimpedance loop gain, Tian probe at the core output, two thirds of full scale
+
+* ----------------------------------------------------------------------------
+* HOLIS wired as holis_top, loop broken at the core output
+* ----------------------------------------------------------------------------
+xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n               holis_bias
+xcore     vdd 0 vref  iin    core_out bias_p bias_pc bias_nc bias_n holis_core
+xfeedback vdd 0 range probe_return iin sense                      holis_feedback
+xbuffer   vdd 0 sense out    out      bias_p bias_pc bias_nc bias_n holis_buffer
+
+cwire_iin      iin          0  5f
+cwire_core_out core_out     0  8f
+cwire_sense    sense        0  5f
+cwire_out      out          0  5f
+cwire_vref     vref         0  3f
+cwire_bias_p   bias_p       0  10f
+cwire_bias_pc  bias_pc      0  10f
+cwire_bias_nc  bias_nc      0  10f
+cwire_bias_n   bias_n       0  10f
+
+* Tian probe: voltage injection in series, current injection at the core side
+.param probe_v = 1
+.param probe_i = 0
+vprobe probe_return core_out dc 0 ac {probe_v}
+iprobe 0            core_out dc 0 ac {probe_i}
+
+* ----------------------------------------------------------------------------
+* Bench
+* ----------------------------------------------------------------------------
+.param range_level = 0
+.param input_dc = 2u
+vdd     vdd         0      {vdd}
+vref    vref        0      {vref}
+ibias   vdd         ibias  10u
+iin     iin         0      dc {input_dc}
+csense  iin         0      3p
+rsource iin         vref   10meg
+rrange  range_drive range  1k
+vrange  range_drive 0      dc {range_level*vdd}
+cout    out         0      2p
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(core_out) i(vprobe)
+
+* 200 kOhm range
+ac dec 40 1k 1g
+let v_voltage = v(core_out)
+let i_voltage = -i(vprobe)
+alterparam probe_v = 0
+alterparam probe_i = 1
+reset
+ac dec 40 1k 1g
+let v_current = v(core_out)
+let i_current = -i(vprobe)
+let loop = (2*(ac1.v_voltage*i_current - v_current*ac1.i_voltage) - ac1.v_voltage + i_current)/(2*(v_current*ac1.i_voltage - ac1.v_voltage*i_current) + ac1.v_voltage - i_current + 1)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+wrdata loop_high.txt loop_db loop_phase
+
+* 20 kOhm range
+alterparam range_level = 1
+alterparam input_dc = 20u
+alterparam probe_v = 1
+alterparam probe_i = 0
+reset
+ac dec 40 1k 1g
+let v_voltage = v(core_out)
+let i_voltage = -i(vprobe)
+alterparam probe_v = 0
+alterparam probe_i = 1
+reset
+ac dec 40 1k 1g
+let v_current = v(core_out)
+let i_current = -i(vprobe)
+let loop = (2*(ac3.v_voltage*i_current - v_current*ac3.i_voltage) - ac3.v_voltage + i_current)/(2*(v_current*ac3.i_voltage - ac3.v_voltage*i_current) + ac3.v_voltage - i_current + 1)
+let loop_db = db(loop)
+let loop_phase = 180/pi*cph(loop)
+wrdata loop_low.txt loop_db loop_phase
+.endc
+.end

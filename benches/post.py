@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+# ============================================================================
+# post.py    figures of the HOLIS benches from their waveform files
+# ============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import (MeasureError, bandwidth_3db, column, edges, level_before, line_fit,  # noqa: E402
+                     overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
+
+FULL_SCALE = {"high": 3e-6, "low": 30e-6}
+SWING = 0.6
+SETTLE_SHARE = 0.005
+HIGH_RESISTOR = "r.xtop.xfeedback.xrh"
+NOISE_PARTS = ("rbody", "rhead")
+
+
+def first_column(table):
+    return next(iter(table.values()))
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def noise(folder):
+    totals = read_totals(folder / "noise_totals.txt")
+    if "inoise_total" not in totals:
+        raise MeasureError("noise: no inoise_total")
+    total = totals["inoise_total"]
+
+    # Every body and head element of the 200 kOhm resistor, without the thermal and flicker splits
+    resistor_squared = sum(value ** 2 for name, value in totals.items()
+                           if name.startswith("inoise_total_" + HIGH_RESISTOR)
+                           and name.rsplit(".", 1)[-1] in NOISE_PARTS)
+    if resistor_squared <= 0:
+        raise MeasureError(f"noise: no noise from {HIGH_RESISTOR}")
+    if total <= 0:
+        raise MeasureError("noise: total is not positive")
+    return {"input_na": total * 1e9,
+            "resistor_na": math.sqrt(resistor_squared) * 1e9,
+            "resistor_share_pct": resistor_squared / total ** 2 * 100}
+
+
+def transfer(folder):
+    figures = {}
+    for name, full_scale in FULL_SCALE.items():
+        table = read_table(folder / f"transfer_{name}.txt")
+        current = first_column(table)
+        out = column(table, "v(out)")
+        slope, _, residual = line_fit(current, out, 0.0, full_scale)
+        sense_error = column(table, "v(iin)") - column(table, "v(vref)")
+        figures[f"gain_{name}_kohm"] = slope / 1e3
+        figures[f"inl_{name}_pct"] = residual / SWING * 100
+        figures[f"iin_error_{name}_mv"] = value_at(current, sense_error, full_scale) * 1e3
+    return figures
+
+
+def ac(folder):
+    figures = {}
+    for name in FULL_SCALE:
+        table = read_table(folder / f"ac_{name}.txt")
+        figures[f"bw_{name}_mhz"] = bandwidth_3db(first_column(table), column(table, "gain_db")) / 1e6
+    return figures
+
+
+def step(folder):
+    figures = {}
+    for name in FULL_SCALE:
+        table = read_table(folder / f"step_{name}.txt")
+        time = first_column(table)
+        out = column(table, "v(out)")
+        drive = column(table, "input")
+        found = edges(time, drive, (drive.min() + drive.max()) / 2)
+        if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
+            raise MeasureError(f"step_{name}: expected one rising then one falling input edge, found {found}")
+        (rise, _), (fall, _) = found
+        span = 0.1 * (fall - rise)
+        low = level_before(time, out, rise, span)
+        high = level_before(time, out, fall, span)
+        worst = 0.0
+        for start, stop, initial, final, edge in ((rise, fall, low, high, "rise"),
+                                                  (fall, time[-1], high, low, "fall")):
+            value = overshoot_pct(time, out, start, stop, initial, final)
+            figures[f"overshoot_{name}_{edge}_pct"] = value
+            worst = max(worst, value)
+        figures[f"overshoot_{name}_pct"] = worst
+    return figures
+
+
+def range_change(folder):
+    table = read_table(folder / "range.txt")
+    time = first_column(table)
+    signal = column(table, "v(out)") - column(table, "v(vref)")
+    control = column(table, "v(range)")
+    found = edges(time, control, (control.min() + control.max()) / 2)
+    if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
+        raise MeasureError(f"range: expected RANGE to rise then fall, found {found}")
+    (to_low, _), (to_high, _) = found
+    figures = {}
+    for name, start, stop in (("low", to_low, to_high), ("high", to_high, time[-1])):
+        final = level_before(time, signal, stop, 0.02 * (stop - start))
+        figures[f"settle_to_{name}_us"] = settling_time(time, signal, start, stop, final,
+                                                         SETTLE_SHARE * abs(final)) * 1e6
+    figures["settle_us"] = max(figures["settle_to_low_us"], figures["settle_to_high_us"])
+    return figures
+
+
+def loop(folder):
+    figures = {}
+    for name in FULL_SCALE:
+        table = read_table(folder / f"loop_{name}.txt")
+        margin, crossover = phase_margin(first_column(table), column(table, "loop_db"),
+                                         column(table, "loop_phase"))
+        figures[f"phase_margin_{name}_deg"] = margin
+        figures[f"crossover_{name}_mhz"] = crossover / 1e6
+    return figures
+
+
+BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range": range_change, "loop": loop}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](Path(folder))
+    except MeasureError as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,60 @@
+* ============================================================================
+* holis_core.spice    two-stage folded-cascode transimpedance core
+* ============================================================================
+
+.subckt holis_core vdd vss inp inn out bias_p bias_pc bias_nc bias_n
+
+* ----------------------------------------------------------------------------
+* Input stage
+* ----------------------------------------------------------------------------
+
+* tail, ten bias_p units for 100 uA
+xtail  tail   bias_p  vdd    vdd  sky130_fd_pr__pfet_01v8     w=80  l=1   nf=4 ad=23.2 as=23.2 pd=82.32  ps=82.32
+
+* input pair, 200 um2 per side for offset and flicker noise, short L for g_m
+* The pair's well is tied to the tail, so body effect does not take the
+* tail's headroom at 1.62 V and -40 C.
+xinp   fold_p inp     tail   tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=8 ad=116  as=116  pd=404.64 ps=404.64
+xinn   fold_n inn     tail   tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=8 ad=116  as=116  pd=404.64 ps=404.64
+
+* folding sinks, 75 uA each at bias_n density
+xsinkp fold_p bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=30  l=2   nf=2 ad=8.7  as=8.7  pd=31.16  ps=31.16
+xsinkn fold_n bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=30  l=2   nf=2 ad=8.7  as=8.7  pd=31.16  ps=31.16
+
+* folding cascodes, 25 uA each at bias_nc density
+xcasnp x      bias_nc fold_p vss  sky130_fd_pr__nfet_01v8     w=10  l=2   nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
+xcasnn mirror bias_nc fold_n vss  sky130_fd_pr__nfet_01v8     w=10  l=2   nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
+
+* ----------------------------------------------------------------------------
+* Mirror load
+* ----------------------------------------------------------------------------
+
+* The diode side is on inn, so X falls and out rises as inn falls.
+* The lower devices are lvt because a standard-Vt diode puts the mirror node
+* near 0.35 V at 1.62 V and -40 C, which leaves the NMOS cascode under it in
+* triode. W/L of 24 keeps them saturated at the V_SD that bias_pc sets.
+xmirn  src_n  mirror  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24  l=1   nf=2 ad=6.96 as=6.96 pd=25.16  ps=25.16
+xmirp  src_p  mirror  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=24  l=1   nf=2 ad=6.96 as=6.96 pd=25.16  ps=25.16
+
+* cascodes, 25 uA each at bias_pc density
+xcaspn mirror bias_pc src_n  vdd  sky130_fd_pr__pfet_01v8_lvt w=20  l=1   nf=2 ad=5.8  as=5.8  pd=21.16  ps=21.16
+xcaspp x      bias_pc src_p  vdd  sky130_fd_pr__pfet_01v8_lvt w=20  l=1   nf=2 ad=5.8  as=5.8  pd=21.16  ps=21.16
+
+* ----------------------------------------------------------------------------
+* Output stage
+* ----------------------------------------------------------------------------
+
+* The driver is kept narrow so that its V_SG holds X below the mirror
+* cascode's saturation limit at 125 C, where the lvt threshold is lowest.
+xdrive out    x       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40  l=1   nf=2 ad=11.6 as=11.6 pd=41.16  ps=41.16
+
+* output sink, six bias_n units for 60 uA
+xsinko out    bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=24  l=2   nf=2 ad=6.96 as=6.96 pd=25.16  ps=25.16
+
+* Miller compensation
+* R_z is about three times 1/g_m2, so its zero sits in the left half plane
+* near the output pole and returns phase at the low range's crossover.
+xrz    x      zero    vss         sky130_fd_pr__res_high_po   w=0.69 l=11
+xcc    zero   out                 sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+
+.ends holis_core

@@ -1,0 +1,103 @@
+==================
+HOLIS design review
+==================
+
+The plan was reviewed before design work by reviewers who had no part in it
+and were given only the requirements and the plan. Each finding below was
+shown with a failing case worked by hand. The plan was then changed as the
+fix column says, and the last column names the bench and figure that shows
+the fault closed in this project.
+
+1. Findings
+===========
+
+The findings, their severity, fix and covering test are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - DR-1
+     - Low range at tt swept to 30 uA. A single-stage folded cascode must
+       deliver the input current from its output, so its input moves by
+       I/g_m1 and the gain falls to about 18.9 kOhm.
+     - Breaks transimpedance_low
+     - Core gains a pfet_01v8_lvt common-source output stage with Miller
+       compensation, so the input error becomes I/(g_m1 A_2).
+     - transfer: gain_low_kohm, iin_error_high_mv, iin_error_low_mv at
+       every corner
+   * - DR-2
+     - Low range at ss_hot. The pole budget gave the sense node 1/g_m1
+       wrongly and reused tt figures at ss_hot, so the first-order
+       bandwidth came out at 4.5 MHz against 5 MHz.
+     - Risk to bandwidth_low
+     - Budget re-derived for the two-stage core at every corner and at
+       the slow, 125 C, low-passive crossing.
+     - ac: bw_high_mhz, bw_low_mhz at every corner
+   * - DR-3
+     - Slow transistors, 1.62 V, 125 C, low resistors and capacitors,
+       high range. A 60/1 um pair gives g_m1 near 0.44 mS there and Q of
+       0.93, so a half-scale step overshoots by 13 %.
+     - Breaks overshoot_high at a required crossing
+     - Pair of about 200 um2 per side at high W/L, compensation sized for
+       Q of 0.71 or less at that crossing.
+     - core_open: gm1_ms at tt and ss_hot; step and loop run at the
+       crossing outside CI (not yet run)
+   * - DR-4
+     - Offset rows at tt, 30 fixed-seed samples. The kit's matching
+       constant for pfet_01v8_lvt gives 1.99 mV for a 60/1 um pair, and
+       the total reaches 10 mV at 3 sigma.
+     - Breaks offset_high and offset_low
+     - Pair of 200 um2 per side, pfet_01v8 loads where headroom allows,
+       budget of 6.8 mV at 3 sigma.
+     - offset: high_mv, low_mv with 30 samples
+   * - DR-5
+     - Zero input at ss_hot (CO at 0.5 V) and full scale at ss_hot (CO at
+       1.24 V). Cascodes on both sides of the core output left the sink or
+       the PMOS load in triode at one end.
+     - Breaks linearity and offset at ss_hot
+     - Common-source output stage reaching within 0.2 V of either rail,
+       folding sinks at V_DSsat of 0.2 V or less.
+     - transfer: inl_high_pct, inl_low_pct swept to 1.1 times full scale
+       at every corner
+   * - DR-6
+     - ss_cold, 1.62 V, OUT near 0.93 V. Both halves of an lvt
+       transmission gate are weak there, so the force switch put a pole of
+       7 MHz to 14 MHz inside the loop at an input no bench visited.
+     - Risk to loop_margin_high and overshoot_high
+     - Force switch under 9 kOhm (high range) and 1 kOhm (low range) from
+       0.5 V to 1.25 V at ss_cold and 1.62 V. The loop bench runs at two
+       thirds of full scale.
+     - feedback_switch: force_high_max_kohm, force_low_max_kohm at
+       ss_cold; loop: phase_margin_high_deg, phase_margin_low_deg
+   * - S-1
+     - Range settling was first estimated at 0.3 us; reworked figures are
+       0.37 us at tt and up to 0.65 us at ss_hot.
+     - None, inside 2 us
+     - Estimate corrected.
+     - range: settle_us at every corner
+   * - S-2
+     - An input beyond full scale drives IIN far below ground, since IIN
+       has no junction.
+     - Not covered by a row
+     - None in this design. Over-range recovery is left to later work.
+     - Not run
+   * - S-3
+     - The native nfet_03v3_nvt models stop at L of 0.908 um and W of
+       101 um.
+     - Sizing constraint
+     - Buffer pair area built from fingers.
+     - buffer_loop runs on the kit models
+   * - S-4
+     - Checked and found sound: feedback polarity, resistor corner values,
+       power, native input span, off-switch leakage, floating-branch noise
+       and power-up.
+     - None
+     - None needed.
+     - transfer, power, noise

@@ -1,0 +1,292 @@
+# ============================================================================
+# test_measure.py    known-answer tests of the bench measurements
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import measure  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def second_order_step(time, damping, natural_hz):
+    omega = 2 * math.pi * natural_hz
+    damped = omega * math.sqrt(1 - damping ** 2)
+    decay = np.exp(-damping * omega * time)
+    return 1 - decay * (np.cos(damped * time) + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * time))
+
+
+def peak_pct(damping):
+    return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def test_read_table(tmp_path):
+    path = tmp_path / "a.txt"
+    write_table(path, ["time", "v(out)"], [np.array([0.0, 1.0, 2.0]), np.array([0.5, 0.6, 0.7])])
+    table = measure.read_table(path)
+    assert list(table) == ["time", "v(out)"]
+    assert table["v(out)"][2] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("text", ["", "time v(out)\n", "time v(out)\n0 1\n1 x\n", "time v(out)\n0 1\n1\n",
+                                  "time v(out)\n0 1\n1 nan\n"])
+def test_read_table_garbled(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------------
+# Frequency domain
+# ----------------------------------------------------------------------------
+
+FREQ = np.logspace(3, 9, 601)
+
+
+def test_bandwidth_first_order():
+    pole = 2.5e6
+    gain = 20 * np.log10(2e5 / np.abs(1 + 1j * FREQ / pole))
+    assert measure.bandwidth_3db(FREQ, gain) == pytest.approx(pole, rel=0.01)
+
+
+def test_bandwidth_two_equal_poles():
+    pole = 8e6
+    gain = 20 * np.log10(1 / np.abs(1 + 1j * FREQ / pole) ** 2)
+    assert measure.bandwidth_3db(FREQ, gain) == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=0.01)
+
+
+def test_bandwidth_no_rolloff():
+    with pytest.raises(MeasureError):
+        measure.bandwidth_3db(FREQ, np.zeros_like(FREQ))
+
+
+def test_bandwidth_frequency_falls():
+    with pytest.raises(MeasureError):
+        measure.bandwidth_3db(FREQ[::-1], np.linspace(0, -20, len(FREQ)))
+
+
+def loop_gain(crossover_scale, pole, turns=0):
+    gain = crossover_scale / (1j * FREQ) / (1 + 1j * FREQ / pole)
+    phase = np.degrees(np.angle(gain)) + 360 * turns
+    return 20 * np.log10(np.abs(gain)), phase
+
+
+@pytest.mark.parametrize("turns", [0, 1, -1])
+def test_phase_margin_integrator_and_pole(turns):
+    # Integrator whose unity frequency equals the second pole: x^2 (1 + x^2) = 1 at crossover
+    magnitude, phase = loop_gain(10e6, 10e6, turns)
+    margin, crossover = measure.phase_margin(FREQ, magnitude, phase)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert crossover == pytest.approx(10e6 * ratio, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.3)
+
+
+def test_phase_margin_low_gain():
+    magnitude, phase = loop_gain(10e6, 10e6)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, magnitude - 200, phase)
+
+
+def test_phase_margin_never_crosses():
+    magnitude, phase = loop_gain(10e6, 10e6)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(FREQ, magnitude + 200, phase)
+
+
+# ----------------------------------------------------------------------------
+# Time domain
+# ----------------------------------------------------------------------------
+
+TIME = np.linspace(0, 20e-6, 20001)
+
+
+def test_edges():
+    square = np.where((TIME > 5e-6) & (TIME < 15e-6), 1.8, 0.0)
+    found = measure.edges(TIME, square, 0.9)
+    assert [direction for _, direction in found] == [1, -1]
+    assert found[0][0] == pytest.approx(5e-6, abs=2e-9)
+    assert found[1][0] == pytest.approx(15e-6, abs=2e-9)
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.6])
+def test_overshoot_rising(damping):
+    response = 0.5 + 0.3 * second_order_step(TIME, damping, 1e6)
+    value = measure.overshoot_pct(TIME, response, 0, TIME[-1], 0.5, 0.8)
+    assert value == pytest.approx(peak_pct(damping), rel=0.01)
+
+
+def test_overshoot_falling():
+    response = 0.8 - 0.3 * second_order_step(TIME, 0.4, 1e6)
+    assert measure.overshoot_pct(TIME, response, 0, TIME[-1], 0.8, 0.5) == pytest.approx(peak_pct(0.4), rel=0.01)
+
+    # An undershoot before a rise is no overshoot
+    assert measure.overshoot_pct(TIME, response, 0, TIME[-1], 0.5, 0.8) == 0.0
+
+
+def test_overshoot_zero_step():
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(TIME, np.zeros_like(TIME), 0, TIME[-1], 0.5, 0.5)
+
+
+def test_settling_exponential():
+    tau = 0.2e-6
+    start = 1e-6
+    response = np.where(TIME < start, 0.0, 0.6 * (1 - np.exp(-(TIME - start) / tau)))
+    value = measure.settling_time(TIME, response, start, TIME[-1], 0.6, 0.005 * 0.6)
+    assert value == pytest.approx(tau * math.log(200), rel=0.01)
+
+
+def test_settling_never():
+    response = np.sin(TIME * 1e6)
+    with pytest.raises(MeasureError):
+        measure.settling_time(TIME, response, 0, TIME[-1], 0.0, 0.01)
+
+
+# ----------------------------------------------------------------------------
+# Transfer
+# ----------------------------------------------------------------------------
+
+def test_line_fit_quadratic():
+    current = np.linspace(0, 3e-6, 301)
+    bend = 1e-3 * (current / 3e-6) ** 2
+    slope, intercept, residual = measure.line_fit(current, 0.5 + 2e5 * current + bend, 0, 3e-6)
+    assert slope == pytest.approx(2e5 + 1e-3 / 3e-6, rel=1e-3)
+    assert residual == pytest.approx(1e-3 / 6, rel=0.03)
+
+
+def test_line_fit_short_sweep():
+    current = np.linspace(0, 2e-6, 201)
+    with pytest.raises(MeasureError):
+        measure.line_fit(current, current, 0, 3e-6)
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def test_transfer_figures(tmp_path):
+    for name, scale, gain in (("high", 3e-6, 201e3), ("low", 30e-6, 19.9e3)):
+        current = np.linspace(0, 1.1 * scale, 111)
+        sense = 0.5 - 0.2e-3 * current / scale
+        write_table(tmp_path / f"transfer_{name}.txt", ["i-sweep", "v(out)", "v(iin)", "v(vref)"],
+                    [current, 0.5 + gain * current, sense, np.full_like(current, 0.5)])
+    figures = post.transfer(tmp_path)
+    assert figures["gain_high_kohm"] == pytest.approx(201, rel=1e-4)
+    assert figures["gain_low_kohm"] == pytest.approx(19.9, rel=1e-4)
+    assert figures["inl_high_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["iin_error_high_mv"] == pytest.approx(-0.2, rel=1e-3)
+
+
+def write_step(path, rise_damping, fall_damping, height):
+    rise, fall = 2e-6, 11e-6
+    out = np.full_like(TIME, 0.5)
+    after_rise = TIME >= rise
+    out[after_rise] += height * second_order_step(TIME[after_rise] - rise, rise_damping, 1e6)
+    after_fall = TIME >= fall
+    out[after_fall] = 0.5 + height - height * second_order_step(TIME[after_fall] - fall, fall_damping, 1e6)
+    drive = np.where((TIME >= rise) & (TIME < fall), 1.5e-6, 0.0)
+    write_table(path, ["time", "v(out)", "input"], [TIME, out, drive])
+
+
+@pytest.mark.parametrize("rise_damping, fall_damping", [(0.35, 0.7), (0.7, 0.35)])
+def test_step_picks_worst_edge(tmp_path, rise_damping, fall_damping):
+    write_step(tmp_path / "step_high.txt", rise_damping, fall_damping, 0.3)
+    write_step(tmp_path / "step_low.txt", 0.7, 0.7, 0.3)
+    figures = post.step(tmp_path)
+    assert figures["overshoot_high_rise_pct"] == pytest.approx(peak_pct(rise_damping), rel=0.02)
+    assert figures["overshoot_high_fall_pct"] == pytest.approx(peak_pct(fall_damping), rel=0.02)
+    assert figures["overshoot_high_pct"] == pytest.approx(peak_pct(0.35), rel=0.02)
+    assert figures["overshoot_low_pct"] == pytest.approx(peak_pct(0.7), rel=0.02)
+
+
+@pytest.mark.parametrize("tau_to_low, tau_to_high", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
+def test_range_picks_worst_direction(tmp_path, tau_to_low, tau_to_high):
+    to_low, to_high = 5e-6, 12e-6
+    high_level, low_level = 0.6, 0.06
+    signal = np.full_like(TIME, high_level)
+    part = (TIME >= to_low) & (TIME < to_high)
+    signal[part] = low_level + (high_level - low_level) * np.exp(-(TIME[part] - to_low) / tau_to_low)
+    part = TIME >= to_high
+    signal[part] = high_level + (low_level - high_level) * np.exp(-(TIME[part] - to_high) / tau_to_high)
+    control = np.where((TIME >= to_low) & (TIME < to_high), 1.8, 0.0)
+    vref = np.full_like(TIME, 0.5)
+    write_table(tmp_path / "range.txt", ["time", "v(out)", "v(vref)", "v(range)"],
+                [TIME, signal + vref, vref, control])
+    figures = post.range_change(tmp_path)
+    expected_low = tau_to_low * math.log((high_level - low_level) / (0.005 * low_level)) * 1e6
+    expected_high = tau_to_high * math.log((high_level - low_level) / (0.005 * high_level)) * 1e6
+    assert figures["settle_to_low_us"] == pytest.approx(expected_low, rel=0.02)
+    assert figures["settle_to_high_us"] == pytest.approx(expected_high, rel=0.02)
+    assert figures["settle_us"] == pytest.approx(max(expected_low, expected_high), rel=0.02)
+
+
+def test_post_without_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post.py", "ac"]) == 2
+
+
+def test_post_missing_file(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "loop"]) == 1
+
+
+def test_post_unknown_bench():
+    assert post.main(["post.py", "nobench"]) == 2
+
+
+def write_totals(path, entries):
+    path.write_text("".join(f"{name} = {value:e}\n" for name, value in entries.items()))
+
+
+def test_noise_figures(tmp_path):
+    resistor = "inoise_total_" + post.HIGH_RESISTOR
+    write_totals(tmp_path / "noise_totals.txt", {
+        "inoise_total": 0.5e-9,
+        resistor + "1.rbody": 0.2e-9,
+        resistor + "1.rbody_thermal": 0.2e-9,
+        resistor + "1.rbody_1overf": 0.0,
+        resistor + "2.rbody": 0.2e-9,
+        resistor + "2.rhead": 0.1e-9,
+        "inoise_total_r.xtop.xfeedback.xr_low1.rbody": 0.4e-9,
+    })
+    figures = post.noise(tmp_path)
+    assert figures["input_na"] == pytest.approx(0.5)
+    assert figures["resistor_na"] == pytest.approx(0.3)
+    assert figures["resistor_share_pct"] == pytest.approx(36)
+
+
+def test_noise_silent_resistor(tmp_path):
+    write_totals(tmp_path / "noise_totals.txt", {"inoise_total": 0.5e-9,
+                                                 "inoise_total_" + post.HIGH_RESISTOR + "1.rbody": 0.0})
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "inoise_total 3\n", "inoise_total = x\n", "onoise_total = 1e-5\n"])
+def test_noise_garbled(tmp_path, text):
+    (tmp_path / "noise_totals.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
