@@ -6,8 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := transfer ac step noise offset range loop buffer_loop power bias core_open feedback_switch
 CORNER  ?= tt
 PYTHON  ?= python3
+JOBS    ?= 4
 
-.PHONY: all characterize test check clean
+CROSSING_CONFIG  := crossings/holis_crossings.toml
+CROSSING_CORNERS := ff_hot ss_hot_low_passives ss_cold_low_passives
+CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch
+
+.PHONY: all characterize crossings test check clean
 
 all: characterize
 
@@ -18,6 +23,21 @@ characterize:
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/holis.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
 	done
+
+# ----------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ----------------------------------------------------------------------------
+# Each run gets its own folder, so runs of one bench can go in parallel. The
+# transimpedance rows hold at tt alone and read as missed here, so a run fails
+# this target only when it prints no figures.
+crossings:
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --out build/signoff/crossing.$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1; head -1 build/crossings/$$0.$$1.log | grep -q "^$$0 $$1: [a-z_0-9]*=" \
+	    || echo "$$0 $$1: no figures" >> build/crossings/failed'
+	@cat build/crossings/*.log | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
+	@test ! -f build/crossings/failed || { cat build/crossings/failed; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Checks

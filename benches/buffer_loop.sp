@@ -36,12 +36,13 @@ iinject   0           inn      dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 
 * Loop gain from the two injections as given by Tian, Visvanathan, Hantgan
 * and Kundert, "Striving for small-signal stability", IEEE Circuits and
-* Devices Magazine, 2001. Each input level measures into names of its own,
-* because a failed measure keeps an old value, and a measure that fails here
-* leaves its name undefined so the lines that use it stop the run.
+* Devices Magazine, 2001. The margins and the worse of the two come from
+* benches/post.py, which fails the run when a loop gain never crosses 0 dB.
 
 * low input
 alter vin dc=0.5
@@ -59,13 +60,11 @@ let node = {$voltage_run}.v(inn)
 let branch = {$voltage_run}.i(vinject)
 let double = 2*(branch*v(inn) - node*i(vinject)) + node + i(vinject)
 let loop_gain = double/(1 - double)
-let loop_mag = abs(loop_gain)
+let loop_db = db(loop_gain)
 let loop_phase = 180*cph(loop_gain)/pi
-meas ac unity_low_hz when loop_mag=1 fall=1
-meas ac phase_low find loop_phase at=unity_low_hz
-let margin_low = 180 + phase_low
-let dc_gain_low = loop_mag[0]
-set low_plot = $curplot
+wrdata buffer_loop_low.txt loop_db loop_phase
+let dc_gain_low = mag(loop_gain[0])
+echo "loop_gain_low_input = $&dc_gain_low"
 
 * high input
 alter vin dc=1.25
@@ -81,32 +80,12 @@ let node = {$voltage_run}.v(inn)
 let branch = {$voltage_run}.i(vinject)
 let double = 2*(branch*v(inn) - node*i(vinject)) + node + i(vinject)
 let loop_gain = double/(1 - double)
-let loop_mag = abs(loop_gain)
+let loop_db = db(loop_gain)
 let loop_phase = 180*cph(loop_gain)/pi
-meas ac unity_high_hz when loop_mag=1 fall=1
-meas ac phase_high find loop_phase at=unity_high_hz
-let margin_high = 180 + phase_high
-let dc_gain_high = loop_mag[0]
-
-* worse of the two
-let margin_low = {$low_plot}.margin_low
-let unity_low_hz = {$low_plot}.unity_low_hz
-let dc_gain_low = {$low_plot}.dc_gain_low
-let buffer_ua = {$supply_plot}.buffer_ua
-if margin_low < margin_high
-  let margin_worst = margin_low
-  let unity_worst_mhz = unity_low_hz/1e6
-else
-  let margin_worst = margin_high
-  let unity_worst_mhz = unity_high_hz/1e6
-end
-
-echo "loop_gain_low_input = $&dc_gain_low"
+wrdata buffer_loop_high.txt loop_db loop_phase
+let dc_gain_high = mag(loop_gain[0])
 echo "loop_gain_high_input = $&dc_gain_high"
-echo "phase_margin_low_input_deg = $&margin_low"
-echo "phase_margin_high_input_deg = $&margin_high"
-echo "phase_margin_deg = $&margin_worst"
-echo "unity_gain_mhz = $&unity_worst_mhz"
+let buffer_ua = {$supply_plot}.buffer_ua
 echo "buffer_ua = $&buffer_ua"
 .endc
 .end

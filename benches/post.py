@@ -111,18 +111,35 @@ def range_change(folder):
     return figures
 
 
+def loop_margin(path):
+    table = read_table(path)
+    return phase_margin(first_column(table), column(table, "loop_db"), column(table, "loop_phase"))
+
+
 def loop(folder):
     figures = {}
     for name in FULL_SCALE:
-        table = read_table(folder / f"loop_{name}.txt")
-        margin, crossover = phase_margin(first_column(table), column(table, "loop_db"),
-                                         column(table, "loop_phase"))
+        margin, crossover = loop_margin(folder / f"loop_{name}.txt")
         figures[f"phase_margin_{name}_deg"] = margin
         figures[f"crossover_{name}_mhz"] = crossover / 1e6
     return figures
 
 
-BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range": range_change, "loop": loop}
+def buffer_loop(folder):
+    figures = {}
+    worst = None
+    for name in ("low", "high"):
+        margin, crossover = loop_margin(folder / f"buffer_loop_{name}.txt")
+        figures[f"phase_margin_{name}_input_deg"] = margin
+        if worst is None or margin < worst[0]:
+            worst = (margin, crossover)
+    figures["phase_margin_deg"] = worst[0]
+    figures["unity_gain_mhz"] = worst[1] / 1e6
+    return figures
+
+
+BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range": range_change, "loop": loop,
+           "buffer_loop": buffer_loop}
 
 
 def main(argv):

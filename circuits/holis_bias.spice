@@ -1,36 +1,40 @@
 * ============================================================================
 * holis_bias.spice    cascode bias tree from the bench current
 * ============================================================================
-* Unit devices, each carrying 10 uA at its gate voltage:
-*   bias_n   nfet_01v8      W=4 L=2   sinks
-*   bias_nc  nfet_01v8      W=4 L=2   cascodes over sinks, sink V_DS 0.23 to 0.36 V
-*   bias_p   pfet_01v8      W=8 L=1   sources
-*   bias_pc  pfet_01v8_lvt  W=8 L=1   cascodes under sources, source V_SD 0.26 to 0.36 V
-* Every branch hangs off IBIAS through bias_p, so the tree has no loop and
-* needs no start-up.
-* Junction areas take 0.29 um of diffusion beside each gate.
 
 .subckt holis_bias vdd vss ibias bias_p bias_pc bias_nc bias_n
 
+* ----------------------------------------------------------------------------
+* Unit devices
+* ----------------------------------------------------------------------------
+* Core and buffer scale these units by width, so every bias line sets one
+* current density:
+*   bias_n   nfet_01v8      W=4 L=2   10 uA sink
+*   bias_nc  nfet_01v8      W=4 L=2   cascode, sink keeps V_DS 0.23 to 0.36 V
+*   bias_p   pfet_01v8      W=8 L=1   10 uA source
+*   bias_pc  pfet_01v8_lvt  W=8 L=1   cascode, source keeps V_SD 0.26 to 0.36 V
+* Every branch hangs off IBIAS through bias_p, so the tree has no loop and
+* needs no start-up.
+
 * reference diode
-xnref  ibias   ibias  vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xnref  ibias   ibias  vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58  $ unit, takes IBIAS
 
 * bias_p branch
-xnsp   bias_p  ibias  vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpdp   bias_p  bias_p vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+xnsp   bias_p  ibias  vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58  $ unit sink
+xpdp   bias_p  bias_p vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ unit diode
 
 * bias_n branch
-xpsn   bias_n  bias_p vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xndn   bias_n  bias_n vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xpsn   bias_n  bias_p vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ unit source
+xndn   bias_n  bias_n vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58  $ unit diode
 
 * bias_pc branch
 * Narrow diode at eight times the cascode's density, so the sources keep 0.3 V
-xnspc  bias_pc bias_n  vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xpdpc  bias_pc bias_pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xnspc  bias_pc bias_n  vss vss sky130_fd_pr__nfet_01v8     w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58  $ unit sink
+xpdpc  bias_pc bias_pc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ W/L 1, eight times denser
 
 * bias_nc branch
 * Long narrow diode, so the sinks keep 0.3 V under their cascodes
-xpsnc  bias_nc bias_p  vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
-xndnc  bias_nc bias_nc vss vss sky130_fd_pr__nfet_01v8     w=1 l=3 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpsnc  bias_nc bias_p  vdd vdd sky130_fd_pr__pfet_01v8     w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58  $ unit source
+xndnc  bias_nc bias_nc vss vss sky130_fd_pr__nfet_01v8     w=1 l=3 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ W/L 1/3, about 0.3 V above unit V_GS
 
 .ends holis_bias

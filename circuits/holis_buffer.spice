@@ -39,7 +39,7 @@ xsnr      sink_right  mirror   vss         vss  sky130_fd_pr__nfet_01v8      w=8
 * ----------------------------------------------------------------------------
 
 xdrive    out         stage1   vdd         vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=1    nf=4  ad=9.28  as=9.28  pd=34.32   ps=34.32   $ V_SG clears xcpr, V_DSsat clears 1.25 V
-xsink     out         bias_n   vss         vss  sky130_fd_pr__nfet_01v8      w=40    l=2    nf=4  ad=11.6  as=11.6  pd=42.32   ps=42.32   $ 100 uA, ten units
+xsink     out         bias_n   vss         vss  sky130_fd_pr__nfet_01v8      w=56    l=2    nf=4  ad=16.24 as=16.24 pd=58.32   ps=58.32   $ 140 uA, g_m2 and slew at 0.5 V in
 
 * ----------------------------------------------------------------------------
 * Compensation

@@ -48,8 +48,11 @@ xcaspp x      bias_pc src_p  vdd  sky130_fd_pr__pfet_01v8_lvt w=20  l=1   nf=2 a
 * cascode's saturation limit at 125 C, where the lvt threshold is lowest.
 xdrive out    x       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40  l=1   nf=2 ad=11.6 as=11.6 pd=41.16  ps=41.16
 
-* output sink, six bias_n units for 60 uA
-xsinko out    bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=24  l=2   nf=2 ad=6.96 as=6.96 pd=25.16  ps=25.16
+* output sink, ten bias_n units for 100 uA
+* The output stage runs at 100 uA rather than 60 uA. The extra g_m2 and
+* slew current keep the low range's phase margin above 50 degrees with fast
+* transistors at 125 C and 1.62 V.
+xsinko out    bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=40  l=2   nf=4 ad=11.6 as=11.6 pd=42.32  ps=42.32
 
 * Miller compensation
 * R_z is about three times 1/g_m2, so its zero sits in the left half plane

@@ -1,6 +1,6 @@
-==================
+===================
 HOLIS design review
-==================
+===================
 
 The plan was reviewed before design work by reviewers who had no part in it
 and were given only the requirements and the plan. Each finding below was
@@ -47,8 +47,8 @@ following table.
      - Breaks overshoot_high at a required crossing
      - Pair of about 200 um2 per side at high W/L, compensation sized for
        Q of 0.71 or less at that crossing.
-     - core_open: gm1_ms at tt and ss_hot; step and loop run at the
-       crossing outside CI (not yet run)
+     - core_open: gm1_ms at tt and ss_hot; step and loop at the crossing
+       ss_hot_low_passives by make crossings (HOLIS crossing corners)
    * - DR-4
      - Offset rows at tt, 30 fixed-seed samples. The kit's matching
        constant for pfet_01v8_lvt gives 1.99 mV for a 60/1 um pair, and

@@ -290,3 +290,27 @@ def test_noise_garbled(tmp_path, text):
     (tmp_path / "noise_totals.txt").write_text(text)
     with pytest.raises(MeasureError):
         post.noise(tmp_path)
+
+
+def write_loop(path, crossover_scale, pole):
+    magnitude, phase = loop_gain(crossover_scale, pole)
+    write_table(path, ["frequency", "loop_db", "loop_phase"], [FREQ, magnitude, phase])
+
+
+@pytest.mark.parametrize("low_pole, high_pole", [(10e6, 40e6), (40e6, 10e6)])
+def test_buffer_loop_picks_worst_input(tmp_path, low_pole, high_pole):
+    write_loop(tmp_path / "buffer_loop_low.txt", 10e6, low_pole)
+    write_loop(tmp_path / "buffer_loop_high.txt", 10e6, high_pole)
+    figures = post.buffer_loop(tmp_path)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.3)
+    assert figures["unity_gain_mhz"] == pytest.approx(10 * ratio, rel=0.01)
+    assert min(figures["phase_margin_low_input_deg"], figures["phase_margin_high_input_deg"]) == \
+        figures["phase_margin_deg"]
+    assert max(figures["phase_margin_low_input_deg"], figures["phase_margin_high_input_deg"]) > 75
+
+
+def test_buffer_loop_missing_input(tmp_path):
+    write_loop(tmp_path / "buffer_loop_low.txt", 10e6, 10e6)
+    with pytest.raises(MeasureError):
+        post.buffer_loop(tmp_path)
