@@ -19,10 +19,18 @@ all: characterize
 # ----------------------------------------------------------------------------
 # Typical-corner characterization
 # ----------------------------------------------------------------------------
+# Each bench prints its figures, and the row tables of the runs are joined
+# into build/characterize.md.
 characterize:
+	@rm -rf build/characterize && mkdir -p build/characterize
 	@for bench in $(BENCHES); do \
-	  signoff sim signoff/holis.toml $$bench --corner $(CORNER) | grep -v '^Not a sign-off' || exit 1; \
+	  signoff sim signoff/holis.toml $$bench --corner $(CORNER) --out build/characterize/$$bench \
+	    | grep -v -e '^Not a sign-off' -e '^row '; \
+	  test -s build/characterize/$$bench/spec/table.md || { echo "$$bench: no table" >&2; exit 1; }; \
 	done
+	@{ head -2 build/characterize/transfer/spec/table.md; \
+	   for bench in $(BENCHES); do tail -n +3 build/characterize/$$bench/spec/table.md; done; } > build/characterize.md
+	@cat build/characterize.md
 
 # ----------------------------------------------------------------------------
 # Crossing corners, outside CI

@@ -26,9 +26,9 @@ xbuffer   vdd_buffer 0 inp inn out bias_p bias_pc bias_nc bias_n holis_buffer
 csample   out         0        2p
 cwire     out         0        20f
 
-* Tian probe between out and inn
+* Tian probe between out and inn, current injected at the driving side
 vinject   inn         out      dc 0 ac 1
-iinject   0           inn      dc 0 ac 0
+iinject   0           out      dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Loop gain at both ends of the input range
@@ -56,15 +56,15 @@ set voltage_run = $curplot
 alter iinject acmag=1
 alter vinject acmag=0
 ac dec 40 10 10g
-let node = {$voltage_run}.v(inn)
-let branch = {$voltage_run}.i(vinject)
-let double = 2*(branch*v(inn) - node*i(vinject)) + node + i(vinject)
-let loop_gain = double/(1 - double)
-let loop_db = db(loop_gain)
-let loop_phase = 180*cph(loop_gain)/pi
-wrdata buffer_loop_low.txt loop_db loop_phase
-let dc_gain_low = mag(loop_gain[0])
-echo "loop_gain_low_input = $&dc_gain_low"
+let voltage_v_re = real({$voltage_run}.v(out))
+let voltage_v_im = imag({$voltage_run}.v(out))
+let voltage_i_re = real(-{$voltage_run}.i(vinject))
+let voltage_i_im = imag(-{$voltage_run}.i(vinject))
+let current_v_re = real(v(out))
+let current_v_im = imag(v(out))
+let current_i_re = real(-i(vinject))
+let current_i_im = imag(-i(vinject))
+wrdata buffer_loop_low.txt voltage_v_re voltage_v_im voltage_i_re voltage_i_im current_v_re current_v_im current_i_re current_i_im
 
 * high input
 alter vin dc=1.25
@@ -76,15 +76,15 @@ set voltage_run = $curplot
 alter iinject acmag=1
 alter vinject acmag=0
 ac dec 40 10 10g
-let node = {$voltage_run}.v(inn)
-let branch = {$voltage_run}.i(vinject)
-let double = 2*(branch*v(inn) - node*i(vinject)) + node + i(vinject)
-let loop_gain = double/(1 - double)
-let loop_db = db(loop_gain)
-let loop_phase = 180*cph(loop_gain)/pi
-wrdata buffer_loop_high.txt loop_db loop_phase
-let dc_gain_high = mag(loop_gain[0])
-echo "loop_gain_high_input = $&dc_gain_high"
+let voltage_v_re = real({$voltage_run}.v(out))
+let voltage_v_im = imag({$voltage_run}.v(out))
+let voltage_i_re = real(-{$voltage_run}.i(vinject))
+let voltage_i_im = imag(-{$voltage_run}.i(vinject))
+let current_v_re = real(v(out))
+let current_v_im = imag(v(out))
+let current_i_re = real(-i(vinject))
+let current_i_im = imag(-i(vinject))
+wrdata buffer_loop_high.txt voltage_v_re voltage_v_im voltage_i_re voltage_i_im current_v_re current_v_im current_i_re current_i_im
 let buffer_ua = {$supply_plot}.buffer_ua
 echo "buffer_ua = $&buffer_ua"
 .endc

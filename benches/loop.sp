@@ -18,7 +18,8 @@ cwire_bias_pc  bias_pc      0  10f
 cwire_bias_nc  bias_nc      0  10f
 cwire_bias_n   bias_n       0  10f
 
-* Tian probe: voltage injection in series, current injection at the core side
+* Tian probe: voltage injection in series, current injection at the core side.
+* benches/post.py combines the two runs into the loop gain.
 .param probe_v = 1
 .param probe_i = 0
 vprobe probe_return core_out dc 0 ac {probe_v}
@@ -46,18 +47,22 @@ save v(core_out) i(vprobe)
 
 * 200 kOhm range
 ac dec 40 1k 1g
+set voltage_run = $curplot
 let v_voltage = v(core_out)
 let i_voltage = -i(vprobe)
 alterparam probe_v = 0
 alterparam probe_i = 1
 reset
 ac dec 40 1k 1g
-let v_current = v(core_out)
-let i_current = -i(vprobe)
-let loop = (2*(ac1.v_voltage*i_current - v_current*ac1.i_voltage) - ac1.v_voltage + i_current)/(2*(v_current*ac1.i_voltage - ac1.v_voltage*i_current) + ac1.v_voltage - i_current + 1)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-wrdata loop_high.txt loop_db loop_phase
+let voltage_v_re = real({$voltage_run}.v_voltage)
+let voltage_v_im = imag({$voltage_run}.v_voltage)
+let voltage_i_re = real({$voltage_run}.i_voltage)
+let voltage_i_im = imag({$voltage_run}.i_voltage)
+let current_v_re = real(v(core_out))
+let current_v_im = imag(v(core_out))
+let current_i_re = real(-i(vprobe))
+let current_i_im = imag(-i(vprobe))
+wrdata loop_high.txt voltage_v_re voltage_v_im voltage_i_re voltage_i_im current_v_re current_v_im current_i_re current_i_im
 
 * 20 kOhm range
 alterparam range_level = 1
@@ -66,17 +71,21 @@ alterparam probe_v = 1
 alterparam probe_i = 0
 reset
 ac dec 40 1k 1g
+set voltage_run = $curplot
 let v_voltage = v(core_out)
 let i_voltage = -i(vprobe)
 alterparam probe_v = 0
 alterparam probe_i = 1
 reset
 ac dec 40 1k 1g
-let v_current = v(core_out)
-let i_current = -i(vprobe)
-let loop = (2*(ac3.v_voltage*i_current - v_current*ac3.i_voltage) - ac3.v_voltage + i_current)/(2*(v_current*ac3.i_voltage - ac3.v_voltage*i_current) + ac3.v_voltage - i_current + 1)
-let loop_db = db(loop)
-let loop_phase = 180/pi*cph(loop)
-wrdata loop_low.txt loop_db loop_phase
+let voltage_v_re = real({$voltage_run}.v_voltage)
+let voltage_v_im = imag({$voltage_run}.v_voltage)
+let voltage_i_re = real({$voltage_run}.i_voltage)
+let voltage_i_im = imag({$voltage_run}.i_voltage)
+let current_v_re = real(v(core_out))
+let current_v_im = imag(v(core_out))
+let current_i_re = real(-i(vprobe))
+let current_i_im = imag(-i(vprobe))
+wrdata loop_low.txt voltage_v_re voltage_v_im voltage_i_re voltage_i_im current_v_re current_v_im current_i_re current_i_im
 .endc
 .end

@@ -91,6 +91,18 @@ def bandwidth_3db(freq, gain_db):
     return _log_crossing(freq, gain_db, below[0], level)
 
 
+def injection_loop_gain(voltage_v, voltage_i, current_v, current_i):
+    """Loop gain from a series voltage injection and a shunt current injection.
+
+    Tian, Visvanathan, Hantgan and Kundert, "Striving for small-signal
+    stability", IEEE Circuits and Devices Magazine, 2001. Each run gives the
+    voltage at the driving side of the probe and the current from the driving
+    side into the load side.
+    """
+    cross = voltage_v * current_i - current_v * voltage_i
+    return (2 * cross - voltage_v + current_i) / (-2 * cross + voltage_v - current_i + 1)
+
+
 def phase_margin(freq, loop_db, loop_phase_deg):
     """Phase margin and crossover of a loop gain that starts above 0 dB."""
     freq = np.asarray(freq, float)
@@ -185,10 +197,12 @@ def line_fit(x, y, low, high):
     """Least-squares slope and intercept over low..high, and the largest residual there."""
     x = np.asarray(x, float)
     y = np.asarray(y, float)
-    inside = (x >= low) & (x <= high)
+    # Sweep points carry rounding, so the ends are widened by a millionth
+    margin = 1e-6 * (high - low)
+    inside = (x >= low - margin) & (x <= high + margin)
     if np.count_nonzero(inside) < 3:
         raise MeasureError("fewer than three points in the fit range")
-    if x[inside].max() < high * (1 - 1e-6) + low * 1e-6:
+    if x[inside].max() < high - margin:
         raise MeasureError("sweep stops short of the fit range")
     slope, intercept = np.polyfit(x[inside], y[inside], 1)
     residual = y[inside] - (slope * x[inside] + intercept)

@@ -8,10 +8,12 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (MeasureError, bandwidth_3db, column, edges, level_before, line_fit,  # noqa: E402
-                     overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
+from measure import (MeasureError, bandwidth_3db, column, edges, injection_loop_gain, level_before,  # noqa: E402
+                     line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
 
 FULL_SCALE = {"high": 3e-6, "low": 30e-6}
 SWING = 0.6
@@ -112,14 +114,20 @@ def range_change(folder):
 
 
 def loop_margin(path):
+    """Phase margin, crossover and lowest-frequency gain of a double-injection run."""
     table = read_table(path)
-    return phase_margin(first_column(table), column(table, "loop_db"), column(table, "loop_phase"))
+    quantities = [column(table, f"{run}_{kind}_re") + 1j * column(table, f"{run}_{kind}_im")
+                  for run in ("voltage", "current") for kind in ("v", "i")]
+    gain = injection_loop_gain(*quantities)
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    margin, crossover = phase_margin(first_column(table), magnitude_db, np.degrees(np.angle(gain)))
+    return margin, crossover, float(np.abs(gain[0]))
 
 
 def loop(folder):
     figures = {}
     for name in FULL_SCALE:
-        margin, crossover = loop_margin(folder / f"loop_{name}.txt")
+        margin, crossover, _ = loop_margin(folder / f"loop_{name}.txt")
         figures[f"phase_margin_{name}_deg"] = margin
         figures[f"crossover_{name}_mhz"] = crossover / 1e6
     return figures
@@ -129,8 +137,9 @@ def buffer_loop(folder):
     figures = {}
     worst = None
     for name in ("low", "high"):
-        margin, crossover = loop_margin(folder / f"buffer_loop_{name}.txt")
+        margin, crossover, low_frequency_gain = loop_margin(folder / f"buffer_loop_{name}.txt")
         figures[f"phase_margin_{name}_input_deg"] = margin
+        figures[f"loop_gain_{name}_input"] = low_frequency_gain
         if worst is None or margin < worst[0]:
             worst = (margin, crossover)
     figures["phase_margin_deg"] = worst[0]

@@ -177,6 +177,14 @@ def test_line_fit_quadratic():
     assert residual == pytest.approx(1e-3 / 6, rel=0.03)
 
 
+def test_line_fit_rounded_end():
+    current = np.arange(111) * 0.03e-6
+    current[100] = 3e-6 * (1 + 1e-15)
+    slope, _, residual = measure.line_fit(current, 2e5 * current, 0, 3e-6)
+    assert slope == pytest.approx(2e5, rel=1e-9)
+    assert residual < 1e-9
+
+
 def test_line_fit_short_sweep():
     current = np.linspace(0, 2e-6, 201)
     with pytest.raises(MeasureError):
@@ -292,9 +300,40 @@ def test_noise_garbled(tmp_path, text):
         post.noise(tmp_path)
 
 
+DRIVER_OHM = 1e3
+LOAD_OHM = 10e3
+
+
+def injections(loop):
+    """Probe readings around an inverting amplifier with output resistance and a resistive load."""
+    gain = loop * (DRIVER_OHM + LOAD_OHM) / LOAD_OHM
+    total = gain * LOAD_OHM + LOAD_OHM + DRIVER_OHM
+    return ((-gain * LOAD_OHM - DRIVER_OHM) / total, 1 / total,
+            LOAD_OHM * DRIVER_OHM / total, DRIVER_OHM / total)
+
+
 def write_loop(path, crossover_scale, pole):
-    magnitude, phase = loop_gain(crossover_scale, pole)
-    write_table(path, ["frequency", "loop_db", "loop_phase"], [FREQ, magnitude, phase])
+    loop = crossover_scale / (1j * FREQ) / (1 + 1j * FREQ / pole)
+    names, columns = ["frequency"], [FREQ]
+    for (run, kind), value in zip([(r, k) for r in ("voltage", "current") for k in ("v", "i")], injections(loop)):
+        names += [f"{run}_{kind}_re", f"{run}_{kind}_im"]
+        columns += [value.real, value.imag]
+    write_table(path, names, columns)
+
+
+@pytest.mark.parametrize("loop", [909.0909, -3.0 + 4.0j, 0.5j])
+def test_injection_loop_gain(loop):
+    assert measure.injection_loop_gain(*injections(np.array([loop]))) == pytest.approx(np.array([loop]))
+
+
+def test_loop_figures(tmp_path):
+    write_loop(tmp_path / "loop_high.txt", 10e6, 10e6)
+    write_loop(tmp_path / "loop_low.txt", 10e6, 40e6)
+    figures = post.loop(tmp_path)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert figures["phase_margin_high_deg"] == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.3)
+    assert figures["crossover_high_mhz"] == pytest.approx(10 * ratio, rel=0.01)
+    assert figures["phase_margin_low_deg"] > figures["phase_margin_high_deg"] + 20
 
 
 @pytest.mark.parametrize("low_pole, high_pole", [(10e6, 40e6), (40e6, 10e6)])

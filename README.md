@@ -81,7 +81,7 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 
 The project needs the sign-off tool `signoff` on PATH, ngspice 45, the SKY130 PDK (sky130A) under $PDK_ROOT, and Python 3 with the packages in requirements.txt. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The main job runs every bench at the typical corner and prints its figures:
+The main job runs every bench at the typical corner, prints its figures and writes the table of rows to build/characterize.md:
 
     make
 
