@@ -3,7 +3,10 @@ HOLIS design failures
 =====================
 
 Each failure met while building HOLIS is kept here with its cause and fix,
-and each limit still missed is kept with every attempt made on it.
+and each limit still missed is kept with every attempt made on it. Every
+figure here comes from the schematic, in a ``signoff sim`` run of the bench
+and corner named beside it, or in ``make crossings`` for the crossing
+corners. No limit is missed at present.
 
 1. Bias tree
 ============
