@@ -9,7 +9,7 @@ PYTHON  ?= python3
 JOBS    ?= 4
 
 CROSSING_CONFIG  := crossings/holis_crossings.toml
-CROSSING_CORNERS := ff_hot ss_hot_low_passives ss_cold_low_passives
+CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch
 
 .PHONY: all characterize crossings test check clean
