@@ -1,4 +1,8 @@
 * HOLIS bias tree, unit loads
+* ============================================================================
+* bias.sp    bias tree currents into unit loads
+* ============================================================================
+
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
 xbias vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias

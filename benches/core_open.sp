@@ -7,7 +7,11 @@
 * Supplies and bias
 * ----------------------------------------------------------------------------
 
-* The core has its own supply source, so core_ua leaves out the bias tree.
+* Include the bias tree here, since a configuration that lists only the core
+* does not supply it. The core has its own supply source, so core_ua leaves
+* out the bias tree.
+.include circuits/holis_bias.spice
+
 vdd    vdd    0      {vdd}
 vcore  vcore  0      {vdd}
 ibias  vdd    ibias  10u
@@ -38,6 +42,28 @@ einn   inn    shift  hold 0 1
 * into g_m1. Keep its size equal to xcc in the core.
 vccref ccref  0      dc 0 ac 1
 xccref ccref  0      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* ----------------------------------------------------------------------------
+* Output device margins
+* ----------------------------------------------------------------------------
+
+* V_DS - V_DSsat of xdrive and xsinko at the ends of the output swing, from
+* the last sweep below. The extracted core renumbers its devices, so these
+* measures find nothing there and read none without voiding the run. The
+* device measures are in the bench's may_fail, and the figures mean
+* something only with --schematic.
+.meas dc drive_vds_049     find @m.xcore.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds]   when v(out)=0.49
+.meas dc drive_vdsat_049   find @m.xcore.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat] when v(out)=0.49
+.meas dc drive_vds_125     find @m.xcore.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds]   when v(out)=1.25
+.meas dc drive_vdsat_125   find @m.xcore.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat] when v(out)=1.25
+.meas dc sink_vds_049      find @m.xcore.xsinko.msky130_fd_pr__nfet_01v8[vds]       when v(out)=0.49
+.meas dc sink_vdsat_049    find @m.xcore.xsinko.msky130_fd_pr__nfet_01v8[vdsat]     when v(out)=0.49
+.meas dc sink_vds_125      find @m.xcore.xsinko.msky130_fd_pr__nfet_01v8[vds]       when v(out)=1.25
+.meas dc sink_vdsat_125    find @m.xcore.xsinko.msky130_fd_pr__nfet_01v8[vdsat]     when v(out)=1.25
+.meas dc drive_margin_049_v param='abs(drive_vds_049) - abs(drive_vdsat_049)'
+.meas dc drive_margin_125_v param='abs(drive_vds_125) - abs(drive_vdsat_125)'
+.meas dc sink_margin_049_v  param='sink_vds_049 - sink_vdsat_049'
+.meas dc sink_margin_125_v  param='sink_vds_125 - sink_vdsat_125'
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -109,6 +135,18 @@ echo "out_125_v = $&out_125_v"
 ac lin 1 0.1 0.1
 let gain_125_db = vdb(out)
 echo "gain_125_db = $&gain_125_db"
+
+* output swing sweep
+* Keep this the last analysis and end with quit. In batch mode ngspice runs
+* one more operating point after the control block, evaluates the measures
+* again, and then reports every param measure as failed.
+let shift_start = 0.47 - $vref_v
+let shift_stop  = 1.27 - $vref_v
+save v(out)
+save @m.xcore.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcore.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xcore.xsinko.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xsinko.msky130_fd_pr__nfet_01v8[vdsat]
+dc vshift $&shift_start $&shift_stop 0.01
+quit
 .endc
 
 .end

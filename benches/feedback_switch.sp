@@ -1,5 +1,4 @@
 * HOLIS feedback network, switch resistance and range overlap
-
 * ============================================================================
 * feedback_switch.sp    switch resistance, range overlap, idle current
 * ============================================================================

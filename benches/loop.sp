@@ -1,4 +1,7 @@
 * HOLIS transimpedance loop gain, Tian probe at the core output, two thirds of full scale
+* ============================================================================
+* loop.sp    transimpedance loop gain by Tian double injection
+* ============================================================================
 
 * ----------------------------------------------------------------------------
 * HOLIS wired as holis_top, loop broken at the core output

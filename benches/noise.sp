@@ -1,4 +1,8 @@
 * HOLIS input noise current, 1 kHz to 1 MHz, 200 kOhm range
+* ============================================================================
+* noise.sp    integrated input noise current, 200 kOhm range
+* ============================================================================
+
 .include benches/fixture.spice
 
 * The source resistance is noiseless, so the figure is the amplifier's own

@@ -1,4 +1,8 @@
 * HOLIS output offset at zero input in both ranges
+* ============================================================================
+* offset.sp    OUT minus VREF at zero input, both ranges
+* ============================================================================
+
 .include benches/fixture.spice
 
 iin     iin         0     dc 0

@@ -1,4 +1,8 @@
 * HOLIS supply power at zero input, bench bias current included
+* ============================================================================
+* power.sp    supply power at zero input
+* ============================================================================
+
 .include benches/fixture.spice
 
 iin     iin         0     dc 0

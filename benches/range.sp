@@ -1,4 +1,8 @@
 * HOLIS range change at 3 uA input, RANGE toggled both ways
+* ============================================================================
+* range.sp    output settling after a range change
+* ============================================================================
+
 .include benches/fixture.spice
 
 iin     iin         0     dc 3u

@@ -1,4 +1,8 @@
 * HOLIS half-scale input step and return in both ranges
+* ============================================================================
+* step.sp    half-scale step response in both ranges
+* ============================================================================
+
 .include benches/fixture.spice
 
 .param range_level = 0

@@ -55,9 +55,13 @@ xdrive out    x       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40  l=1   nf=2 a
 xsinko out    bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=40  l=2   nf=4 ad=11.6 as=11.6 pd=42.32  ps=42.32
 
 * Miller compensation
-* R_z is about three times 1/g_m2, so its zero sits in the left half plane
-* near the output pole and returns phase at the low range's crossover.
-xrz    x      zero    vss         sky130_fd_pr__res_high_po   w=0.69 l=11
+* R_z is about four times 1/g_m2, so its zero sits in the left half plane
+* near the output pole and returns phase at the low range's crossover. It is
+* 13 um rather than 11 um because the drawn core's wiring took 3.2 degrees
+* of the low range's margin at ff_hot.
+* The first terminal of xcc (c0) is the capm top plate, so zero is on capm
+* and out on the metal-3 bottom plate.
+xrz    x      zero    vss         sky130_fd_pr__res_high_po   w=0.69 l=13
 xcc    zero   out                 sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
 .ends holis_core

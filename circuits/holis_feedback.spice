@@ -30,8 +30,10 @@ xrh10   high_tap9  iin        vss sky130_fd_pr__res_high_po w=0.69 l=41.35
 * ----------------------------------------------------------------------------
 * Feedback capacitors
 * ----------------------------------------------------------------------------
-* The bottom plate (c0) goes on the far node, which is driven, to keep its
-* substrate capacitance off the summing node.
+* The first terminal (c0) is the capm top plate, here on the driven far node,
+* and the second is the metal-3 bottom plate, here on iin. The bottom plate's
+* substrate capacitance therefore sits on the summing node with the 3 pF of
+* the sense line.
 
 xch     fh         iin            sky130_fd_pr__cap_mim_m3_1 w=12.10 l=12.10  $ 0.30 pF, tau_F 60 ns
 xcl     fl         iin            sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06  $ 0.90 pF, tau_F 18 ns

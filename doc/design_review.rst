@@ -8,6 +8,10 @@ shown with a failing case worked by hand. The plan was then changed as the
 fix column says, and the last column names the bench and figure that shows
 the fault closed in this project.
 
+A second review read the plan's core layout section once the first cut met
+every row on the schematic. It gave DR-7 to DR-10, which rest on short trial
+runs on scratch copies as well as on reading.
+
 1. Findings
 ===========
 
@@ -65,7 +69,11 @@ following table.
      - Common-source output stage reaching within 0.2 V of either rail,
        folding sinks at V_DSsat of 0.2 V or less.
      - transfer: inl_high_pct, inl_low_pct swept to 1.1 times full scale
-       at every corner
+       at every corner. The same bench prints the headroom of the net
+       core_out to VSS and to VDD at both ends of each range's sweep
+       (core_out_vss and core_out_vdd figures). core_open prints V_DS minus
+       V_DSsat of the output devices xdrive and xsinko at 0.49 V and 1.25 V
+       (drive_margin and sink_margin figures) when run with --schematic.
    * - DR-6
      - ss_cold, 1.62 V, OUT near 0.93 V. Both halves of an lvt
        transmission gate are weak there, so the force switch put a pole of
@@ -76,6 +84,48 @@ following table.
        thirds of full scale.
      - feedback_switch: force_high_max_kohm, force_low_max_kohm at
        ss_cold; loop: phase_margin_high_deg, phase_margin_low_deg
+   * - DR-7
+     - The transfer bench read V_DS and V_DSsat of the core's xdrive and
+       xsinko by device name. Extraction renumbers devices, so those
+       vectors do not exist, a let fails and the run is void at every
+       corner.
+     - Breaks transimpedance_high, transimpedance_low, linearity_high and
+       linearity_low once the core is drawn
+     - No bench of the whole circuit reads a core device by name. The
+       transfer bench reads the core's headroom from the net core_out, and
+       the device margins stay in core_open, run with --schematic.
+     - transfer at every corner on the extracted core. core_open on a copy
+       with xdrive and xsinko renamed still gives all its other figures.
+   * - DR-8
+     - core_open instantiated holis_bias without including it. A
+       configuration that lists only holis_core stops on an unknown
+       subcircuit, and its row reads not measured at every corner.
+     - Blocks sign-off of the core's own configuration
+     - Every bench that the core's configuration runs includes the blocks
+       it instantiates, so core_open includes the bias tree.
+     - The core's own configuration run in full, its row met at every
+       corner
+   * - DR-9
+     - Magic extracts n-well to substrate at about 120 aF per um2. The
+       pair's well with its ring covers 1,100 um2 to 1,300 um2, so tail
+       gains 100 fF to 160 fF against a budget of 25 fF.
+     - The plan's own budget fails. No row is at risk, since the tail pole
+       sits near 1.3 GHz.
+     - Tail is budgeted at 0.2 pF of well capacitance, and the pair's
+       n-well stays on tail for headroom at ss_cold.
+     - make layout-caps on the drawn core: the pair's n-well, on tail,
+       adds 143 fF from tail to VSS, and tail carries 252 fF in all
+       (HOLIS core layout, section 4)
+   * - DR-10
+     - Magic extracts cap_mim_m3_1 with the capm top plate as its first
+       terminal, and LVS does not swap the plates. The feedback block's
+       comment called that terminal the bottom plate, so a core drawn by it
+       would put zero on metal 3 and out on capm and fail LVS.
+     - Risk to LVS of the first drawn core
+     - The first terminal (c0) is stated as the capm top plate. The Miller
+       capacitor's zero net takes capm and out takes metal 3, and the
+       feedback comment now says that iin is on the bottom plate.
+     - LVS of the drawn core, with zero on capm and out on metal 3
    * - S-1
      - Range settling was first estimated at 0.3 us; reworked figures are
        0.37 us at tt and up to 0.65 us at ss_hot.

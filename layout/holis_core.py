@@ -1,0 +1,515 @@
+# ============================================================================
+# holis_core.py    drawn layout of the HOLIS transimpedance core
+# ============================================================================
+
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "res": (66, 13),
+    "capm": (89, 44), "met2_pin": (69, 16), "met2_label": (69, 5),
+}
+
+SD = 0.45          # source/drain strip between fingers
+TRACK = 0.7        # metal 2 track pitch
+STUB = 0.26        # metal 1 stub width
+RZ_LENGTH = 13     # body of R_z, as in the schematic
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("holis_core")
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(layer, x1, y1, x2, y2):
+    shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+# ----------------------------------------------------------------------------
+# Vias and wires
+# ----------------------------------------------------------------------------
+
+def via1(x, y):
+    square("via", x, y, 0.15)
+    square("met1", x, y, 0.32)
+    square("met2", x, y, 0.32)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.2)
+    square("met2", x, y, 0.37)
+    square("met3", x, y, 0.4)
+
+
+def via3(x, y):
+    square("via3", x, y, 0.2)
+    square("met3", x, y, 0.4)
+    square("met4", x, y, 0.4)
+
+
+def track(y, x1, x2):
+    box("met2", x1 - 0.16, y - 0.15, x2 + 0.16, y + 0.15)
+
+
+def riser(x, y1, y2):
+    box("met3", x - 0.2, y1 - 0.2, x + 0.2, y2 + 0.2)
+
+
+def stub(x, y_from, target):
+    y_to, with_via = target
+    box("met1", x - STUB / 2, y_from, x + STUB / 2, y_to)
+    if with_via:
+        via1(x, y_to)
+
+
+def pin(name, x1, y1, x2, y2):
+    box("met2", x1, y1, x2, y2)
+    box("met2_pin", x1, y1, x2, y2)
+    label = db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
+    top.shapes(layout.layer(*LAYERS["met2_label"])).insert(label)
+
+
+# ----------------------------------------------------------------------------
+# Multi-finger MOS
+# ----------------------------------------------------------------------------
+
+def contact_strip(x, y1, y2, metal=None):
+    """Licons over y1..y2; metal 1 over the span metal, or all of it."""
+    box("li", x - 0.085, y1 + 0.06, x + 0.085, y2 - 0.06)
+    y = y1 + 0.14
+    while y + 0.17 <= y2 - 0.14 + 1e-6:
+        square("licon", x, y + 0.085, 0.17)
+        y += 0.34
+    m1, m2 = metal or (y1, y2)
+    y = m1 + 0.14
+    while y + 0.17 <= m2 - 0.14 + 1e-6:
+        square("mcon", x, y + 0.085, 0.17)
+        y += 0.36
+    box("met1", x - STUB / 2, m1 + 0.08, x + STUB / 2, m2 - 0.08)
+
+
+def mos(x0, y0, kind, w, l, gates, columns, gate_side, reach, lvt=False, light=()):
+    """Fingers left to right; reach maps a net to (y, via) for its stubs.
+
+    Columns of the nets in light carry metal 1 only over the last 1.5 um
+    towards their stub, which keeps their coupling to the neighbours low.
+    """
+    pitch = l + SD
+    x1 = x0 + len(gates) * pitch + SD
+    y1 = y0 + w
+    box("diff", x0, y0, x1, y1)
+    box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if lvt:
+        box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+    for index, net in enumerate(gates):
+        left = x0 + SD + index * pitch
+        centre = left + l / 2
+        if gate_side == "top":
+            box("poly", left, y0 - 0.13, left + l, y1 + 0.485)
+            gate_y = y1 + 0.32
+        else:
+            box("poly", left, y0 - 0.485, left + l, y1 + 0.13)
+            gate_y = y0 - 0.32
+        square("licon", centre, gate_y, 0.17)
+        square("npc", centre, gate_y, 0.37)
+        square("li", centre, gate_y, 0.33)
+        square("mcon", centre, gate_y, 0.17)
+        square("met1", centre, gate_y, 0.32)
+        stub(centre, gate_y, reach[net])
+
+    for index, net in enumerate(columns):
+        centre = x0 + SD / 2 + index * pitch
+        metal = None
+        if net in light:
+            metal = (y1 - 1.5, y1) if reach[net][0] > y1 else (y0, y0 + 1.5)
+        contact_strip(centre, y0, y1, metal)
+        if reach.get(net) is not None:
+            start = (y0 + y1) / 2 if metal is None else sum(metal) / 2
+            stub(centre, start, reach[net])
+    return x1
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+def ring(x1, y1, x2, y2, kind):
+    """Tap ring on the centre line x1..x2, y1..y2."""
+    half = 0.145
+    sides = [(x1 - half, y1 - half, x2 + half, y1 + half),
+             (x1 - half, y2 - half, x2 + half, y2 + half),
+             (x1 - half, y1 - half, x1 + half, y2 + half),
+             (x2 - half, y1 - half, x2 + half, y2 + half)]
+    implant = "nsdm" if kind == "n" else "psdm"
+    for sx1, sy1, sx2, sy2 in sides:
+        box("tap", sx1, sy1, sx2, sy2)
+        box(implant, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
+    for width, layer in ((0.17, "li"), (0.4, "met1")):
+        half = width / 2
+        box(layer, x1 - half, y1 - half, x2 + half, y1 + half)
+        box(layer, x1 - half, y2 - half, x2 + half, y2 + half)
+        box(layer, x1 - half, y1 - half, x1 + half, y2 + half)
+        box(layer, x2 - half, y1 - half, x2 + half, y2 + half)
+    for cut, pitch in (("licon", 0.34), ("mcon", 0.36)):
+        for along_y, fixed, start, stop in ((False, y1, x1, x2), (False, y2, x1, x2),
+                                            (True, x1, y1, y2), (True, x2, y1, y2)):
+            count = int((stop - start - 0.6) / pitch)
+            first = snap((start + stop) / 2 - count * pitch / 2)
+            for step in range(count + 1):
+                position = first + step * pitch
+                if along_y:
+                    square(cut, fixed, position, 0.17)
+                else:
+                    square(cut, position, fixed, 0.17)
+    if kind == "n":
+        edge = 0.145 + 0.18
+        box("nwell", x1 - edge, y1 - edge, x2 + edge, y2 + edge)
+
+
+# ----------------------------------------------------------------------------
+# Floorplan
+# ----------------------------------------------------------------------------
+
+RING_X = 4.5                       # left ring centre line of every band
+LEFT_BIAS_P, LEFT_BIAS_PC = 0.5, 1.5
+LEFT_INN, LEFT_INP = 2.5, 3.5
+INSET = 0.745                      # ring centre line to the first diffusion
+BOTTOM = 0.0                       # cell bottom edge
+
+# ----------------------------------------------------------------------------
+# Bottom band: folding sinks, folding cascodes and output sink
+# ----------------------------------------------------------------------------
+
+by1 = BOTTOM + 1.2
+device_y = by1 + 2.4
+bias_n_y, bias_nc_y = device_y - 1.0, device_y - 1.7
+band_top = device_y + 10.0
+# a wider pitch than TRACK keeps the folding nodes and x apart
+fold_p_b, fold_n_b, x_b, mirror_b, out_b = (band_top + 0.7 + 1.0 * k for k in range(5))
+by2 = out_b + 0.7
+
+bottom_reach = {
+    "vss": (by1, False), "bias_n": (bias_n_y, True), "bias_nc": (bias_nc_y, True),
+    "fold_p": (fold_p_b, True), "fold_n": (fold_n_b, True), "x": (x_b, True),
+    "mirror": (mirror_b, True), "out": (out_b, True),
+}
+
+# sinks ABBA, 7.5 um fingers, dummies at both ends
+sink_x0 = RING_X + INSET
+sink_gates = ["vss"] + ["bias_n"] * 8 + ["vss"]
+sink_columns = ["vss", "vss", "fold_p", "vss", "fold_n", "vss", "fold_n", "vss", "fold_p", "vss", "vss"]
+sink_end = mos(sink_x0, device_y, "n", 7.5, 2, sink_gates, sink_columns, "bottom", bottom_reach,
+               light=("fold_p", "fold_n"))
+
+# output sink
+sinko_x0 = sink_end + 1.0
+sinko_end = mos(sinko_x0, device_y, "n", 10, 2, ["bias_n"] * 4,
+                ["vss", "out", "vss", "out", "vss"], "bottom", bottom_reach)
+
+# folding cascodes, same orientation, diffusion break between them, next to
+# the corridor so that x and mirror stay short
+casnp_x0 = sinko_end + 1.0
+casnp_end = mos(casnp_x0, device_y, "n", 10, 2, ["bias_nc"], ["fold_p", "x"], "bottom", bottom_reach)
+casnn_x0 = casnp_end + 1.0
+casnn_end = mos(casnn_x0, device_y, "n", 10, 2, ["bias_nc"], ["fold_n", "mirror"], "bottom", bottom_reach)
+
+# ----------------------------------------------------------------------------
+# Middle band: input pair
+# ----------------------------------------------------------------------------
+
+py1 = by2 + 1.6
+row_low = py1 + 2.4
+inp_low, inn_low = row_low - 1.0, row_low - 1.7
+fold_n_1 = row_low + 10.7
+fold_p_1 = fold_n_1 + 1.0
+fold_p_2 = fold_p_1 + TRACK
+fold_n_2 = fold_p_2 + 1.0
+row_high = fold_n_2 + 0.7
+inn_high, inp_high = row_high + 11.0, row_high + 11.7
+py2 = row_high + 12.4
+
+pair_x0 = RING_X + INSET
+units = "ABBA" * 5
+high_gates, low_gates = ["tail"], ["tail"]
+high_columns, low_columns = ["tail", "tail"], ["tail", "tail"]
+for unit, pattern in zip(units, "BAAB" * 5):
+    high_gates += ["inp" if unit == "A" else "inn"] * 2
+    low_gates += ["inp" if pattern == "A" else "inn"] * 2
+    high_columns += ["fold_p" if unit == "A" else "fold_n", "tail"]
+    low_columns += ["fold_p" if pattern == "A" else "fold_n", "tail"]
+high_gates.append("tail")
+low_gates.append("tail")
+high_columns.append("tail")
+low_columns.append("tail")
+
+high_reach = {"tail": (py2, False), "inn": (inn_high, True), "inp": (inp_high, True),
+              "fold_p": (fold_p_2, True), "fold_n": (fold_n_2, True)}
+low_reach = {"tail": (py1, False), "inp": (inp_low, True), "inn": (inn_low, True),
+             "fold_p": (fold_p_1, True), "fold_n": (fold_n_1, True)}
+pair_end = mos(pair_x0, row_high, "p", 10, 0.5, high_gates, high_columns, "top", high_reach,
+               lvt=True, light=("fold_p", "fold_n", "tail"))
+mos(pair_x0, row_low, "p", 10, 0.5, low_gates, low_columns, "bottom", low_reach,
+    lvt=True, light=("fold_p", "fold_n", "tail"))
+px2 = pair_end + INSET
+ring(RING_X, py1, px2, py2, "n")
+
+# ----------------------------------------------------------------------------
+# Corridor between the bands
+# ----------------------------------------------------------------------------
+
+fold_p_x = px2 + 1.3
+fold_n_x = fold_p_x + 1.5
+mirror_x = fold_n_x + 1.5
+x_x = mirror_x + 1.5
+rz_x = x_x + 1.3
+out_x = rz_x + 1.8
+
+# ----------------------------------------------------------------------------
+# Top band: tail, mirror load with cascodes, output driver
+# ----------------------------------------------------------------------------
+
+ty1 = py2 + 2.2
+tail_y = ty1 + 0.7
+tail_x0 = RING_X + INSET
+tail_dev_y = ty1 + 1.7
+bias_p_y = tail_dev_y + 11.0
+top_reach = {"vdd": (ty1, False), "tail": (tail_y, True), "bias_p": (bias_p_y, True)}
+tail_end = mos(tail_x0, tail_dev_y, "p", 10, 1, ["bias_p"] * 8,
+               ["vdd", "tail", "vdd", "tail", "vdd", "tail", "vdd", "tail", "vdd"], "top", top_reach)
+
+stack_x0 = tail_end + 2.0
+ISLAND_GAP = 0.65                  # keeps the islands' implant apart
+cascode_width = 2 * 1.9 + 2 * 3.35 + 6.25 + 4 * ISLAND_GAP
+mirror_x0 = stack_x0 + (cascode_width - 14.95) / 2
+mirror_dev_y = ty1 + 2.4
+mirror_gate_y = mirror_dev_y - 1.0
+# mirror_c sits between the source tracks, away from x_c
+src_n_lo, src_p_lo, mirror_c, src_n_hi, src_p_hi, x_c = (mirror_dev_y + 6.0 + TRACK * k for k in range(1, 7))
+cascode_y = x_c + 0.7
+bias_pc_y = cascode_y + 6.0
+ty2 = cascode_y + 7.4
+
+mirror_reach = {"vdd": (ty1, False), "mirror": (mirror_gate_y, True),
+                "src_n": (src_n_lo, True), "src_p": (src_p_lo, True)}
+mirror_gates = ["vdd"] + ["mirror"] * 8 + ["vdd"]
+mirror_columns = ["vdd", "vdd", "src_n", "vdd", "src_p", "vdd", "src_p", "vdd", "src_n", "vdd", "vdd"]
+mirror_end = mos(mirror_x0, mirror_dev_y, "p", 6, 1, mirror_gates, mirror_columns, "bottom", mirror_reach, lvt=True)
+
+cascode_reach = {"vdd": (ty2, False), "bias_pc": (bias_pc_y, True),
+                 "src_n": (src_n_hi, True), "src_p": (src_p_hi, True),
+                 "mirror": (mirror_c, True), "x": (x_c, True)}
+islands = [(["vdd"], ["vdd", "vdd"]),
+           (["bias_pc"] * 2, ["src_n", "mirror", "src_n"]),
+           (["bias_pc"] * 4, ["src_p", "x", "src_p", "x", "src_p"]),
+           (["bias_pc"] * 2, ["src_n", "mirror", "src_n"]),
+           (["vdd"], ["vdd", "vdd"])]
+island_x = stack_x0
+for island_gates, island_columns in islands:
+    island_x = mos(island_x, cascode_y, "p", 5, 1, island_gates, island_columns, "top",
+                   cascode_reach) + ISLAND_GAP
+box("lvtn", stack_x0 - 0.18, cascode_y - 0.18, island_x - ISLAND_GAP + 0.18, cascode_y + 5.18)
+
+# source joins and the mirror gate return
+src_n_join = mirror_x0 - 0.5
+src_p_join = mirror_end + 0.5
+mirror_join = mirror_x0 - 1.2
+box("met1", src_n_join - STUB / 2, src_n_lo, src_n_join + STUB / 2, src_n_hi)
+via1(src_n_join, src_n_lo)
+via1(src_n_join, src_n_hi)
+box("met1", src_p_join - STUB / 2, src_p_lo, src_p_join + STUB / 2, src_p_hi)
+via1(src_p_join, src_p_lo)
+via1(src_p_join, src_p_hi)
+box("met1", mirror_join - STUB / 2, mirror_gate_y, mirror_join + STUB / 2, mirror_c)
+via1(mirror_join, mirror_gate_y)
+via1(mirror_join, mirror_c)
+
+# output driver, gates on the x track of the cascodes
+drive_x0 = island_x + 1.0
+drive_y = x_c - 11.0
+drive_out_y = drive_y - 1.0
+drive_reach = {"vdd": (ty1, False), "x": (x_c, True), "out": (drive_out_y, True)}
+drive_end = mos(drive_x0, drive_y, "p", 10, 1, ["x"] * 4, ["vdd", "out", "vdd", "out", "vdd"],
+                "top", drive_reach, lvt=True)
+
+# ----------------------------------------------------------------------------
+# Rings of the outer bands
+# ----------------------------------------------------------------------------
+
+edge_x2 = max(casnn_end + INSET, x_x + 1.0)
+ring(RING_X, by1, edge_x2, by2, "p")
+ring(RING_X, ty1, max(drive_end + INSET, x_x + 1.0), ty2, "n")
+
+# ----------------------------------------------------------------------------
+# Tracks
+# ----------------------------------------------------------------------------
+
+# bottom band
+first_sink = sink_x0 + SD / 2
+track(bias_n_y, LEFT_INP, sinko_end)
+track(bias_nc_y, LEFT_INN, casnn_end)
+track(fold_p_b, first_sink, fold_p_x)
+track(fold_n_b, first_sink, fold_n_x)
+track(x_b, casnp_x0, x_x)
+track(mirror_b, casnn_x0, mirror_x)
+
+# pair
+track(inp_low, LEFT_INP, pair_end)
+track(inn_low, LEFT_INN, pair_end)
+track(inn_high, LEFT_INN, pair_end)
+track(inp_high, LEFT_INP, pair_end)
+track(fold_n_1, pair_x0, fold_n_x)
+track(fold_p_1, pair_x0, fold_p_x)
+track(fold_p_2, pair_x0, fold_p_x)
+track(fold_n_2, pair_x0, fold_n_x)
+
+# top band
+track(tail_y, tail_x0, tail_end)
+track(bias_p_y, LEFT_BIAS_P, tail_end)
+track(bias_pc_y, LEFT_BIAS_PC, island_x)
+track(mirror_gate_y, mirror_join, mirror_x)
+track(src_n_lo, src_n_join, mirror_end)
+track(src_p_lo, mirror_x0, src_p_join)
+track(src_n_hi, src_n_join, island_x)
+track(src_p_hi, stack_x0, src_p_join)
+track(mirror_c, mirror_join, island_x)
+track(drive_out_y, drive_x0, out_x)
+
+# ----------------------------------------------------------------------------
+# Miller capacitor and zero resistor
+# ----------------------------------------------------------------------------
+
+# The top plate (capm, first terminal of the kit's model) is zero, and the
+# metal 3 bottom plate is out, so its substrate load sits on a driven node.
+# The plate runs 1.5 um past capm to the out riser, because other metal 3
+# within 1.34 um of capm is an error in Magic's rules.
+cap_x0 = out_x - 0.2
+cap_y0 = py1 + 2.0
+box("met3", cap_x0, cap_y0, cap_x0 + 24.1, cap_y0 + 22.4)
+capm_x0, capm_y0 = cap_x0 + 1.9, cap_y0 + 0.2
+box("capm", capm_x0, capm_y0, capm_x0 + 22.0, capm_y0 + 22.0)
+box("met4", capm_x0 + 0.195, capm_y0 + 0.195, capm_x0 + 22.0 - 0.195, capm_y0 + 22.0 - 0.195)
+for row in range(54):
+    for column in range(54):
+        square("via3", capm_x0 + 0.4 + column * 0.4, capm_y0 + 0.4 + row * 0.4, 0.2)
+
+# R_z, vertical in the corridor, x at the top head and zero at the bottom head
+rz_y = (py1 + py2) / 2
+body = RZ_LENGTH / 2
+box("poly", rz_x - 0.345, rz_y - body - 2.08, rz_x + 0.345, rz_y + body + 2.08)
+box("res", rz_x - 0.345, rz_y - body, rz_x + 0.345, rz_y + body)
+box("rpm", rz_x - 0.635, rz_y - body - 2.28, rz_x + 0.635, rz_y + body + 2.28)
+box("npc", rz_x - 0.44, rz_y - body - 2.175, rz_x + 0.44, rz_y + body + 2.175)
+box("psdm", rz_x - 1.12, rz_y - body - 2.855, rz_x + 1.12, rz_y + body + 2.855)
+for sign in (1, -1):
+    head = rz_y + sign * (body + 1.0)
+    box("licon", rz_x - 0.095, head - 1.0, rz_x + 0.095, head + 1.0)
+    box("li", rz_x - 0.345, head - 1.08, rz_x + 0.345, head + 1.08)
+    for row in range(6):
+        y = head - 0.9 + row * 0.36
+        square("mcon", rz_x - 0.18, y, 0.17)
+        square("mcon", rz_x + 0.18, y, 0.17)
+    box("met1", rz_x - 0.295, head - 1.055, rz_x + 0.295, head + 1.05)
+rz_top = rz_y + body + 1.0
+rz_bottom = rz_y - body - 1.0
+via1(rz_x, rz_top)
+box("met2", x_x, rz_top - 0.16, rz_x, rz_top + 0.16)
+via2(x_x, rz_top)
+via1(rz_x, rz_bottom)
+via2(rz_x, rz_bottom)
+via3(rz_x, rz_bottom)
+square("met3", rz_x, rz_bottom, 0.5)
+box("met4", rz_x - 0.2, rz_bottom - 0.2, capm_x0 + 1.0, rz_bottom + 0.2)
+
+# ----------------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------------
+
+# inputs
+riser(LEFT_INP, inp_low, inp_high)
+via2(LEFT_INP, inp_low)
+via2(LEFT_INP, inp_high)
+riser(LEFT_INN, inn_low, inn_high)
+via2(LEFT_INN, inn_low)
+via2(LEFT_INN, inn_high)
+
+# folding nodes
+riser(fold_p_x, fold_p_b, fold_p_2)
+for y in (fold_p_b, fold_p_1, fold_p_2):
+    via2(fold_p_x, y)
+riser(fold_n_x, fold_n_b, fold_n_2)
+for y in (fold_n_b, fold_n_1, fold_n_2):
+    via2(fold_n_x, y)
+
+# mirror and x between the outer bands, x on to R_z
+riser(mirror_x, mirror_b, mirror_gate_y)
+via2(mirror_x, mirror_b)
+via2(mirror_x, mirror_gate_y)
+track(x_c, stack_x0 + 1.9 + 3.35 + 2 * ISLAND_GAP, x_x)
+riser(x_x, x_b, x_c)
+via2(x_x, x_b)
+via2(x_x, x_c)
+
+# out, on the bottom plate
+riser(out_x, drive_out_y, out_b)
+via2(out_x, drive_out_y)
+via2(out_x, out_b)
+
+# bias lines to the bottom edge
+riser(LEFT_BIAS_P, BOTTOM + 0.3, bias_p_y)
+via2(LEFT_BIAS_P, bias_p_y)
+riser(LEFT_BIAS_PC, BOTTOM + 0.3, bias_pc_y)
+via2(LEFT_BIAS_PC, bias_pc_y)
+riser(LEFT_INN, BOTTOM + 0.3, bias_nc_y)
+via2(LEFT_INN, bias_nc_y)
+riser(LEFT_INP, BOTTOM + 0.3, bias_n_y)
+via2(LEFT_INP, bias_n_y)
+
+# tail from the top band down to the pair ring
+for column in (1, 3, 5, 7):
+    x = tail_x0 + SD / 2 + column * 1.45
+    box("met2", x - 0.16, py2, x + 0.16, tail_y)
+    via1(x, py2)
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+cell_right = cap_x0 + 25.1
+cell_top = ty2 + 1.2
+for name, x in (("bias_p", LEFT_BIAS_P), ("bias_pc", LEFT_BIAS_PC),
+                ("bias_nc", LEFT_INN), ("bias_n", LEFT_INP)):
+    via2(x, BOTTOM + 0.3)
+    pin(name, x - 0.2, BOTTOM, x + 0.2, BOTTOM + 0.5)
+via1(RING_X + 10.0, by1)
+pin("vss", RING_X + 9.84, BOTTOM, RING_X + 10.16, by1)
+via1(RING_X + 10.0, ty2)
+pin("vdd", RING_X + 9.84, ty2, RING_X + 10.16, cell_top)
+pin_y = (fold_p_1 + fold_p_2) / 2
+for name, x in (("inp", LEFT_INP), ("inn", LEFT_INN)):
+    y = pin_y + (0.5 if name == "inp" else -0.5)
+    via2(x, y)
+    pin(name, 0.0, y - 0.16, x, y + 0.16)
+track(out_b, sinko_x0, cell_right)
+pin("out", cell_right - 0.5, out_b - 0.15, cell_right, out_b + 0.15)
+
+os.makedirs(os.path.dirname(sys.argv[1]) or ".", exist_ok=True)
+layout.write(sys.argv[1])

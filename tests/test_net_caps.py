@@ -1,0 +1,63 @@
+# ============================================================================
+# test_net_caps.py    known-answer tests of the wiring capacitance sums
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+
+import net_caps  # noqa: E402
+from net_caps import NetlistError  # noqa: E402
+
+NETLIST = """\
+* two wiring capacitors and a device
+.subckt holis_core vdd vss inp inn out
+X0 fold_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5
+Cw0 inp tail 3e-15
+Cw1 inn tail 1.2e-14
+C2 inp out 4f
+.ends
+"""
+
+
+def test_sums_each_net_in_femtofarads():
+    totals = net_caps.net_totals(NETLIST.splitlines())
+    assert totals["inp"] == pytest.approx(7.0)
+    assert totals["inn"] == pytest.approx(12.0)
+    assert totals["tail"] == pytest.approx(15.0)
+    assert totals["out"] == pytest.approx(4.0)
+    assert "fold_n" not in totals
+
+
+def test_matching_is_the_same_in_both_orders():
+    totals = {"inp": 7.0, "inn": 12.0}
+    assert net_caps.mismatch(totals, "inp", "inn") == pytest.approx(5.0)
+    assert net_caps.mismatch(totals, "inn", "inp") == pytest.approx(5.0)
+
+
+def test_report_marks_a_net_over_its_budget():
+    rows = {row[0]: row for row in net_caps.report({"inp": 10.5, "inn": 9.5, "out": 29.0})}
+    assert rows["inp"][3] == "over"
+    assert rows["inn"][3] == "within"
+    assert rows["out"][3] == "within"
+    assert rows["inp - inn"][2] == pytest.approx(1.0)
+    assert rows["x"][2] == 0.0
+
+
+@pytest.mark.parametrize("line", ["Cw0 inp tail", "Cw0 inp tail 3e-15x", "Cw0 inp tail -3e-15"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(NetlistError):
+        net_caps.net_totals([line])
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(NetlistError):
+        net_caps.net_totals(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        net_caps.main(tmp_path / "missing.spice")

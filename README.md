@@ -39,31 +39,33 @@ The pins of holis_top are listed in the following table in subcircuit order.
 
 ## 2. Results
 
-Every figure below comes from the schematic, with junction areas and estimated wire loads, in the run `signoff run signoff/holis.toml` (build/signoff/holis/spec/table.md and values.csv). The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high resistors and capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low). The core is not drawn yet, so the rows that the specification holds on the extracted core are met on the schematic only. The results are listed in the following table.
+Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-12-25 (build/signoff/holis/spec/table.md and values.csv). In that run holis_core is simulated as its extracted layout (Magic, capacitance only) and the feedback network, bias tree and buffer as their schematics, with estimated top-level wire loads in circuits/holis_top.spice. The view column says which netlist each row rests on. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high resistors and capacitors), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low). The results are listed in the following table. Offset is the mean minus and plus 3 sigma of 30 fixed-seed samples, and the worse end is given.
 
-| Row                  | Limit              | tt         | Worst corner          |
-|----------------------|--------------------|------------|-----------------------|
-| noise_input          | at most 1.0 nA     | 0.383 nA   | 0.416 nA at ss_hot    |
-| noise_input_stretch  | at most 0.6 nA     | 0.383 nA   | 0.416 nA at ss_hot    |
-| bandwidth_high       | at least 1 MHz     | 3.38 MHz   | 2.45 MHz at ss_hot    |
-| bandwidth_low        | at least 5 MHz     | 9.35 MHz   | 6.61 MHz at ss_hot    |
-| overshoot_high       | at most 10 %       | 0.17 %     | 0.98 % at ff_cold     |
-| overshoot_low        | at most 10 %       | 0.50 %     | 1.46 % at ff_cold     |
-| offset_high          | within 10 mV, 3 sigma | -4.71 mV to 3.99 mV (30 samples) | tt only |
-| offset_low           | within 10 mV, 3 sigma | -4.68 mV to 3.97 mV (30 samples) | tt only |
-| transimpedance_high  | 198 to 202 kOhm    | 200.01 kOhm | tt only              |
-| transimpedance_low   | 19.8 to 20.2 kOhm  | 20.000 kOhm | tt only              |
-| linearity_high       | at most 0.1 % FS   | 0.0006 %   | 0.0016 % at ss_hot    |
-| linearity_low        | at most 0.1 % FS   | 0.0007 %   | 0.0014 % at ss_hot    |
-| range_settling       | at most 2 us       | 0.195 us   | 0.304 us at ss_hot    |
-| loop_margin_high     | at least 50 deg    | 78.2 deg   | 74.4 deg at ff_cold   |
-| loop_margin_low      | at least 50 deg    | 75.8 deg   | 70.2 deg at ff_cold   |
-| buffer_margin        | at least 55 deg    | 79.4 deg   | 64.6 deg at ss_cold   |
-| power                | at most 1.2 mW     | 0.959 mW   | tt only               |
-| model_bandwidth_high | at most 10 %       | not built  |                       |
-| model_bandwidth_low  | at most 10 %       | not built  |                       |
+| Row                  | Limit             | View           | tt        | ss_hot    | ss_cold   | ff_cold   | ff_hot    |
+|----------------------|-------------------|----------------|-----------|-----------|-----------|-----------|-----------|
+| noise_input          | at most 1.0 nA    | extracted core | 0.382     | 0.416     | 0.329     | 0.363     | 0.461     |
+| noise_input_stretch  | at most 0.6 nA    | extracted core | 0.382     | 0.416     | 0.329     | 0.363     | 0.461     |
+| bandwidth_high       | at least 1 MHz    | extracted core | 3.37      | 2.44      | 2.61      | 4.72      | 4.52      |
+| bandwidth_low        | at least 5 MHz    | extracted core | 9.17      | 6.51      | 7.13      | 13.2      | 13.4      |
+| overshoot_high       | at most 10 %      | extracted core | 0.31      | 0.03      | 0.01      | 1.24      | 3.69      |
+| overshoot_low        | at most 10 %      | extracted core | 0.72      | 0.26      | 0.14      | 1.70      | 3.83      |
+| offset_high          | within 10 mV      | extracted core | -5.85     | -6.14     | -6.21     | -5.69     | -6.68     |
+| offset_low           | within 10 mV      | extracted core | -5.80     | -6.11     | -6.15     | -5.66     | -6.65     |
+| transimpedance_high  | 198 to 202 kOhm   | extracted core | 200.01    | tt only   |           |           |           |
+| transimpedance_low   | 19.8 to 20.2 kOhm | extracted core | 20.000    | tt only   |           |           |           |
+| linearity_high       | at most 0.1 % FS  | extracted core | 0.0006    | 0.0016    | 0.0013    | 0.0005    | 0.0018    |
+| linearity_low        | at most 0.1 % FS  | extracted core | 0.0007    | 0.0014    | 0.0013    | 0.0006    | 0.0043    |
+| range_settling       | at most 2 us      | extracted core | 0.190     | 0.294     | 0.297     | 0.205     | 0.256     |
+| loop_margin_high     | at least 50 deg   | extracted core | 80.1      | 81.7      | 87.7      | 75.9      | 65.4      |
+| loop_margin_low      | at least 50 deg   | extracted core | 77.3      | 77.7      | 72.6      | 72.3      | 54.7      |
+| buffer_margin        | at least 55 deg   | schematic      | 79.4      | 89.7      | 64.6      | 70.4      | 71.6      |
+| power (mW)           | at most 1.2 mW    | extracted core | 0.958     | tt only   |           |           |           |
+| model_bandwidth_high | at most 10 %      | model          | not built |           |           |           |           |
+| model_bandwidth_low  | at most 10 %      | model          | not built |           |           |           |           |
 
-The feedback resistor makes 0.29 nA of the 0.38 nA input noise at tt, which shows that the kit's resistor is noisy in .noise (noise bench, figure resistor_na). The sense node sits 0.09 mV (200 kOhm range) and 0.12 mV (20 kOhm range) below VREF at full scale at tt (transfer bench, iin_error figures). The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
+The units are those of the limit column. The tool's status column reads "met on the schematic" for every row, because three of the four blocks have no layout yet. The feedback resistor makes 0.29 nA of the 0.38 nA input noise at tt (noise bench, figure resistor_na). The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
+
+The core has its own configuration, signoff/holis_core.toml, which holds the drawn core alone at the five corners. It ended SIGNOFF PASS on 2026-12-25 with zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, its planted layout fault caught, and its open-loop gain row (at least 70 dB) met from 75.8 dB at ff_hot to 94.4 dB at ff_cold. The layout, its matching and its extracted capacitance against the plan's budget are described in HOLIS core layout, in doc/.
 
 ## 3. Blocks
 
@@ -71,7 +73,7 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 
 | Block          | File                          | Contents | Current |
 |----------------|-------------------------------|----------|---------|
-| holis_core     | circuits/holis_core.spice     | pfet_01v8_lvt pair of 200 um2 per side, folded cascode, lvt common-source output stage, Miller capacitor with zero-nulling resistor | 259 uA |
+| holis_core     | circuits/holis_core.spice, layout/holis_core.py | pfet_01v8_lvt pair of 200 um2 per side, folded cascode, lvt common-source output stage, Miller capacitor with zero-nulling resistor, drawn in 80.3 um by 73.6 um | 258 uA |
 | holis_feedback | circuits/holis_feedback.spice | 200 kOhm and 20 kOhm res_high_po, 0.3 pF and 0.9 pF cap_mim_m3_1, four lvt transmission gates, make-before-break decoder | under 5 uA static |
 | holis_buffer   | circuits/holis_buffer.spice   | nfet_03v3_nvt pair of 180 um2 per side, folded cascode, lvt common-source output stage | 224 uA |
 | holis_bias     | circuits/holis_bias.spice     | cascode bias tree from IBIAS | 40 uA plus IBIAS |
@@ -79,18 +81,24 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 
 ## 4. Building and testing
 
-The project needs the sign-off tool `signoff` on PATH, ngspice 45, the SKY130 PDK (sky130A) under $PDK_ROOT, and Python 3 with the packages in requirements.txt. Only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the sign-off tool `signoff` on PATH, ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A) under $PDK_ROOT, and Python 3 with the packages in requirements.txt. `signoff` is the project's sign-off, and only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
-The main job runs every bench at the typical corner, prints its figures and writes the table of rows to build/characterize.md:
+The core's layout is drawn by layout/holis_core.py, a klayout.db script, into build/gds/holis_core.gds. The Python that runs it is $PYTHON_EXE when that is set, or python3. The GDS is never committed. The main job builds it and then runs every bench at the typical corner, prints its figures and writes the table of rows to build/characterize.md:
 
     make
 
-The tests are the measurement unit tests followed by `signoff run` on each configuration in signoff/:
+The other targets are listed in the following table.
 
-    make check
+| Target            | Does |
+|-------------------|------|
+| `make gds`        | draws build/gds/holis_core.gds from layout/holis_core.py |
+| `make check`      | the unit tests, then `signoff run` on signoff/holis.toml and signoff/holis_core.toml |
+| `make layout-caps`| extracts the core and prints each net's wiring capacitance against the plan's budget |
+| `make layout-png` | writes doc/holis_core_layout.png from the GDS (the committed picture is generated by it) |
+| `make crossings`  | every bench at the crossing corners, outside CI |
 
-CI runs `.ci/run`, which installs the Python packages and runs `make check`. A whole run took about one minute on 8 cores. `make crossings` runs every bench at the crossing corners outside CI.
+CI runs `.ci/run`, which installs the Python packages, builds the GDS and runs `make check`. CI_TIME
 
 ## 5. Open items
 
-Every row or part not yet met is listed in signoff/pending, which CI prints. They are the Verilog-A model and its two agreement rows, the drawn and extracted core, the three planted faults and the datasheet with the pole budget.
+Every row or part not yet met is listed in signoff/pending, which CI prints. They are the Verilog-A model with its two agreement rows, the planted C_low fault that waits for the model, and the datasheet with the pole budget.
