@@ -73,6 +73,13 @@ def riser(x, y1, y2):
     box("met3", x - 0.2, y1 - 0.2, x + 0.2, y2 + 0.2)
 
 
+def tapped_riser(x, *taps):
+    """A metal-3 riser through every tap, with a via2 down at each."""
+    riser(x, min(taps), max(taps))
+    for y in taps:
+        via2(x, y)
+
+
 def stub(x, y_from, target):
     y_to, with_via = target
     box("met1", x - STUB / 2, y_from, x + STUB / 2, y_to)
@@ -444,44 +451,26 @@ box("met4", rz_x - 0.2, rz_bottom - 0.2, capm_x0 + 1.0, rz_bottom + 0.2)
 # ----------------------------------------------------------------------------
 
 # inputs
-riser(LEFT_INP, inp_low, inp_high)
-via2(LEFT_INP, inp_low)
-via2(LEFT_INP, inp_high)
-riser(LEFT_INN, inn_low, inn_high)
-via2(LEFT_INN, inn_low)
-via2(LEFT_INN, inn_high)
+tapped_riser(LEFT_INP, inp_low, inp_high)
+tapped_riser(LEFT_INN, inn_low, inn_high)
 
 # folding nodes
-riser(fold_p_x, fold_p_b, fold_p_2)
-for y in (fold_p_b, fold_p_1, fold_p_2):
-    via2(fold_p_x, y)
-riser(fold_n_x, fold_n_b, fold_n_2)
-for y in (fold_n_b, fold_n_1, fold_n_2):
-    via2(fold_n_x, y)
+tapped_riser(fold_p_x, fold_p_b, fold_p_1, fold_p_2)
+tapped_riser(fold_n_x, fold_n_b, fold_n_1, fold_n_2)
 
 # mirror and x between the outer bands, x on to R_z
-riser(mirror_x, mirror_b, mirror_gate_y)
-via2(mirror_x, mirror_b)
-via2(mirror_x, mirror_gate_y)
+tapped_riser(mirror_x, mirror_b, mirror_gate_y)
 track(x_c, stack_x0 + 1.9 + 3.35 + 2 * ISLAND_GAP, x_x)
-riser(x_x, x_b, x_c)
-via2(x_x, x_b)
-via2(x_x, x_c)
+tapped_riser(x_x, x_b, x_c)
 
 # out, on the bottom plate
-riser(out_x, drive_out_y, out_b)
-via2(out_x, drive_out_y)
-via2(out_x, out_b)
+tapped_riser(out_x, drive_out_y, out_b)
 
 # bias lines to the bottom edge
-riser(LEFT_BIAS_P, BOTTOM + 0.3, bias_p_y)
-via2(LEFT_BIAS_P, bias_p_y)
-riser(LEFT_BIAS_PC, BOTTOM + 0.3, bias_pc_y)
-via2(LEFT_BIAS_PC, bias_pc_y)
-riser(LEFT_INN, BOTTOM + 0.3, bias_nc_y)
-via2(LEFT_INN, bias_nc_y)
-riser(LEFT_INP, BOTTOM + 0.3, bias_n_y)
-via2(LEFT_INP, bias_n_y)
+tapped_riser(LEFT_BIAS_P, BOTTOM + 0.3, bias_p_y)
+tapped_riser(LEFT_BIAS_PC, BOTTOM + 0.3, bias_pc_y)
+tapped_riser(LEFT_INN, BOTTOM + 0.3, bias_nc_y)
+tapped_riser(LEFT_INP, BOTTOM + 0.3, bias_n_y)
 
 # tail from the top band down to the pair ring
 for column in (1, 3, 5, 7):
@@ -497,7 +486,6 @@ cell_right = cap_x0 + 25.1
 cell_top = ty2 + 1.2
 for name, x in (("bias_p", LEFT_BIAS_P), ("bias_pc", LEFT_BIAS_PC),
                 ("bias_nc", LEFT_INN), ("bias_n", LEFT_INP)):
-    via2(x, BOTTOM + 0.3)
     pin(name, x - 0.2, BOTTOM, x + 0.2, BOTTOM + 0.5)
 via1(RING_X + 10.0, by1)
 pin("vss", RING_X + 9.84, BOTTOM, RING_X + 10.16, by1)
