@@ -3,7 +3,7 @@
 # ============================================================================
 
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
-BENCHES := transfer ac step noise offset range loop buffer_loop power bias core_open feedback_switch
+BENCHES := transfer ac step noise offset range loop buffer_loop power model bias core_open feedback_switch
 CORNER  ?= tt
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -13,9 +13,9 @@ CROSSING_CONFIG  := crossings/holis_crossings.toml
 CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch
 
-.PHONY: all gds layout-png layout-caps characterize crossings test check clean
+.PHONY: all gds model layout-png layout-caps characterize plots records crossings test check clean
 
-all: gds characterize
+all: gds model characterize
 
 # ----------------------------------------------------------------------------
 # Layout
@@ -35,11 +35,20 @@ layout-caps: build/gds/holis_core.gds
 	$(PYTHON) layout/net_caps.py build/extracted/holis_core.spice
 
 # ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+model: build/holis.osdi
+
+build/holis.osdi: model/holis.va
+	@mkdir -p build
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # Typical-corner characterization
 # ----------------------------------------------------------------------------
 # Each bench prints its figures, and the row tables of the runs are joined
 # into build/characterize.md.
-characterize: gds
+characterize: gds model
 	@rm -rf build/characterize && mkdir -p build/characterize
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/holis.toml $$bench --corner $(CORNER) --out build/characterize/$$bench \
@@ -51,12 +60,38 @@ characterize: gds
 	@cat build/characterize.md
 
 # ----------------------------------------------------------------------------
+# Datasheet curves
+# ----------------------------------------------------------------------------
+# The pictures in doc/ are committed, so this target is run by hand after a
+# change. Each run uses one core (-j 1) to leave the rest of the machine free.
+plots: gds model
+	@rm -rf build/plots && mkdir -p build/plots
+	@for bench in ac noise step range offset; do \
+	  signoff sim signoff/holis.toml $$bench --corner tt -j 1 --out build/plots/$$bench \
+	    > build/plots/$$bench.log 2>&1; \
+	  head -1 build/plots/$$bench.log; \
+	done
+	$(PYTHON) doc/plots.py build/plots doc
+
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# doc/records.rst and doc/noise_spectrum.png are committed, so this target is
+# run by hand after a change to the model or its fit. The records read the
+# card of this fit run alone, and records.py fails when the run leaves none.
+records: gds model
+	@rm -rf build/records && mkdir -p build/records
+	@signoff sim signoff/holis.toml model --corner tt -j 1 --out build/records/fit \
+	  > build/records/fit.log 2>&1; head -1 build/records/fit.log
+	$(PYTHON) records/records.py build/records doc
+
+# ----------------------------------------------------------------------------
 # Crossing corners, outside CI
 # ----------------------------------------------------------------------------
 # Each run gets its own folder, so runs of one bench can go in parallel. The
 # transimpedance rows hold at tt alone and read as missed here, so a run fails
 # this target only when it prints no figures.
-crossings: gds
+crossings: gds model
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
 	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --out build/signoff/crossing.$$0.$$1 \
@@ -71,7 +106,7 @@ crossings: gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test gds
+check: test gds model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

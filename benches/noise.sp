@@ -12,7 +12,11 @@ rsource iin         vref  10meg noisy=0
 vrange  range_drive 0     dc 0
 
 .control
+set wr_vecnames
+set wr_singlescale
 noise v(out) iin dec 40 1k 1meg 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 .endc

@@ -7,8 +7,9 @@ and each limit still missed is kept with every attempt made on it. The
 figures of sections 1 to 3 come from the schematic, in a ``signoff sim`` run
 of the bench and corner named beside it, or in ``make crossings`` for the
 crossing corners. Those of section 4 come from the extracted core, with the
-other blocks on the schematic, in the runs named there. No limit is missed
-at present.
+other blocks on the schematic, in the runs named there, and those of
+section 5 from the Verilog-A model beside the same transistors in the model
+bench. No limit is missed at present.
 
 1. Bias tree
 ============
@@ -158,3 +159,54 @@ The open-loop gain row of signoff/holis_core.toml was first written at
 At 70 dB the sense node moves less than 0.2 mV over the 0.6 V output
 swing, under a third of the 0.1 % linearity limit, and the row is met at
 the five corners (75.8 dB at ff_hot, 93.0 dB at tt).
+
+5. Model
+========
+
+5.1 Low-range bandwidth of the first fit
+----------------------------------------
+
+The first model fitted the buffer as two poles, A / (1 + b1 s + b2 s^2),
+from the band above 1 MHz where its gain stayed above one half, with each
+sample weighed by its frequency. ``signoff sim signoff/holis.toml model
+--corner tt`` then read 3.46 MHz against 3.37 MHz in the 200 kOhm range
+(2.8 %) and 11.07 MHz against 9.17 MHz in the 20 kOhm range (20.8 %,
+against the 10 % limit). Both ranges' transistor responses fell below the
+model's like one extra pole near 18 MHz. The cause was the buffer: its
+unity-gain response falls 1 dB by 10 MHz and then flattens (a pole near
+16 MHz with a zero near 24 MHz, as the zero-nulling resistor and the
+folded mirror leave it), and the weighting had fitted only the resonance
+near 100 MHz. A fit of b2 alone per decade gave a negative b2. The buffer
+is now fitted as A (1 + a1 s) / (1 + b1 s + b2 s^2) from 1 MHz to 40 MHz,
+with every decade weighed the same, and the same run read 0.43 % and 2.9 %.
+
+5.2 Fits that failed at the corners
+-----------------------------------
+
+Three fits stopped on their own checks before the model bench met its rows
+at the five corners:
+
+1. The node capacitance of each feedback branch was first split from the
+   capacitance at CO with CO driven, where the branch node follows CO
+   within 0.5 % and the split is the small difference of two large
+   currents. It read -92 fF at tt. The node is now read with IIN driven,
+   where R_F || C_F and the node's own load form a divider near ground.
+2. The sense switch was first read as the resistance into SENSE less the
+   force switch in parallel with R_F. At ss_cold it came out at -4.2 kOhm,
+   because the force switch carries the input current and its resistance
+   seen from the branch node (about 3.5 kOhm) is not the 14.6 kOhm seen from
+   CO. It is now the drop across the sense switch itself.
+3. At ff_hot the buffer's zero lies in the right half plane (a1 of
+   -1.4 ns), which the fit first refused. Only the two poles must now be
+   stable.
+
+5.3 Offset of the model's buffer
+--------------------------------
+
+The first records on the model (``make records``) read OUT 25 uV above
+VREF at zero input in both ranges, which put a 12 % error on the 10 nA
+segment of the 20 kOhm range in the coulomb-counting record. The buffer's
+fitted gain of 1.00007, taken at half scale, was applied to the whole SENSE
+voltage, so 0.5 V of VREF became 35 uV of offset. The gain now acts on
+SENSE above VREF, and OUT sits 10 uV below VREF, the input error that the
+finite loop gain leaves.

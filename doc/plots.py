@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+# ============================================================================
+# plots.py    datasheet curves from the typical-corner benches
+# ============================================================================
+
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import post  # noqa: E402
+from measure import MeasureError, bandwidth_3db, read_table  # noqa: E402
+
+CONFIG      = "signoff/holis.toml"
+CORNER      = "tt"
+SAMPLES     = 30
+FIGURE_SIZE = (6.0, 3.5)
+DPI         = 100
+RANGES      = (("high", "200 kΩ range"), ("low", "20 kΩ range"))
+COLOURS     = {"high": "tab:blue", "low": "tab:orange"}
+OFFSET_BIN  = 0.5
+
+
+def run_command(bench):
+    return f"signoff sim {CONFIG} {bench} --corner {CORNER}"
+
+
+def run_folder(runs, bench):
+    folder = Path(runs) / bench / "spec" / bench / CORNER
+    if not folder.is_dir():
+        raise MeasureError(f"{folder}: no run folder, run `{run_command(bench)} --out {Path(runs) / bench}`")
+    return folder
+
+
+# ----------------------------------------------------------------------------
+# Offset samples
+# ----------------------------------------------------------------------------
+
+def spread(values):
+    """Mean and sample standard deviation, as the sign-off statistic takes them."""
+    values = np.asarray(values, float)
+    if len(values) < 2:
+        raise MeasureError("fewer than two samples")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def printed_value(path, name):
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    matches = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", path.read_text(), re.MULTILINE)
+    if len(matches) != 1:
+        raise MeasureError(f"{path}: {name} printed {len(matches)} times, expected once")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise MeasureError(f"{path}: {name} = {matches[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return value
+
+
+def judged_bounds(path, row):
+    """Sample count and the mean -/+ 3 sigma pair of one row of values.csv."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        entries = [entry for entry in csv.DictReader(handle) if entry.get("row") == row]
+    if len(entries) != 2:
+        raise MeasureError(f"{path}: {len(entries)} values of {row}, expected the two ends of 3 sigma")
+    counts = set()
+    for entry in entries:
+        found = re.search(r"of (\d+) samples", entry.get("where") or "")
+        if not found:
+            raise MeasureError(f"{path}: {row} gives no sample count")
+        counts.add(int(found.group(1)))
+    try:
+        bounds = sorted(float(entry["value"]) for entry in entries)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{path}: {row} value is not a number") from None
+    if len(counts) != 1:
+        raise MeasureError(f"{path}: {row} gives two sample counts")
+    return counts.pop(), bounds
+
+
+def offset_samples(runs):
+    """Offset in mV of every mismatch sample at the typical corner, for each range."""
+    base = Path(runs) / "offset" / "spec"
+    folders = sorted(base.glob(f"offset/{CORNER}_sample_*"))
+    if len(folders) != SAMPLES:
+        raise MeasureError(f"{base / 'offset'}: {len(folders)} sample runs at {CORNER}, expected {SAMPLES}")
+
+    samples = {}
+    for name, _ in RANGES:
+        values = np.array([printed_value(folder / "run.log", f"{name}_mv") for folder in folders])
+
+        # The row in values.csv must describe exactly these samples, so a stale or partial run is refused
+        count, bounds = judged_bounds(base / "values.csv", f"offset_{name}")
+        if count != SAMPLES:
+            raise MeasureError(f"{base / 'values.csv'}: offset_{name} has {count} samples, expected {SAMPLES}")
+        mean, sigma = spread(values)
+        expected = [mean - 3 * sigma, mean + 3 * sigma]
+        if not np.allclose(bounds, expected, rtol=1e-6, atol=1e-6):
+            raise MeasureError(f"{base / 'values.csv'}: offset_{name} is {bounds}, the run logs give {expected}")
+        samples[name] = values
+    return samples
+
+
+def offset_bins(values, width):
+    low = math.floor(min(values) / width) * width
+    high = math.ceil(max(values) / width) * width
+    if high - low < width:
+        high = low + width
+    return np.arange(low, high + width / 2, width)
+
+
+# ----------------------------------------------------------------------------
+# Input
+# ----------------------------------------------------------------------------
+
+def read_columns(path, *names):
+    """The sweep or time column of a wrdata file, then the named columns."""
+    table = read_table(path)
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return [post.first_column(table)] + [table[name] for name in names]
+
+
+def load(runs):
+    data = {}
+
+    folder = run_folder(runs, "ac")
+    data["ac"] = {}
+    for name, _ in RANGES:
+        freq, gain = read_columns(folder / f"ac_{name}.txt", "gain_db")
+        data["ac"][name] = (freq, gain, bandwidth_3db(freq, gain))
+
+    folder = run_folder(runs, "noise")
+    freq, density = read_columns(folder / "noise_density.txt", "inoise_spectrum")
+    if np.any(density <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError(f"{folder / 'noise_density.txt'}: density not positive or frequency not rising")
+    data["noise"] = (freq, density, post.noise(folder)["input_na"])
+
+    folder = run_folder(runs, "step")
+    overshoot = post.step(folder)
+    data["step"] = {}
+    for name, _ in RANGES:
+        time, out = read_columns(folder / f"step_{name}.txt", "v(out)")
+        data["step"][name] = (time, out, overshoot[f"overshoot_{name}_pct"])
+
+    folder = run_folder(runs, "range")
+    time, out, control = read_columns(folder / "range.txt", "v(out)", "v(range)")
+    data["range"] = (time, out, control, post.range_change(folder))
+
+    data["offset"] = offset_samples(runs)
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def new_figure(rows=1, heights=None):
+    return plt.subplots(rows, 1, figsize=FIGURE_SIZE, dpi=DPI, sharex=True,
+                        gridspec_kw={"height_ratios": heights} if heights else None)
+
+
+def save(figure, path, bench):
+    source = f"{run_command(bench)}, transistor level with holis_core extracted"
+    figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=DPI, metadata={"Comment": f"Generated by make plots from the run {source}"})
+    plt.close(figure)
+
+
+def draw_ac(data, path):
+    figure, axes = new_figure()
+    for name, label in RANGES:
+        freq, gain, bandwidth = data[name]
+        colour = COLOURS[name]
+        axes.semilogx(freq, gain, color=colour, label=label)
+        axes.plot(bandwidth, gain[0] - 3, "o", color=colour, markersize=4)
+        axes.annotate(f"{bandwidth / 1e6:.2f} MHz", (bandwidth, gain[0] - 3), textcoords="offset points",
+                      xytext=(-4, -12), ha="right", fontsize=8, color=colour)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|OUT / IIN| (dBΩ)")
+    axes.set_title("Closed-loop gain into 2 pF, -3 dB points marked", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower left")
+    save(figure, path, "ac")
+
+
+def draw_noise(data, path):
+    freq, density, total_na = data
+    figure, axes = new_figure()
+    axes.loglog(freq, density * 1e12, color=COLOURS["high"])
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input noise (pA/√Hz)")
+    axes.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    axes.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
+    axes.tick_params(axis="y", which="minor", labelsize=8)
+    axes.set_title(f"Input-referred noise current, 200 kΩ range, {total_na:.3f} nA rms from 1 kHz to 1 MHz",
+                   fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    save(figure, path, "noise")
+
+
+def draw_step(data, path):
+    figure, axes = new_figure()
+    for name, label in RANGES:
+        time, out, overshoot = data[name]
+        axes.plot(time * 1e6, out, color=COLOURS[name], label=f"{label}, overshoot {overshoot:.2f} %")
+    axes.set_xlabel("Time (µs)")
+    axes.set_ylabel("OUT (V)")
+    axes.set_title("Half-scale input step (1.5 µA and 15 µA) into 2 pF", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="center right")
+    save(figure, path, "step")
+
+
+def draw_range(data, path):
+    time, out, control, settling = data
+    figure, (top, bottom) = new_figure(2, heights=(3, 1))
+    top.plot(time * 1e6, out, color=COLOURS["high"])
+    top.set_ylabel("OUT (V)")
+    top.set_title("Range change at 3 µA input", fontsize=9)
+    top.text(0.4, 0.55, f"settles to 0.5 % in {settling['settle_to_low_us']:.2f} µs (to 20 kΩ)\n"
+             f"and {settling['settle_to_high_us']:.2f} µs (to 200 kΩ)",
+             transform=top.transAxes, ha="center", va="center", fontsize=8)
+    top.grid(True, linewidth=0.3)
+    bottom.plot(time * 1e6, control, color="0.3")
+    bottom.set_ylabel("RANGE (V)")
+    bottom.set_xlabel("Time (µs)")
+    bottom.grid(True, linewidth=0.3)
+    save(figure, path, "range")
+
+
+def draw_offset(data, path):
+    figure, axes = new_figure()
+    bins = offset_bins(np.concatenate(list(data.values())), OFFSET_BIN)
+    labels = []
+    for name, label in RANGES:
+        mean, sigma = spread(data[name])
+        labels.append(f"{label}, mean {mean:.2f} mV, σ {sigma:.2f} mV")
+    axes.hist([data[name] for name, _ in RANGES], bins=bins, label=labels,
+              color=[COLOURS[name] for name, _ in RANGES])
+    axes.set_xlabel("OUT - VREF at zero input (mV)")
+    axes.set_ylabel("Samples")
+    axes.set_title(f"Offset over {SAMPLES} fixed-seed mismatch samples at {CORNER}", fontsize=9)
+    axes.yaxis.get_major_locator().set_params(integer=True)
+    axes.set_ylim(0, axes.get_ylim()[1] * 1.35)
+    axes.grid(True, axis="y", linewidth=0.3)
+    axes.legend(fontsize=8, loc="upper left")
+    save(figure, path, "offset")
+
+
+FIGURES = (("ac_response.png", "ac", draw_ac),
+           ("noise_density.png", "noise", draw_noise),
+           ("step_response.png", "step", draw_step),
+           ("range_change.png", "range", draw_range),
+           ("offset_histogram.png", "offset", draw_offset))
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: plots.py RUNS DOC", file=sys.stderr)
+        return 2
+    runs, doc = Path(argv[1]), Path(argv[2])
+    if not doc.is_dir():
+        print(f"plots.py: {doc}: no such folder", file=sys.stderr)
+        return 2
+
+    # Every input is read before the first figure is drawn, to avoid leaving a partial set behind
+    try:
+        data = load(runs)
+    except MeasureError as error:
+        print(f"plots.py: {error}", file=sys.stderr)
+        return 1
+
+    for file_name, bench, draw in FIGURES:
+        draw(data[bench], doc / file_name)
+        print(f"wrote {doc / file_name}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,18 @@
+* ============================================================================
+* fixture.spice    HOLIS model instance, supplies, bias, range drive and load
+* ============================================================================
+
+.param vdd  = 1.8
+.param vref = 0.5
+
+nholis  vdd         0      iin    vref ibias range out holis_fitted
+
+vdd     vdd         0      {vdd}
+vref    vref        0      {vref}
+ibias   vdd         ibias  10u
+rrange  range_drive range  1k
+cout    out         0      2p
+
+* The source resistance is noiseless, so the noise is the model's own
+csense  iin         0      3p
+rsource iin         vref   10meg noisy=0

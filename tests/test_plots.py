@@ -1,0 +1,201 @@
+# ============================================================================
+# test_plots.py    known-answer tests of the datasheet curves
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from PIL import Image
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import plots  # noqa: E402
+import post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+FREQ = np.logspace(3, 8.3, 213)
+TIME = np.linspace(0, 20e-6, 4001)
+POLES = {"high": 3e6, "low": 9e6}
+
+
+def write_table(path, names, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    rows = np.column_stack(columns)
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def settle(time, start, initial, final, tau):
+    after = time >= start
+    value = np.full_like(time, initial)
+    value[after] = final + (initial - final) * np.exp(-(time[after] - start) / tau)
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Run folders
+# ----------------------------------------------------------------------------
+
+def write_offset(runs, high, low, csv_samples=None, csv_shift=0.0):
+    base = runs / "offset" / "spec"
+    for number, (high_mv, low_mv) in enumerate(zip(high, low), start=1):
+        folder = base / "offset" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"Circuit: * run at tt\nhigh_mv = {high_mv:.4f}\nlow_mv = {low_mv:.4f}\n")
+    count = len(high) if csv_samples is None else csv_samples
+    lines = ["row,where,value,unit,netlist"]
+    for name, values in (("high", high), ("low", low)):
+        values = np.round(values, 4)
+        mean, sigma = np.mean(values), np.std(values, ddof=1)
+        for value in (mean - 3 * sigma + csv_shift, mean + 3 * sigma + csv_shift):
+            lines.append(f'offset_{name},"tt, 3sigma of {count} samples",{float(value)!r},mV,schematic')
+    (base / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def write_runs(runs):
+    folder = runs / "ac" / "spec" / "ac" / "tt"
+    for name, pole in POLES.items():
+        gain = 20 * np.log10(2e5 / np.abs(1 + 1j * FREQ / pole))
+        write_table(folder / f"ac_{name}.txt", ["frequency", "gain_db"], [FREQ, gain])
+
+    folder = runs / "noise" / "spec" / "noise" / "tt"
+    noise_freq = np.logspace(3, 6, 121)
+    write_table(folder / "noise_density.txt", ["frequency", "inoise_spectrum"],
+                [noise_freq, 1e-12 * np.sqrt(1 + 1e4 / noise_freq)])
+    resistor = f"inoise_total_{post.HIGH_RESISTOR}1.rbody"
+    (folder / "noise_totals.txt").write_text(f"inoise_total = 4e-10\n{resistor} = 3e-10\n")
+
+    folder = runs / "step" / "spec" / "step" / "tt"
+    for name, height in (("high", 1.5e-6), ("low", 15e-6)):
+        out = settle(TIME, 1e-6, 0.5, 0.8, 50e-9) + settle(TIME, 6e-6, 0.0, -0.3, 50e-9)
+        drive = np.where((TIME >= 1e-6) & (TIME < 6e-6), height, 0.0)
+        write_table(folder / f"step_{name}.txt", ["time", "v(out)", "input"], [TIME, out, drive])
+
+    folder = runs / "range" / "spec" / "range" / "tt"
+    out = settle(TIME, 4e-6, 1.1, 0.56, 40e-9) + settle(TIME, 12e-6, 0.0, 0.54, 40e-9)
+    control = np.where((TIME >= 4e-6) & (TIME < 12e-6), 1.8, 0.0)
+    write_table(folder / "range.txt", ["time", "v(out)", "v(vref)", "v(range)"],
+                [TIME, out, np.full_like(TIME, 0.5), control])
+
+    rng = np.random.default_rng(5)
+    high = rng.normal(-0.2, 1.9, plots.SAMPLES)
+    write_offset(runs, high, high + rng.normal(0, 0.05, plots.SAMPLES))
+
+
+# ----------------------------------------------------------------------------
+# Offset statistics
+# ----------------------------------------------------------------------------
+
+def test_spread():
+    mean, sigma = plots.spread([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(math.sqrt(2.5))
+
+
+def test_spread_single_sample():
+    with pytest.raises(MeasureError):
+        plots.spread([1.0])
+
+
+def test_offset_bins_cover_every_value():
+    bins = plots.offset_bins(np.array([-4.19, 0.1, 3.57]), 0.5)
+    assert bins[0] == pytest.approx(-4.5)
+    assert bins[-1] == pytest.approx(4.0)
+    assert np.allclose(np.diff(bins), 0.5)
+
+
+def test_offset_samples(tmp_path):
+    high = np.linspace(-3, 3, plots.SAMPLES)
+    write_offset(tmp_path, high, high / 2)
+    samples = plots.offset_samples(tmp_path)
+    assert len(samples["high"]) == plots.SAMPLES
+    assert sorted(samples["low"]) == pytest.approx(sorted(np.round(high / 2, 4)))
+
+
+def test_offset_missing_log(tmp_path):
+    high = np.linspace(-3, 3, plots.SAMPLES)
+    write_offset(tmp_path, high, high)
+    (tmp_path / "offset" / "spec" / "offset" / "tt_sample_3" / "run.log").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        plots.offset_samples(tmp_path)
+
+
+def test_offset_too_few_runs(tmp_path):
+    high = np.linspace(-3, 3, plots.SAMPLES - 1)
+    write_offset(tmp_path, high, high)
+    with pytest.raises(MeasureError, match="expected 30"):
+        plots.offset_samples(tmp_path)
+
+
+def test_offset_row_of_other_count(tmp_path):
+    high = np.linspace(-3, 3, plots.SAMPLES)
+    write_offset(tmp_path, high, high, csv_samples=20)
+    with pytest.raises(MeasureError, match="20 samples"):
+        plots.offset_samples(tmp_path)
+
+
+def test_offset_row_disagrees_with_logs(tmp_path):
+    high = np.linspace(-3, 3, plots.SAMPLES)
+    write_offset(tmp_path, high, high, csv_shift=0.01)
+    with pytest.raises(MeasureError, match="run logs"):
+        plots.offset_samples(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["high_mv = x\nlow_mv = 1\n", "low_mv = 1\n", "high_mv = 1\nhigh_mv = 2\nlow_mv = 1\n",
+                                  "high_mv = nan\nlow_mv = 1\n"])
+def test_offset_garbled_log(tmp_path, text):
+    high = np.linspace(-3, 3, plots.SAMPLES)
+    write_offset(tmp_path, high, high)
+    (tmp_path / "offset" / "spec" / "offset" / "tt_sample_7" / "run.log").write_text(text)
+    with pytest.raises(MeasureError):
+        plots.offset_samples(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Whole set
+# ----------------------------------------------------------------------------
+
+def test_corners_marked_at_the_pole(tmp_path):
+    write_runs(tmp_path)
+    data = plots.load(tmp_path)
+    for name, pole in POLES.items():
+        assert data["ac"][name][2] == pytest.approx(pole, rel=0.01)
+
+
+def test_writes_five_marked_figures(tmp_path):
+    write_runs(tmp_path / "runs")
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    assert plots.main(["plots.py", str(tmp_path / "runs"), str(doc)]) == 0
+    for file_name, bench, _ in plots.FIGURES:
+        path = doc / file_name
+        assert path.stat().st_size < 60_000
+        comment = Image.open(path).text["Comment"]
+        assert comment.startswith(f"Generated by make plots from the run signoff sim signoff/holis.toml {bench} ")
+
+
+@pytest.mark.parametrize("relative, text", [
+    ("ac/spec/ac/tt/ac_low.txt", "frequency gain_db\n1e3 86\n2e3 x\n"),
+    ("noise/spec/noise/tt/noise_density.txt", "frequency inoise_spectrum\n1e3 1e-12\n2e3 -1e-12\n"),
+    ("step/spec/step/tt/step_high.txt", ""),
+    ("range/spec/range/tt/range.txt", "time v(out) v(vref)\n0 1 0.5\n1e-9 1 0.5\n"),
+    ("offset/spec/values.csv", "row,where,value,unit,netlist\n"),
+])
+def test_garbled_input_writes_nothing(tmp_path, capsys, relative, text):
+    write_runs(tmp_path / "runs")
+    (tmp_path / "runs" / relative).write_text(text)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    assert plots.main(["plots.py", str(tmp_path / "runs"), str(doc)]) == 1
+    assert "plots.py:" in capsys.readouterr().err
+    assert not list(doc.iterdir())
+
+
+def test_missing_run(tmp_path, capsys):
+    assert plots.main(["plots.py", str(tmp_path), str(tmp_path)]) == 1
+    assert "no run folder" in capsys.readouterr().err

@@ -39,7 +39,7 @@ The pins of holis_top are listed in the following table in subcircuit order.
 
 ## 2. Results
 
-Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-12-25 (build/signoff/holis/spec/table.md and values.csv). In that run holis_core is simulated as its extracted layout (Magic, capacitance only) and the feedback network, bias tree and buffer as their schematics, with estimated top-level wire loads in circuits/holis_top.spice. The view column says which netlist each row rests on. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high resistors and capacitors), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low). The results are listed in the following table. Offset is the mean minus and plus 3 sigma of 30 fixed-seed samples, and the worse end is given.
+Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-12-25 (build/signoff/holis/spec/table.md and values.csv), which ended SIGNOFF PASS. In that run holis_core is simulated as its extracted layout (Magic, capacitance only) and the feedback network, bias tree and buffer as their schematics, with estimated top-level wire loads in circuits/holis_top.spice. The view column says which netlist each row rests on. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, high resistors and capacitors), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low) and ff_hot (1.62 V, 125 C, low). The results are listed in the following table. Offset is the mean minus and plus 3 sigma of 30 fixed-seed samples, and the worse end is given.
 
 | Row                  | Limit             | View           | tt        | ss_hot    | ss_cold   | ff_cold   | ff_hot    |
 |----------------------|-------------------|----------------|-----------|-----------|-----------|-----------|-----------|
@@ -60,10 +60,12 @@ Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-1
 | loop_margin_low      | at least 50 deg   | extracted core | 77.3      | 77.7      | 72.6      | 72.3      | 54.7      |
 | buffer_margin        | at least 55 deg   | schematic      | 79.4      | 89.7      | 64.6      | 70.4      | 71.6      |
 | power (mW)           | at most 1.2 mW    | extracted core | 0.958     | tt only   |           |           |           |
-| model_bandwidth_high | at most 10 %      | model          | not built |           |           |           |           |
-| model_bandwidth_low  | at most 10 %      | model          | not built |           |           |           |           |
+| model_bandwidth_high | at most 10 %      | model          | 0.43      | 0.93      | 3.33      | 0.46      | 0.90      |
+| model_bandwidth_low  | at most 10 %      | model          | 2.89      | 3.33      | 1.44      | 4.16      | 5.65      |
 
 The units are those of the limit column. The tool's status column reads "met on the schematic" for every row, because three of the four blocks have no layout yet. The feedback resistor makes 0.29 nA of the 0.38 nA input noise at tt (noise bench, figure resistor_na). The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
+
+The two model rows compare the Verilog-A model with the transistors of the same run, the core extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves, the pole budget of each range and corner, the model and the core layout.
 
 The core has its own configuration, signoff/holis_core.toml, which holds the drawn core alone at the five corners. It ended SIGNOFF PASS on 2026-12-25 with zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, its planted layout fault caught, and its open-loop gain row (at least 70 dB) met from 75.8 dB at ff_hot to 94.4 dB at ff_cold. The layout, its matching and its extracted capacitance against the plan's budget are described in HOLIS core layout, in doc/.
 
@@ -79,9 +81,11 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 | holis_bias     | circuits/holis_bias.spice     | cascode bias tree from IBIAS | 40 uA plus IBIAS |
 | holis_top      | circuits/holis_top.spice      | wiring and estimated wire capacitance | |
 
+HOLIS has three views. The transistors are the schematics of circuits/ with the core replaced by its extracted layout. The layout is the drawn core alone. The model is model/holis.va, a Verilog-A model of holis_top for both ranges compiled with OpenVAF, whose parameters the model bench (benches/fit_model.py, with its block decks in benches/model/) fits from block simulations at each sign-off corner before it compares the model's closed-loop bandwidth with the transistors'. The records too long for CI run on the model (`make records`, doc/records.rst).
+
 ## 4. Building and testing
 
-The project needs the sign-off tool `signoff` on PATH, ngspice 45, Magic, Netgen and KLayout, the SKY130 PDK (sky130A) under $PDK_ROOT, and Python 3 with the packages in requirements.txt. `signoff` is the project's sign-off, and only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs the sign-off tool `signoff` on PATH, ngspice 45, OpenVAF, Magic, Netgen and KLayout, the SKY130 PDK (sky130A) under $PDK_ROOT, and Python 3 with the packages in requirements.txt. `signoff` is the project's sign-off, and only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The core's layout is drawn by layout/holis_core.py, a klayout.db script, into build/gds/holis_core.gds. The Python that runs it is $PYTHON_EXE when that is set, or python3. The GDS is never committed. The main job builds it and then runs every bench at the typical corner, prints its figures and writes the table of rows to build/characterize.md:
 
@@ -92,13 +96,16 @@ The other targets are listed in the following table.
 | Target            | Does |
 |-------------------|------|
 | `make gds`        | draws build/gds/holis_core.gds from layout/holis_core.py |
+| `make model`      | compiles model/holis.va into build/holis.osdi with OpenVAF |
+| `make plots`      | runs the ac, noise, step, range and offset benches at tt and writes the datasheet's curves into doc/ |
+| `make records`    | fits the model at tt and runs the long records on it, writing doc/records.rst |
 | `make check`      | the unit tests, then `signoff run` on signoff/holis.toml and signoff/holis_core.toml |
 | `make layout-caps`| extracts the core and prints each net's wiring capacitance against the plan's budget |
 | `make layout-png` | writes doc/holis_core_layout.png from the GDS (the committed picture is generated by it) |
 | `make crossings`  | every bench at the crossing corners, outside CI |
 
-CI runs `.ci/run`, which installs the Python packages, builds the GDS and runs `make check`. A whole run on a clean clone with an empty HOME took 2 min 45 s on 8 cores on 2026-12-25.
+CI runs `.ci/run`, which installs the Python packages, builds the GDS and the model and runs `make check`. A whole run on a clean clone with an empty HOME took 2 min 45 s on 8 cores on 2026-12-25.
 
 ## 5. Open items
 
-Every row or part not yet met is listed in signoff/pending, which CI prints. They are the Verilog-A model with its two agreement rows, the planted C_low fault that waits for the model, and the datasheet with the pole budget.
+A row or part not yet met would be listed in signoff/pending, which CI prints. The list is empty. In the runs of 2026-12-25, `signoff run signoff/holis.toml` and `signoff run signoff/holis_core.toml` both ended SIGNOFF PASS, with every row met at the five corners and the three planted faults (range_decoder and c_low in circuits/holis_feedback.spice, core_layout in layout/holis_core.py) caught. The top level, the feedback network, the bias tree and the buffer are not drawn, so their wiring is still the estimate in circuits/holis_top.spice.
