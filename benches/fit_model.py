@@ -4,7 +4,6 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,12 +11,11 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, bandwidth_3db, column, read_table, read_totals  # noqa: E402
+from measure import MeasureError, bandwidth_3db, column, read_table, read_totals, run_ngspice  # noqa: E402
 from model import fit  # noqa: E402
 from model.time_constants import bandwidth_estimates, zero_value_coefficients  # noqa: E402
 
 RANGES = {"high": 0, "low": 1}
-SPICE_ERRORS = ("Error", "ERROR", "Fatal", "fatal error")
 
 
 class BenchError(Exception):
@@ -29,9 +27,14 @@ class BenchError(Exception):
 # ----------------------------------------------------------------------------
 
 def run_deck(folder, fragment, extra=(), replace=None):
-    """Write the fragment as a deck under the corner's header and cells, and run it."""
+    """Write the fragment as a deck under the corner's header and cells, and run it.
+
+    The deck runs in its own folder, so the fragment's includes are taken
+    from the project's root.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     lines = (ROOT / "benches" / "model" / fragment).read_text().splitlines()
+    lines = [f".include {ROOT / line.split()[1]}" if line.startswith(".include ") else line for line in lines]
     body = "\n".join(lines[1:])
     for old, new in (replace or {}).items():
         if old not in body:
@@ -43,14 +46,7 @@ def run_deck(folder, fragment, extra=(), replace=None):
             *extra, body]
     path = folder / fragment
     path.write_text("\n".join(deck) + "\n")
-    log = folder / (path.stem + ".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, timeout=1200)
-    text = log.read_text()
-    failed = [line for line in text.splitlines() if line.lstrip().startswith(SPICE_ERRORS)]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"{path}: ngspice failed ({result.returncode}): {failed[:3]}")
+    run_ngspice(path)
     return folder
 
 
@@ -68,15 +64,14 @@ def fit_blocks(run):
 
     # core
     folder = run_deck(run / "core", "core.sp")
-    frequency, from_input = fit.read_complex_table(folder / "core_input.txt")
-    responses = []
+    scales, responses = [], []
     for name in ("core_input.txt", "core_x.txt", "core_out.txt"):
         scale, table = fit.read_complex_table(folder / name)
-        if len(scale) != len(frequency) or any(abs(scale / frequency - 1) > 1e-9):
+        if scales and (len(scale) != len(scales[0]) or any(abs(scale / scales[0] - 1) > 1e-9)):
             raise BenchError(f"{name}: frequencies differ from core_input.txt")
+        scales.append(scale)
         responses.append((fit.column(table, "v(xcore.x)"), fit.column(table, "v(out)")))
-    core = fit.fit_core(frequency, *responses)
-    params.update(core)
+    params.update(fit.fit_core(scales[0], *responses))
     scale, table = fit.read_complex_table(folder / "core_inn.txt")
     params["cin_core"] = fit.input_capacitance(scale, -fit.column(table, "i(vinn)"))
     swing = read_table(folder / "core_swing.txt")
@@ -214,6 +209,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, fit.FitError, MeasureError, KeyError, subprocess.TimeoutExpired) as error:
+    except (BenchError, fit.FitError, MeasureError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,13 +1,8 @@
 * ============================================================================
-* fixture.spice    HOLIS bench supplies, bias current, range drive and load
+* fixture.spice    HOLIS transistors on the bench supplies and load
 * ============================================================================
 
 .include circuits/holis_top.spice
+.include benches/supplies.spice
 
 xtop    vdd 0 iin vref ibias range out holis_top
-
-vdd     vdd         0      {vdd}
-vref    vref        0      {vref}
-ibias   vdd         ibias  10u
-rrange  range_drive range  1k
-cout    out         0      2p

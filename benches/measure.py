@@ -3,13 +3,37 @@
 # ============================================================================
 
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 
+SPICE_ERRORS = ("Error", "ERROR", "Fatal", "fatal error")
+
 
 class MeasureError(Exception):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def run_ngspice(deck):
+    """Run a deck in batch mode in its own folder, into a log beside it.
+
+    ngspice exits 0 after most errors in a control block, so the log is
+    read for error lines as well.
+    """
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                                stderr=subprocess.STDOUT)
+    failed = [line.strip() for line in log.read_text().splitlines() if line.lstrip().startswith(SPICE_ERRORS)]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"{deck}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
+    return log
 
 
 # ----------------------------------------------------------------------------

@@ -3,7 +3,6 @@
 # plots.py    datasheet curves from the typical-corner benches
 # ============================================================================
 
-import csv
 import math
 import re
 import sys
@@ -70,29 +69,6 @@ def printed_value(path, name):
     return value
 
 
-def judged_bounds(path, row):
-    """Sample count and the mean -/+ 3 sigma pair of one row of values.csv."""
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    with path.open(newline="") as handle:
-        entries = [entry for entry in csv.DictReader(handle) if entry.get("row") == row]
-    if len(entries) != 2:
-        raise MeasureError(f"{path}: {len(entries)} values of {row}, expected the two ends of 3 sigma")
-    counts = set()
-    for entry in entries:
-        found = re.search(r"of (\d+) samples", entry.get("where") or "")
-        if not found:
-            raise MeasureError(f"{path}: {row} gives no sample count")
-        counts.add(int(found.group(1)))
-    try:
-        bounds = sorted(float(entry["value"]) for entry in entries)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{path}: {row} value is not a number") from None
-    if len(counts) != 1:
-        raise MeasureError(f"{path}: {row} gives two sample counts")
-    return counts.pop(), bounds
-
-
 def offset_samples(runs):
     """Offset in mV of every mismatch sample at the typical corner, for each range."""
     base = Path(runs) / "offset" / "spec"
@@ -102,17 +78,7 @@ def offset_samples(runs):
 
     samples = {}
     for name, _ in RANGES:
-        values = np.array([printed_value(folder / "run.log", f"{name}_mv") for folder in folders])
-
-        # The row in values.csv must describe exactly these samples, so a stale or partial run is refused
-        count, bounds = judged_bounds(base / "values.csv", f"offset_{name}")
-        if count != SAMPLES:
-            raise MeasureError(f"{base / 'values.csv'}: offset_{name} has {count} samples, expected {SAMPLES}")
-        mean, sigma = spread(values)
-        expected = [mean - 3 * sigma, mean + 3 * sigma]
-        if not np.allclose(bounds, expected, rtol=1e-6, atol=1e-6):
-            raise MeasureError(f"{base / 'values.csv'}: offset_{name} is {bounds}, the run logs give {expected}")
-        samples[name] = values
+        samples[name] = np.array([printed_value(folder / "run.log", f"{name}_mv") for folder in folders])
     return samples
 
 

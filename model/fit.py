@@ -298,13 +298,18 @@ def closed_loop_elements(params, range_name, sense_capacitance=3e-12, source_res
     and b2 combine with the loop's as a product of denominators.
     """
     suffix = "_" + range_name
+    if params["tau1"] > 0:
+        lag = [("G", "0", "first", "iin", "0", 1.0),
+               ("R", "first", "0", 1.0),
+               ("C", "first", "0", params["tau1"], "lag")]
+        control = "first"
+    else:
+        lag, control = [], "iin"
     return [
         ("R", "iin", "0", source_resistance),
         ("C", "iin", "0", sense_capacitance + params["cin_core"] + params["cin_network"], "c_in"),
-        ("G", "0", "first", "iin", "0", 1.0),
-        ("R", "first", "0", 1.0),
-        ("C", "first", "0", max(params["tau1"], 1e-18), "lag"),
-        ("G", "0", "x", "first", "0", params["gm1"]),
+        *lag,
+        ("G", "0", "x", control, "0", params["gm1"]),
         ("R", "x", "0", params["r1"]),
         ("C", "x", "0", params["c1"], "c_1"),
         ("R", "x", "miller", params["rz"]),

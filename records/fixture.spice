@@ -7,11 +7,7 @@
 
 nholis  vdd         0      iin    vref ibias range out holis_fitted
 
-vdd     vdd         0      {vdd}
-vref    vref        0      {vref}
-ibias   vdd         ibias  10u
-rrange  range_drive range  1k
-cout    out         0      2p
+.include ../benches/supplies.spice
 
 * The source resistance is noiseless, so the noise is the model's own
 csense  iin         0      3p

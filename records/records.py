@@ -5,7 +5,6 @@
 
 import math
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -23,7 +22,7 @@ RECORDS = Path(__file__).resolve().parent
 ROOT = RECORDS.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import MeasureError, column, line_fit, read_table, read_totals, value_at  # noqa: E402
+from measure import MeasureError, column, line_fit, read_table, read_totals, run_ngspice, value_at  # noqa: E402
 from post import FULL_SCALE, SWING  # noqa: E402
 
 CONFIG        = "signoff/holis.toml"
@@ -37,7 +36,6 @@ FEWEST        = 300
 OVERRANGE     = 1.1
 NOISE_POINTS  = (10.0, 1e3, 1e5, 1e6, 1e7, 1e8)
 AGREEMENT_PCT = 1.0
-SPICE_ERRORS  = ("Error", "ERROR", "Fatal", "fatal error")
 SUFFIXES      = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
                  "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER        = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpf])?[a-z]*", re.IGNORECASE)
@@ -289,15 +287,9 @@ def run_deck(name, folder, card):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
-    log = folder / f"{name}.log"
     start = time.monotonic()
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - start
-    failed = [line.strip() for line in log.read_text().splitlines() if line.lstrip().startswith(SPICE_ERRORS)]
-    if result.returncode != 0 or failed:
-        raise RecordError(f"{deck}: ngspice failed ({result.returncode}): {'; '.join(failed[:3])}")
-    return seconds
+    run_ngspice(deck)
+    return time.monotonic() - start
 
 
 # ----------------------------------------------------------------------------
@@ -670,7 +662,7 @@ def main(argv):
             seconds = run_deck(name, runs / name, card_path)
             print(f"{name}: ngspice {seconds:.2f} s")
             results[name] = {}
-        except RecordError as error:
+        except (RecordError, MeasureError) as error:
             results[name] = {"failure": str(error)}
 
     # measurements

@@ -252,10 +252,10 @@ def dc_gain(elements, source, probe):
     return np.linalg.solve(matrix, current)[index[probe]]
 
 
-@pytest.mark.parametrize("range_name, rf", [("high", 200e3), ("low", 20e3)])
-def test_closed_loop_holds_the_transimpedance(range_name, rf):
+@pytest.mark.parametrize("range_name, rf, tau1", [("high", 200e3, 1.5e-9), ("low", 20e3, 1.5e-9), ("high", 200e3, 0.0)])
+def test_closed_loop_holds_the_transimpedance(range_name, rf, tau1):
     # Current into IIN pulls the output down by R_F, since drawn current raises it.
-    elements = fit.closed_loop_elements(LOOP, range_name)
+    elements = fit.closed_loop_elements(dict(LOOP, tau1=tau1), range_name)
     assert relative(-dc_gain(elements, "iin", "sense"), rf) < 0.01
 
 

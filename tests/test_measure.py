@@ -353,3 +353,21 @@ def test_buffer_loop_missing_input(tmp_path):
     write_loop(tmp_path / "buffer_loop_low.txt", 10e6, 10e6)
     with pytest.raises(MeasureError):
         post.buffer_loop(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def test_run_ngspice_reads_the_log(tmp_path):
+    deck = tmp_path / "good.sp"
+    deck.write_text("divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    log = measure.run_ngspice(deck)
+    assert "v(b) = 7.500000e-01" in log.read_text()
+
+
+def test_run_ngspice_fails_on_an_error_line(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("divider\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(nowhere)\n.endc\n.end\n")
+    with pytest.raises(MeasureError):
+        measure.run_ngspice(deck)

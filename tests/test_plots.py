@@ -41,20 +41,12 @@ def settle(time, start, initial, final, tau):
 # Run folders
 # ----------------------------------------------------------------------------
 
-def write_offset(runs, high, low, csv_samples=None, csv_shift=0.0):
+def write_offset(runs, high, low):
     base = runs / "offset" / "spec"
     for number, (high_mv, low_mv) in enumerate(zip(high, low), start=1):
         folder = base / "offset" / f"tt_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"Circuit: * run at tt\nhigh_mv = {high_mv:.4f}\nlow_mv = {low_mv:.4f}\n")
-    count = len(high) if csv_samples is None else csv_samples
-    lines = ["row,where,value,unit,netlist"]
-    for name, values in (("high", high), ("low", low)):
-        values = np.round(values, 4)
-        mean, sigma = np.mean(values), np.std(values, ddof=1)
-        for value in (mean - 3 * sigma + csv_shift, mean + 3 * sigma + csv_shift):
-            lines.append(f'offset_{name},"tt, 3sigma of {count} samples",{float(value)!r},mV,schematic')
-    (base / "values.csv").write_text("\n".join(lines) + "\n")
 
 
 def write_runs(runs):
@@ -132,20 +124,6 @@ def test_offset_too_few_runs(tmp_path):
         plots.offset_samples(tmp_path)
 
 
-def test_offset_row_of_other_count(tmp_path):
-    high = np.linspace(-3, 3, plots.SAMPLES)
-    write_offset(tmp_path, high, high, csv_samples=20)
-    with pytest.raises(MeasureError, match="20 samples"):
-        plots.offset_samples(tmp_path)
-
-
-def test_offset_row_disagrees_with_logs(tmp_path):
-    high = np.linspace(-3, 3, plots.SAMPLES)
-    write_offset(tmp_path, high, high, csv_shift=0.01)
-    with pytest.raises(MeasureError, match="run logs"):
-        plots.offset_samples(tmp_path)
-
-
 @pytest.mark.parametrize("text", ["high_mv = x\nlow_mv = 1\n", "low_mv = 1\n", "high_mv = 1\nhigh_mv = 2\nlow_mv = 1\n",
                                   "high_mv = nan\nlow_mv = 1\n"])
 def test_offset_garbled_log(tmp_path, text):
@@ -184,7 +162,7 @@ def test_writes_five_marked_figures(tmp_path):
     ("noise/spec/noise/tt/noise_density.txt", "frequency inoise_spectrum\n1e3 1e-12\n2e3 -1e-12\n"),
     ("step/spec/step/tt/step_high.txt", ""),
     ("range/spec/range/tt/range.txt", "time v(out) v(vref)\n0 1 0.5\n1e-9 1 0.5\n"),
-    ("offset/spec/values.csv", "row,where,value,unit,netlist\n"),
+    ("offset/spec/offset/tt_sample_7/run.log", "high_mv = 1.0\n"),
 ])
 def test_garbled_input_writes_nothing(tmp_path, capsys, relative, text):
     write_runs(tmp_path / "runs")

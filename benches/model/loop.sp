@@ -6,12 +6,8 @@
 .param range_level = 0
 .param input_dc = 1.5u
 
-vdd     vdd         0      {vdd}
-vref    vref        0      {vref}
-ibias   vdd         ibias  10u
-rrange  range_drive range  1k
+.include benches/supplies.spice
 vrange  range_drive 0      dc {range_level*vdd}
-cout    out         0      2p
 
 * The source resistance is noiseless, so the noise is the amplifier's own
 iin     iin         0      dc {input_dc} ac 1
