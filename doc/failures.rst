@@ -210,3 +210,13 @@ fitted gain of 1.00007, taken at half scale, was applied to the whole SENSE
 voltage, so 0.5 V of VREF became 35 uV of offset. The gain now acts on
 SENSE above VREF, and OUT sits 10 uV below VREF, the input error that the
 finite loop gain leaves.
+
+5.4 Noise analysis lost after the block AC runs
+-----------------------------------------------
+
+The core deck of the model bench first ran its .noise after the three AC
+runs and the input-capacitance run, which alter the probe sources and the
+AC short on OUT. In a run at tt the noise analysis stopped near 1.4 kHz
+without an error line, and the next command failed on the missing noise1
+plot. Run alone after the operating point, the same analysis completed. The
+.noise now runs straight after the operating point, before any alter.
