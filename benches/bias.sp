@@ -5,7 +5,9 @@
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
-xbias vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+xbias vdd 0 ibias bias_p bias_pc bias_nc bias_n en holis_bias
 
 * unit sink under unit cascode
 vsink vdd sink_d 0

@@ -10,7 +10,9 @@
 vdd       vdd         0        {vdd}
 vbuffer   vdd_buffer  0        {vdd}
 ibias     vdd         ibias    10u
-xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
+ven       en_drive    0        dc {vdd}
+ren       en_drive    en       1k
+xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n en holis_bias
 
 * ----------------------------------------------------------------------------
 * Buffer in unity gain
@@ -20,7 +22,7 @@ xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
 vin       sense_drive 0        dc 0.5
 rgate     sense_drive inp      5k
 
-xbuffer   vdd_buffer 0 inp inn out bias_p bias_pc bias_nc bias_n holis_buffer
+xbuffer   vdd_buffer 0 inp inn out bias_p bias_pc bias_nc bias_n en holis_buffer
 
 * sampling capacitor and wire
 csample   out         0        2p

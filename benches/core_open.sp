@@ -15,13 +15,15 @@
 vdd    vdd    0      {vdd}
 vcore  vcore  0      {vdd}
 ibias  vdd    ibias  10u
-xbias  vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
+ven    en_drive 0   {vdd}
+ren    en_drive en  1k
+xbias  vdd 0 ibias bias_p bias_pc bias_nc bias_n en holis_bias
 
 * ----------------------------------------------------------------------------
 * Core and load
 * ----------------------------------------------------------------------------
 
-xcore  vcore 0 inp inn out bias_p bias_pc bias_nc bias_n holis_core
+xcore  vcore 0 inp inn out bias_p bias_pc bias_nc bias_n en holis_core
 cload  out    0      0.5p
 itest  out    0      dc 0
 

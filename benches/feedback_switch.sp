@@ -5,6 +5,10 @@
 * Every copy of the network is driven at its own ports only, so the bench
 * still holds once the block is extracted.
 
+* Every copy is enabled from one drive.
+venable   en_drive        0                 {vdd}
+renable   en_drive        en                1k
+
 * ----------------------------------------------------------------------------
 * Force switches
 * ----------------------------------------------------------------------------
@@ -17,13 +21,13 @@ vddfh     vdd_fh          0                 {vdd}
 vrangefh  range_drive_fh  0                 0
 rrangefh  range_drive_fh  range_fh          1k
 iforceh   0               core_out_fh       0.3u
-xforceh   vdd_fh 0 range_fh core_out_fh sweep sense_fh holis_feedback
+xforceh   vdd_fh 0 range_fh core_out_fh sweep sense_fh en holis_feedback
 
 vddfl     vdd_fl          0                 {vdd}
 vrangefl  range_drive_fl  0                 {vdd}
 rrangefl  range_drive_fl  range_fl          1k
 iforcel   0               core_out_fl       3u
-xforcel   vdd_fl 0 range_fl core_out_fl sweep sense_fl holis_feedback
+xforcel   vdd_fl 0 range_fl core_out_fl sweep sense_fl en holis_feedback
 
 * ----------------------------------------------------------------------------
 * Sense switches
@@ -38,14 +42,14 @@ vrangesh  range_drive_sh  0                 0
 rrangesh  range_drive_sh  range_sh          1k
 vtiesh    held            iin_sh            0
 isenseh   sense_sh        0                 0.3u
-xsenseh   vdd_sh 0 range_sh held iin_sh sense_sh holis_feedback
+xsenseh   vdd_sh 0 range_sh held iin_sh sense_sh en holis_feedback
 
 vddsl     vdd_sl          0                 {vdd}
 vrangesl  range_drive_sl  0                 {vdd}
 rrangesl  range_drive_sl  range_sl          1k
 vtiesl    held            iin_sl            0
 isensel   sense_sl        0                 0.3u
-xsensel   vdd_sl 0 range_sl held iin_sl sense_sl holis_feedback
+xsensel   vdd_sl 0 range_sl held iin_sl sense_sl en holis_feedback
 
 * ----------------------------------------------------------------------------
 * Range change
@@ -66,26 +70,26 @@ vrangett  range_drive_tt  0                 pwl(0 0 20n 0 21n {vdd} 500n {vdd} 5
 rrangett  range_drive_tt  range_tt          1k
 vcorett   core_ramp       core_out_tt       0
 rsensett  sense_tt        0                 1g
-xtoggled  vdd_tt 0 range_tt core_out_tt iin_ramp sense_tt holis_feedback
+xtoggled  vdd_tt 0 range_tt core_out_tt iin_ramp sense_tt en holis_feedback
 
 vddth     vdd_th          0                 {vdd}
 rrangeth  0               range_th          1k
 vcoreth   core_ramp       core_out_th       0
 rsenseth  sense_th        0                 1g
-xheldhigh vdd_th 0 range_th core_out_th iin_ramp sense_th holis_feedback
+xheldhigh vdd_th 0 range_th core_out_th iin_ramp sense_th en holis_feedback
 
 vddtl     vdd_tl          0                 {vdd}
 rrangetl  vdd_tl          range_tl          1k
 vcoretl   core_ramp       core_out_tl       0
 rsensetl  sense_tl        0                 1g
-xheldlow  vdd_tl 0 range_tl core_out_tl iin_ramp sense_tl holis_feedback
+xheldlow  vdd_tl 0 range_tl core_out_tl iin_ramp sense_tl en holis_feedback
 
 vddtk     vdd_tk          0                 {vdd}
 vrangetk  range_drive_tk  0                 pwl(0 0 20n 0 21n {vdd} 500n {vdd} 501n 0)
 rrangetk  range_drive_tk  range_tk          1k
 vcoretk   iin_ramp        core_out_tk       0
 rsensetk  sense_tk        0                 1g
-xkick     vdd_tk 0 range_tk core_out_tk iin_ramp sense_tk holis_feedback
+xkick     vdd_tk 0 range_tk core_out_tk iin_ramp sense_tk en holis_feedback
 
 .control
 set num_threads=1

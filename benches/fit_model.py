@@ -157,7 +157,7 @@ def main():
                         "nholis vdd 0 iin vref ibias range out holis_fitted"])
     transistors = closed_loop(run / "loop_transistors", [
         f".include {ROOT / 'circuits' / 'holis_top.spice'}",
-        "xtop vdd 0 iin vref ibias range out holis_top"])
+        "xtop vdd 0 iin vref ibias range en out holis_top"])
 
     # fitted parameters
     print(f"gm1_ms = {params['gm1'] * 1e3:.4g}")

@@ -5,4 +5,6 @@
 .include circuits/holis_top.spice
 .include benches/supplies.spice
 
-xtop    vdd 0 iin vref ibias range out holis_top
+* The meter carries the current of holis_top alone, without the bench's IBIAS.
+vholis  vdd     vdd_holis  dc 0
+xtop    vdd_holis 0 iin vref ibias range en out holis_top

@@ -6,16 +6,17 @@
 * ----------------------------------------------------------------------------
 * HOLIS wired as holis_top, loop broken at the core output
 * ----------------------------------------------------------------------------
-xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n               holis_bias
-xcore     vdd 0 vref  iin    core_out bias_p bias_pc bias_nc bias_n holis_core
-xfeedback vdd 0 range probe_return iin sense                      holis_feedback
-xbuffer   vdd 0 sense out    out      bias_p bias_pc bias_nc bias_n holis_buffer
+xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n en                holis_bias
+xcore     vdd 0 vref  iin    core_out bias_p bias_pc bias_nc bias_n en holis_core
+xfeedback vdd 0 range probe_return iin sense en                       holis_feedback
+xbuffer   vdd 0 sense out    out      bias_p bias_pc bias_nc bias_n en holis_buffer
 
 cwire_iin      iin          0  5f
 cwire_core_out core_out     0  8f
 cwire_sense    sense        0  5f
 cwire_out      out          0  5f
 cwire_vref     vref         0  3f
+cwire_en       en           0  10f
 cwire_bias_p   bias_p       0  10f
 cwire_bias_pc  bias_pc      0  10f
 cwire_bias_nc  bias_nc      0  10f
@@ -40,7 +41,9 @@ iin     iin         0      dc {input_dc}
 csense  iin         0      3p
 rsource iin         vref   10meg
 rrange  range_drive range  1k
+ren     en_drive    en     1k
 vrange  range_drive 0      dc {range_level*vdd}
+ven     en_drive    0      dc {vdd}
 cout    out         0      2p
 
 .control

@@ -10,6 +10,7 @@ iin     iin         0     dc 0 ac 1
 csense  iin         0     3p
 rsource iin         vref  10meg noisy=0
 vrange  range_drive 0     dc 0
+ven     en_drive    0     dc {vdd}
 
 .control
 set wr_vecnames

@@ -9,6 +9,7 @@ iin     iin         0     dc 0
 csense  iin         0     3p
 rsource iin         vref  10meg
 vrange  range_drive 0     pulse(0 {vdd} 5u 1n 1n 20u 40u)
+ven     en_drive    0     dc {vdd}
 
 .control
 save v(out) v(vref)

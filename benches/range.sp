@@ -9,6 +9,7 @@ iin     iin         0     dc 3u
 csense  iin         0     3p
 rsource iin         vref  10meg
 vrange  range_drive 0     pulse(0 {vdd} 4u 1n 1n 8u 40u)
+ven     en_drive    0     dc {vdd}
 
 .control
 set wr_vecnames

@@ -10,6 +10,7 @@ iin     iin         0     dc 0
 csense  iin         0     3p
 rsource iin         vref  10meg
 vrange  range_drive 0     dc {range_level*vdd}
+ven     en_drive    0     dc {vdd}
 
 .control
 set wr_vecnames

@@ -2,7 +2,7 @@
 * holis_buffer.spice    unity-gain output buffer with native input pair
 * ============================================================================
 
-.subckt holis_buffer vdd vss inp inn out bias_p bias_pc bias_nc bias_n
+.subckt holis_buffer vdd vss inp inn out bias_p bias_pc bias_nc bias_n en
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -50,5 +50,16 @@ xsink     out         bias_n   vss         vss  sky130_fd_pr__nfet_01v8      w=5
 xzero     stage1      miller   vss              sky130_fd_pr__res_high_po    w=1.41  l=14                                                  $ 3.5 kOhm, zero near g_m2/C_L
 xmiller1  miller      out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ half of 3.2 pF
 xmiller2  miller      out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ half of 3.2 pF
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* With en low the driver's gate goes to VDD and out is pulled to VSS, so a
+* sampled out reads near 0 V, far below any enabled reading.
+
+xnen      en_bar      en       vss         vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=1.58      ps=1.58      $ minimum logic
+xpen      en_bar      en       vdd         vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 nf=1  ad=0.58  as=0.58  pd=2.58      ps=2.58
+xpoff     stage1      en       vdd         vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=1.58      ps=1.58      $ minimum switch
+xnoff     out         en_bar   vss         vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15 nf=1  ad=0.29  as=0.29  pd=1.58      ps=1.58      $ about 2 kOhm into 2 pF
 
 .ends holis_buffer

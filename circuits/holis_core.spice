@@ -2,7 +2,7 @@
 * holis_core.spice    two-stage folded-cascode transimpedance core
 * ============================================================================
 
-.subckt holis_core vdd vss inp inn out bias_p bias_pc bias_nc bias_n
+.subckt holis_core vdd vss inp inn out bias_p bias_pc bias_nc bias_n en
 
 * ----------------------------------------------------------------------------
 * Input stage
@@ -53,6 +53,11 @@ xdrive out    x       vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=40  l=1   nf=2 a
 * slew current keep the low range's phase margin above 50 degrees with fast
 * transistors at 125 C and 1.62 V.
 xsinko out    bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=40  l=2   nf=4 ad=11.6 as=11.6 pd=42.32  ps=42.32
+
+* power-down pull-up
+* With en low the bias lines are parked and x would float, so the driver
+* could lift out and push current into the feedback network.
+xpoff  x      en      vdd    vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58   ps=1.58
 
 * Miller compensation
 * R_z is about four times 1/g_m2, so its zero sits in the left half plane

@@ -2,7 +2,7 @@
 * holis_feedback.spice    switched two-range feedback network
 * ============================================================================
 
-.subckt holis_feedback vdd vss range core_out iin sense
+.subckt holis_feedback vdd vss range core_out iin sense en
 
 * ----------------------------------------------------------------------------
 * Feedback resistors
@@ -69,6 +69,10 @@ xpsl    sense      low_gate_p   fl       vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=
 * branch while either is high (NOR), so the new branch closes at once and the
 * old one opens only after the delayed copy has followed.
 
+* enable complement
+xnen    en_bar          en              vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ minimum logic
+xpen    en_bar          en              vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+
 * input buffer
 xnin1   range_bar       range           vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ minimum logic
 xpin1   range_bar       range           vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -96,14 +100,20 @@ xpls1   nor_mid         range_buffered  vdd      vdd sky130_fd_pr__pfet_01v8 w=4
 xpls2   low_select_bar  range_delayed   nor_mid  vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * high gate drivers
-xnhp    high_gate_p     high_select     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ 40 fF of gates
-xphp    high_gate_p     high_select     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* The first stage is a NAND with en, so power-down opens both halves.
+xnhp1   high_gate_p     high_select     high_en_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ 40 fF of gates, two in series
+xnhp2   high_en_mid     en              vss      vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xphp1   high_gate_p     high_select     vdd      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xphp2   high_gate_p     en              vdd      vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xnhn    high_gate_n     high_gate_p     vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xphn    high_gate_n     high_gate_p     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
 
 * low gate drivers
-xnln    low_gate_n      low_select_bar  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ 50 fF of gates
-xpln    low_gate_n      low_select_bar  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+* The first stage is a NOR with en_bar, so power-down opens both halves.
+xnln1   low_gate_n      low_select_bar  vss      vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58  $ 50 fF of gates
+xnln2   low_gate_n      en_bar          vss      vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xpln1   low_en_mid      en_bar          vdd      vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58  $ two in series
+xpln2   low_gate_n      low_select_bar  low_en_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xnlp    low_gate_p      low_gate_n      vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58  $ 160 fF of wide PMOS gates
 xplp    low_gate_p      low_gate_n      vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 

@@ -29,6 +29,7 @@ vrange  range_drive  0  pwl(
 +  6.5m      {vdd}   6.500001m 0
 +  8.5m      0       8.500001m {vdd}
 +  10.5m     {vdd}   10.500001m 0 )
+ven     en_drive     0  dc {vdd}
 
 .control
 pre_osdi holis.osdi

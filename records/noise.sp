@@ -9,6 +9,7 @@
 .param range_level = 0
 iin     iin         0     dc 0 ac 1
 vrange  range_drive 0     dc {range_level*vdd}
+ven     en_drive    0     dc {vdd}
 
 .control
 pre_osdi holis.osdi

@@ -9,11 +9,13 @@ vdd    vdd    0      {vdd}
 vbias  vbias  0      {vdd}
 vbench vbench 0      {vdd}
 ibias  vbench ibias  10u
-xbias  vbias 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
+ven    en_drive 0   {vdd}
+ren    en_drive en  1k
+xbias  vbias 0 ibias bias_p bias_pc bias_nc bias_n en holis_bias
 
 * input at half scale, OUT into the sampling capacitor
 vin    in     0      dc {vref+0.3} ac 1
-xbuffer vdd 0 in out out bias_p bias_pc bias_nc bias_n holis_buffer
+xbuffer vdd 0 in out out bias_p bias_pc bias_nc bias_n en holis_buffer
 cload  out    0      2p
 
 .control

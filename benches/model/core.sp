@@ -10,7 +10,9 @@
 vdd    vdd    0      {vdd}
 vcore  vcore  0      {vdd}
 ibias  vdd    ibias  10u
-xbias  vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
+ven    en_drive 0   {vdd}
+ren    en_drive en  1k
+xbias  vdd 0 ibias bias_p bias_pc bias_nc bias_n en holis_bias
 
 * ----------------------------------------------------------------------------
 * Core and DC hold
@@ -18,7 +20,7 @@ xbias  vdd 0 ibias bias_p bias_pc bias_nc bias_n holis_bias
 
 * inn follows out through a 1 TOhm, 1 F low-pass, so the loop is closed at DC
 * only. vshift puts out at half scale, 0.3 V above vref.
-xcore  vcore 0 inp inn out bias_p bias_pc bias_nc bias_n holis_core
+xcore  vcore 0 inp inn out bias_p bias_pc bias_nc bias_n en holis_core
 vinp   inp    0      dc {vref} ac 1
 rhold  out    hold   1e12
 chold  hold   0      1

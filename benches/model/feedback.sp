@@ -12,7 +12,9 @@ vrange range  0      {range_level*vdd}
 vco    co     0      dc {vref+0.3} ac 1
 viin   iin    0      dc {vref}     ac 0
 isense 0      sense  dc 0          ac 0
-xfeedback vdd 0 range co iin sense holis_feedback
+ven    en_drive 0     {vdd}
+ren    en_drive en    1k
+xfeedback vdd 0 range co iin sense en holis_feedback
 
 .control
 set num_threads=1

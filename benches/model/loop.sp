@@ -8,6 +8,7 @@
 
 .include benches/supplies.spice
 vrange  range_drive 0      dc {range_level*vdd}
+ven     en_drive    0      dc {vdd}
 
 * The source resistance is noiseless, so the noise is the amplifier's own
 iin     iin         0      dc {input_dc} ac 1
