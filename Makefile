@@ -3,7 +3,7 @@
 # ============================================================================
 
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
-BENCHES := transfer ac step noise offset range loop buffer_loop power model bias core_open feedback_switch
+BENCHES := transfer ac step noise offset range loop buffer_loop power supply standby model bias core_open feedback_switch
 CORNER  ?= tt
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -11,9 +11,10 @@ JOBS    ?= 4
 
 CROSSING_CONFIG  := crossings/holis_crossings.toml
 CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
-CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch
+CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby
+SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds model layout-png layout-caps characterize plots records crossings test check clean
+.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle test check clean
 
 all: gds model characterize
 
@@ -99,6 +100,18 @@ crossings: gds model
 	    || echo "$$0 $$1: no figures" >> build/crossings/failed'
 	@cat build/crossings/*.log | grep -v '^Not a sign-off' | tee build/crossings/summary.txt
 	@test ! -f build/crossings/failed || { cat build/crossings/failed; exit 1; }
+
+# EN toggled at full scale in both ranges and with a range change, at the
+# sign-off corners. The figures are recorded, not judged.
+enable-toggle: gds model
+	@rm -rf build/enable_toggle && mkdir -p build/enable_toggle
+	@for corner in $(SIGNOFF_CORNERS); do echo $$corner; done | \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim $(CROSSING_CONFIG) enable_toggle --corner $$0 \
+	    --out build/signoff/toggle.$$0 > build/enable_toggle/$$0.log 2>&1; \
+	    head -1 build/enable_toggle/$$0.log | grep -q "^enable_toggle $$0: [a-z_0-9]*=" \
+	    || echo "enable_toggle $$0: no figures" >> build/enable_toggle/failed'
+	@cat build/enable_toggle/*.log | grep '^enable_toggle' | tee build/enable_toggle/summary.txt
+	@test ! -f build/enable_toggle/failed || { cat build/enable_toggle/failed; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Checks

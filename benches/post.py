@@ -113,6 +113,37 @@ def range_change(folder):
     return figures
 
 
+def wakeup(path, pattern):
+    """Settling of OUT after the last EN edge, which must rise, and its final level.
+
+    pattern is the expected sequence of EN edges, +1 rising and -1 falling.
+    """
+    table = read_table(path)
+    time = first_column(table)
+    out = column(table, "v(out)")
+    enable = column(table, "v(en)")
+    found = edges(time, enable, (enable.min() + enable.max()) / 2)
+    if [direction for _, direction in found] != list(pattern) or pattern[-1] != 1:
+        raise MeasureError(f"{path.name}: expected EN edges {pattern}, found {found}")
+    rise = found[-1][0]
+    final = level_before(time, out, time[-1], 0.1 * (time[-1] - rise))
+    return settling_time(time, out, rise, time[-1], final, SETTLE_SHARE * abs(final)), final
+
+
+def standby(folder):
+    settle, final = wakeup(folder / "standby.txt", (1,))
+    return {"wakeup_us": settle * 1e6, "out_final_v": final}
+
+
+def enable_toggle(folder):
+    figures = {}
+    for name in ("high", "low", "range"):
+        settle, final = wakeup(folder / f"enable_{name}.txt", (-1, 1))
+        figures[f"wakeup_{name}_us"] = settle * 1e6
+        figures[f"out_final_{name}_v"] = final
+    return figures
+
+
 def loop_margin(path):
     """Phase margin, crossover and lowest-frequency gain of a double-injection run."""
     table = read_table(path)
@@ -148,7 +179,7 @@ def buffer_loop(folder):
 
 
 BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range": range_change, "loop": loop,
-           "buffer_loop": buffer_loop}
+           "buffer_loop": buffer_loop, "standby": standby, "enable_toggle": enable_toggle}
 
 
 def main(argv):

@@ -251,6 +251,57 @@ def test_range_picks_worst_direction(tmp_path, tau_to_low, tau_to_high):
     assert figures["settle_us"] == pytest.approx(max(expected_low, expected_high), rel=0.02)
 
 
+def write_wakeup(path, enable_rise, tau, final, enable_edges=None):
+    out = np.where(TIME < enable_rise, 0.0, final * (1 - np.exp(-(TIME - enable_rise) / tau)))
+    enable = np.where(TIME < enable_rise, 0.0, 1.8) if enable_edges is None else enable_edges
+    write_table(path, ["time", "v(out)", "v(en)", "v(iin)"], [TIME, out, enable, np.full_like(TIME, 0.5)])
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.5e-6])
+def test_standby_wakeup(tmp_path, tau):
+    write_wakeup(tmp_path / "standby.txt", 5e-6, tau, 0.8)
+    figures = post.standby(tmp_path)
+    assert figures["wakeup_us"] == pytest.approx(tau * math.log(1 / 0.005) * 1e6, rel=0.02)
+    assert figures["out_final_v"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_standby_enable_falls(tmp_path):
+    write_wakeup(tmp_path / "standby.txt", 5e-6, 0.2e-6, 0.8, enable_edges=np.where(TIME < 5e-6, 1.8, 0.0))
+    with pytest.raises(MeasureError):
+        post.standby(tmp_path)
+
+
+def test_standby_enable_pulses(tmp_path):
+    pulse = np.where((TIME > 2e-6) & (TIME < 4e-6), 1.8, 0.0) + np.where(TIME >= 5e-6, 1.8, 0.0)
+    write_wakeup(tmp_path / "standby.txt", 5e-6, 0.2e-6, 0.8, enable_edges=pulse)
+    with pytest.raises(MeasureError):
+        post.standby(tmp_path)
+
+
+def test_standby_missing_column(tmp_path):
+    write_table(tmp_path / "standby.txt", ["time", "v(out)"], [TIME, np.zeros_like(TIME)])
+    with pytest.raises(MeasureError):
+        post.standby(tmp_path)
+
+
+@pytest.mark.parametrize("tau_high, tau_low", [(0.2e-6, 0.5e-6), (0.5e-6, 0.2e-6)])
+def test_enable_toggle_each_run(tmp_path, tau_high, tau_low):
+    enable = np.where((TIME >= 2e-6) & (TIME < 5e-6), 0.0, 1.8)
+    for name, tau, final in (("high", tau_high, 0.8), ("low", tau_low, 1.1), ("range", 0.3e-6, 0.8)):
+        write_wakeup(tmp_path / f"enable_{name}.txt", 5e-6, tau, final, enable_edges=enable)
+    figures = post.enable_toggle(tmp_path)
+    assert figures["wakeup_high_us"] == pytest.approx(tau_high * math.log(1 / 0.005) * 1e6, rel=0.02)
+    assert figures["wakeup_low_us"] == pytest.approx(tau_low * math.log(1 / 0.005) * 1e6, rel=0.02)
+    assert figures["out_final_low_v"] == pytest.approx(1.1, rel=1e-3)
+
+
+def test_enable_toggle_missing_run(tmp_path):
+    enable = np.where((TIME >= 2e-6) & (TIME < 5e-6), 0.0, 1.8)
+    write_wakeup(tmp_path / "enable_high.txt", 5e-6, 0.2e-6, 0.8, enable_edges=enable)
+    with pytest.raises(MeasureError):
+        post.enable_toggle(tmp_path)
+
+
 def test_post_without_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["post.py", "ac"]) == 2
