@@ -67,7 +67,7 @@ characterize: gds model
 # change. Each run uses one core (-j 1) to leave the rest of the machine free.
 plots: gds model
 	@rm -rf build/plots && mkdir -p build/plots
-	@for bench in ac noise step range offset; do \
+	@for bench in ac noise step range offset supply; do \
 	  signoff sim signoff/holis.toml $$bench --corner tt -j 1 --out build/plots/$$bench \
 	    > build/plots/$$bench.log 2>&1; \
 	  head -1 build/plots/$$bench.log; \

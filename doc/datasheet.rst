@@ -25,7 +25,7 @@ to the buffer and passes only gate current.
 
 ::
 
-                          RANGE
+                          RANGE, EN
                             |
               +-------------v--------------+
               | holis_feedback             |
@@ -41,6 +41,9 @@ to the buffer and passes only gate current.
             +-----+------------------------------------------+-+
             | holis_bias  <-- IBIAS (10 uA)                    |
             +--------------------------------------------------+
+
+  EN reaches every block. Low parks the bias lines, turns both drivers
+  off, opens the range switches and pulls OUT to VSS.
 
 2. Pins
 =======
@@ -74,6 +77,9 @@ order.
      - digital input
      - low selects 200 kOhm (3 uA full scale), high selects 20 kOhm
        (30 uA full scale)
+   * - EN
+     - digital input
+     - high enables HOLIS, low powers it down and pulls OUT to VSS
    * - OUT
      - analog output
      - VREF + I_IN x R_F into 2 pF

@@ -12,6 +12,12 @@ A second review read the plan's core layout section once the first cut met
 every row on the schematic. It gave DR-7 to DR-10, which rest on short trial
 runs on scratch copies as well as on reading.
 
+A third review read the plan's power-down and supply-rejection section and
+the signed-off design, with short schematic runs on scratch copies. It gave
+DR-11, DR-12 and DR-15. DR-13 and DR-14 concern the drawing of the
+feedback network, buffer and bias tree, which has not been done, so they
+are not in this table yet.
+
 1. Findings
 ===========
 
@@ -126,6 +132,35 @@ following table.
        capacitor's zero net takes capm and out takes metal 3, and the
        feedback comment now says that iin is on the bottom plate.
      - LVS of the drawn core, with zero on capm and out on metal 3
+   * - DR-11
+     - EN low at tt and ss_cold. With the reference diode kept on IBIAS and
+       bias_p pulled to VDD, the bias_p sink xnsp still copies the 10 uA
+       reference from VDD, so 10.5 uA flows in power-down.
+     - Breaks standby_current and standby_leakage
+     - xnsp's gate is switched from ibias to VSS in power-down, with no
+       device added in series in its branch.
+     - standby: supply_ua in rows standby_current (1.6 nA at tt on the
+       schematic) and standby_leakage. The planted fault standby_sink
+       leaves the gate on ibias and reads 10.5 uA at tt.
+   * - DR-12
+     - AC on VDD, 1.5 uA drawn, ss_hot. The buffer's stage1 is held by
+       its ground-referenced NMOS mirror, so the rejection at 10 kHz
+       equals the first stage's gain, 58 dB, flat from 100 Hz, and no
+       change of compensation moves it.
+     - Breaks supply_rejection_10k at ss_hot
+     - The buffer's first stage gains at least 8 dB at ss_hot, and
+       buffer_margin and offset are checked again.
+     - supply: rejection_10k_db in row supply_rejection_10k at every
+       corner
+   * - DR-15
+     - EN low with 3 uA drawn by an ideal source. IIN is pulled to about
+       -0.5 V through the core's output sink and the NMOS halves of the
+       force switches, a state that no sense-FET replica reaches.
+     - No row breaks, but the bench shows an unphysical state
+     - Benches that power HOLIS down draw IIN through an NMOS replica
+       mirror (benches/replica.spice), which stops near VSS.
+     - standby: iin_standby_v and rows standby_out and wakeup;
+       enable_toggle (outside CI) at full scale in both ranges
    * - S-1
      - Range settling was first estimated at 0.3 us; reworked figures are
        0.37 us at tt and up to 0.65 us at ss_hot.

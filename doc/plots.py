@@ -29,6 +29,7 @@ DPI         = 100
 RANGES      = (("high", "200 kΩ range"), ("low", "20 kΩ range"))
 COLOURS     = {"high": "tab:blue", "low": "tab:orange"}
 OFFSET_BIN  = 0.5
+SUPPLY_BAND = (1e3, 100e6)
 
 
 def run_command(bench):
@@ -91,6 +92,24 @@ def offset_bins(values, width):
 
 
 # ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+def supply_points(freq, gain_db):
+    """VDD to OUT gain at 10 kHz and 1 MHz, and its highest value over SUPPLY_BAND."""
+    freq = np.asarray(freq, float)
+    gain_db = np.asarray(gain_db, float)
+    if len(freq) < 2 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    if freq[0] > SUPPLY_BAND[0] or freq[-1] < SUPPLY_BAND[1]:
+        raise MeasureError("sweep does not cover 1 kHz to 100 MHz")
+    log_freq = np.log10(freq)
+    inside = (freq >= SUPPLY_BAND[0]) & (freq <= SUPPLY_BAND[1])
+    return (float(np.interp(4.0, log_freq, gain_db)), float(np.interp(6.0, log_freq, gain_db)),
+            float(np.max(gain_db[inside])))
+
+
+# ----------------------------------------------------------------------------
 # Input
 # ----------------------------------------------------------------------------
 
@@ -130,6 +149,12 @@ def load(runs):
     data["range"] = (time, out, control, post.range_change(folder))
 
     data["offset"] = offset_samples(runs)
+
+    folder = run_folder(runs, "supply")
+    data["supply"] = {}
+    for name, _ in RANGES:
+        freq, out_db = read_columns(folder / f"supply_{name}.txt", "out_db")
+        data["supply"][name] = (freq, out_db, supply_points(freq, out_db))
     return data
 
 
@@ -231,11 +256,29 @@ def draw_offset(data, path):
     save(figure, path, "offset")
 
 
+def draw_supply(data, path):
+    figure, axes = new_figure()
+    for name, label in RANGES:
+        freq, out_db, (at_10k, at_1m, peak) = data[name]
+        axes.semilogx(freq, out_db, color=COLOURS[name],
+                      label=f"{label}: {at_10k:.1f} dB at 10 kHz, {at_1m:.1f} dB at 1 MHz, peak {peak:+.1f} dB")
+    axes.plot([1e4], [-60], "v", color="0.3", markersize=5)
+    axes.plot([1e6], [-30], "v", color="0.3", markersize=5)
+    axes.axhline(-3, color="0.3", linewidth=0.6, linestyle="--")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("|OUT / VDD| (dB)")
+    axes.set_title("Supply to output at 1.5 µA input, limits marked", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper left")
+    save(figure, path, "supply")
+
+
 FIGURES = (("ac_response.png", "ac", draw_ac),
            ("noise_density.png", "noise", draw_noise),
            ("step_response.png", "step", draw_step),
            ("range_change.png", "range", draw_range),
-           ("offset_histogram.png", "offset", draw_offset))
+           ("offset_histogram.png", "offset", draw_offset),
+           ("supply_rejection.png", "supply", draw_supply))
 
 
 def main(argv):

@@ -78,6 +78,13 @@ def write_runs(runs):
     high = rng.normal(-0.2, 1.9, plots.SAMPLES)
     write_offset(runs, high, high + rng.normal(0, 0.05, plots.SAMPLES))
 
+    folder = runs / "supply" / "spec" / "supply" / "tt"
+    supply_freq = np.logspace(2, 8, 241)
+    for name, corner in (("high", 1e5), ("low", 3e5)):
+        out_db = 20 * np.log10(np.abs(1e-3 * (1 + 1j * supply_freq / 1e3) / (1 + 1j * supply_freq / corner)))
+        write_table(folder / f"supply_{name}.txt", ["frequency", "out_db", "sense_db"],
+                    [supply_freq, out_db, out_db - 3])
+
 
 # ----------------------------------------------------------------------------
 # Offset statistics
@@ -135,6 +142,37 @@ def test_offset_garbled_log(tmp_path, text):
 
 
 # ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+def test_supply_points_first_order_zero():
+    freq = np.logspace(2, 8, 241)
+    gain_db = 20 * np.log10(np.abs(1e-3 * (1 + 1j * freq / 1e3)))
+    at_10k, at_1m, peak = plots.supply_points(freq, gain_db)
+    assert at_10k == pytest.approx(-60 + 10 * math.log10(101), abs=0.01)
+    assert at_1m == pytest.approx(0.0, abs=0.01)
+    assert peak == pytest.approx(20 * math.log10(1e-3 * math.hypot(1, 1e5)), abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(-2.0, 4.0), (4.0, -2.0)])
+def test_supply_peak_picks_highest(first, second):
+    freq = np.logspace(2, 8, 7)
+    gain_db = np.array([-70.0, -60.0, first, -40.0, second, -20.0, -30.0])
+    assert plots.supply_points(freq, gain_db)[2] == pytest.approx(4.0)
+
+
+def test_supply_peak_ignores_outside_band():
+    freq = np.logspace(2, 9, 8)
+    gain_db = np.array([10.0, -60.0, -50.0, -40.0, -30.0, -20.0, -10.0, 20.0])
+    assert plots.supply_points(freq, gain_db)[2] == pytest.approx(-10.0)
+
+
+def test_supply_short_sweep():
+    with pytest.raises(MeasureError):
+        plots.supply_points(np.logspace(3, 7, 5), np.zeros(5))
+
+
+# ----------------------------------------------------------------------------
 # Whole set
 # ----------------------------------------------------------------------------
 
@@ -145,7 +183,7 @@ def test_corners_marked_at_the_pole(tmp_path):
         assert data["ac"][name][2] == pytest.approx(pole, rel=0.01)
 
 
-def test_writes_five_marked_figures(tmp_path):
+def test_writes_six_marked_figures(tmp_path):
     write_runs(tmp_path / "runs")
     doc = tmp_path / "doc"
     doc.mkdir()
@@ -163,6 +201,7 @@ def test_writes_five_marked_figures(tmp_path):
     ("step/spec/step/tt/step_high.txt", ""),
     ("range/spec/range/tt/range.txt", "time v(out) v(vref)\n0 1 0.5\n1e-9 1 0.5\n"),
     ("offset/spec/offset/tt_sample_7/run.log", "high_mv = 1.0\n"),
+    ("supply/spec/supply/tt/supply_low.txt", "frequency out_db\n1e3 -60\n1e4 -50\n"),
 ])
 def test_garbled_input_writes_nothing(tmp_path, capsys, relative, text):
     write_runs(tmp_path / "runs")

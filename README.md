@@ -5,7 +5,7 @@ HOLIS is a two-range low-noise transimpedance amplifier for a SKY130 power-manag
 The range switches sit inside the loop. A force switch joins the core output to the far end of the selected resistor and carries the input current, so the loop corrects its resistance. A separate sense switch carries that same node to the buffer and passes only gate current, so neither switch enters the gain. No switch junction touches IIN, and the unselected branch is left floating.
 
 ```
-                          RANGE
+                          RANGE, EN
                             |
               +-------------v--------------+
               | holis_feedback             |
@@ -21,6 +21,9 @@ The range switches sit inside the loop. A force switch joins the core output to 
             +-----+------------------------------------------+-+
             | holis_bias  <-- IBIAS (10 uA)                    |
             +--------------------------------------------------+
+
+  EN reaches every block. Low parks the bias lines, turns both drivers
+  off, opens the range switches and pulls OUT to VSS.
 ```
 
 ## 1. Pins
@@ -35,6 +38,7 @@ The pins of holis_top are listed in the following table in subcircuit order.
 | VREF  | analog input   | 0.5 V bench reference, gate load only |
 | IBIAS | analog input   | 10 uA bench current, sunk by a diode-connected NMOS |
 | RANGE | digital input  | low selects 200 kOhm (3 uA full scale), high selects 20 kOhm (30 uA full scale) |
+| EN    | digital input  | high enables HOLIS, low powers it down and pulls OUT to VSS |
 | OUT   | analog output  | VREF + I_IN x R_F into 2 pF |
 
 ## 2. Results
