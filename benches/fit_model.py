@@ -120,6 +120,10 @@ def fit_blocks(run):
     supply += currents["buffer_a"] + currents["bias_a"]
     params["supply_current"] = supply
 
+    # power-down
+    folder = run_deck(run / "standby", "standby.sp")
+    params.update(fit.power_down(read_totals(folder / "standby.txt")))
+
     # top-level wire estimates
     wires = fit.wire_estimates(ROOT / "circuits" / "holis_top.spice")
     for net in ("iin", "core_out", "sense"):
@@ -154,7 +158,7 @@ def main():
     (run / "holis_fitted.model").write_text(card)
 
     model = closed_loop(run / "loop_model", [card.rstrip(),
-                        "nholis vdd 0 iin vref ibias range out holis_fitted"])
+                        "nholis vdd 0 iin vref ibias range en out holis_fitted"])
     transistors = closed_loop(run / "loop_transistors", [
         f".include {ROOT / 'circuits' / 'holis_top.spice'}",
         "xtop vdd 0 iin vref ibias range en out holis_top"])
@@ -176,6 +180,8 @@ def main():
     print(f"buffer_a1_ns = {params['buffer_a1'] * 1e9:.4g}")
     print(f"buffer_b1_ns = {params['buffer_b1'] * 1e9:.4g}")
     print(f"buffer_b2_ns2 = {params['buffer_b2'] * 1e18:.4g}")
+    print(f"standby_current_ua = {params['standby_current'] * 1e6:.4g}")
+    print(f"standby_resistance_kohm = {params['standby_resistance'] / 1e3:.4g}")
 
     # pole budget
     for name in RANGES:
@@ -196,6 +202,9 @@ def main():
             two = estimates["two_coefficient_hz"] / 1e6
             print(f"zvtc_two_coefficient_{name}_mhz = {two:.4g}")
             print(f"zvtc_two_coefficient_error_{name}_pct = {(two / measured - 1) * 100:.3g}")
+        exact = estimates["exact_hz"] / 1e6
+        print(f"zvtc_exact_{name}_mhz = {exact:.4g}")
+        print(f"zvtc_exact_error_{name}_pct = {(exact / measured - 1) * 100:.3g}")
 
     # model against transistors
     for key, value in transistors.items():

@@ -503,15 +503,24 @@ following:
 - the sense switch and the buffer's input capacitance,
 - the buffer as A (1 + a1 s) / (1 + b1 s + b2 s^2), with its
   input-referred white and flicker noise,
-- smooth clamps that hold CO between the core's measured swing ends, and
-  the supply current of the three blocks.
+- smooth clamps that hold CO between the core's measured swing ends,
+- the supply current of the three blocks, and
+- in power-down, the standby supply current and the resistance that pulls
+  OUT to VSS, selected by a smooth function of EN about mid-supply, which
+  also turns off both core stages, every switch and the buffer's input.
+
+Supply rejection is not modelled. VDD enters the model only through the
+fitted supply currents and the mid-supply thresholds of RANGE and EN.
 
 Every parameter comes from the model bench (benches/fit_model.py) at the
 corner being signed off. It simulates the core open loop with currents
 injected into its first-stage node and its output, the feedback network in
 each range with CO, IIN and SENSE driven in turn, and the buffer alone in
 unity gain into 2 pF, all through the extracted core and the block
-schematics of that corner. model/fit.py turns these responses into element
+schematics of that corner. With EN low it takes the supply current of
+holis_top alone, averaged over the last 2 us of 20 us with 3 uA drawn from
+IIN by the replica mirror, and the pull-down from the buffer alone as a
+1 uA step forced into OUT. model/fit.py turns these responses into element
 values. The closed-loop bandwidth is never a parameter. The bench then runs
 the same closed-loop testbench on the model and on holis_top. The fitted
 core at tt is listed in the following table, from the run ``signoff run

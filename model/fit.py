@@ -245,6 +245,23 @@ def fit_buffer(frequency, gain, top=BUFFER_TOP_HZ):
 
 
 # ----------------------------------------------------------------------------
+# Power-down
+# ----------------------------------------------------------------------------
+
+def power_down(figures):
+    """Standby supply current and OUT pull-down from the printed standby_a and standby_ohm."""
+    for name in ("standby_a", "standby_ohm"):
+        if name not in figures:
+            raise FitError(f"power-down: no figure {name}")
+    current, resistance = figures["standby_a"], figures["standby_ohm"]
+    if not 0 <= current < math.inf:
+        raise FitError(f"power-down: standby current {current:g} A is negative or not finite")
+    if not 0 < resistance < math.inf:
+        raise FitError(f"power-down: pull-down {resistance:g} Ohm is not positive")
+    return {"standby_current": current, "standby_resistance": resistance}
+
+
+# ----------------------------------------------------------------------------
 # Noise and swing
 # ----------------------------------------------------------------------------
 

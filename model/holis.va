@@ -5,10 +5,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module holis(vdd, vss, iin, vref, ibias, range, out);
+module holis(vdd, vss, iin, vref, ibias, range, en, out);
 
-inout vdd, vss, iin, vref, ibias, range, out;
-electrical vdd, vss, iin, vref, ibias, range, out;
+inout vdd, vss, iin, vref, ibias, range, en, out;
+electrical vdd, vss, iin, vref, ibias, range, en, out;
 electrical inp_noisy, first, x, co, fh, fl, sense, sense_noisy, buffer_out, buffer_slope;
 
 // ----------------------------------------------------------------------------
@@ -62,8 +62,12 @@ parameter real buffer_flicker = 1e-12   from [0:inf);
 parameter real supply_current = 500e-6 from [0:inf);
 parameter real rbias          = 65e3   from (0:inf);
 
+// power-down
+parameter real standby_current    = 1e-9 from [0:inf);
+parameter real standby_resistance = 2e3  from (0:inf);
+
 // ----------------------------------------------------------------------------
-// Limits and switch drive
+// Limits, switch drive and enable
 // ----------------------------------------------------------------------------
 
 // The clamps are stiff against the stage currents, so the core output stops
@@ -72,6 +76,7 @@ parameter real clamp_conductance = 10e-3;
 parameter real clamp_knee        = 10e-3;
 parameter real x_limit           = 1.0;
 parameter real range_knee        = 50e-3;
+parameter real enable_knee       = 50e-3;
 parameter real switch_off        = 1e-12;
 
 analog function real softplus;
@@ -85,21 +90,23 @@ analog function real softplus;
     end
 endfunction
 
-real i1, i2, select_low, g_force_high, g_force_low, g_sense_high, g_sense_low;
+real i1, i2, enable, select_low, g_force_high, g_force_low, g_sense_high, g_sense_low;
 real clamp_co, clamp_x, c_co;
 
 analog begin
 
     // ------------------------------------------------------------------------
-    // Range select
+    // Enable and range select
     // ------------------------------------------------------------------------
+    // EN low turns off both core stages, every switch and the buffer's input.
     // Both branches conduct for a moment as RANGE passes mid-supply, as in the
     // make-before-break decoder.
+    enable       = 0.5 * (1.0 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / enable_knee));
     select_low   = 0.5 * (1.0 + tanh((V(range, vss) - 0.5 * V(vdd, vss)) / range_knee));
-    g_force_high = (1.0 - select_low) / rsw_high + switch_off;
-    g_force_low  = select_low / rsw_low + switch_off;
-    g_sense_high = (1.0 - select_low) / rsense + switch_off;
-    g_sense_low  = select_low / rsense + switch_off;
+    g_force_high = enable * (1.0 - select_low) / rsw_high + switch_off;
+    g_force_low  = enable * select_low / rsw_low + switch_off;
+    g_sense_high = enable * (1.0 - select_low) / rsense + switch_off;
+    g_sense_low  = enable * select_low / rsense + switch_off;
 
     // ------------------------------------------------------------------------
     // Core
@@ -112,13 +119,13 @@ analog begin
     // first stage, X follows IIN
     // The mirror and folding nodes add a little phase, held as one lag.
     I(first, vss) <+ V(first, vss) - V(iin, inp_noisy) + tau1 * ddt(V(first, vss));
-    i1 = i1_max * tanh(gm1 * V(first, vss) / i1_max);
+    i1 = enable * i1_max * tanh(gm1 * V(first, vss) / i1_max);
     clamp_x = clamp_conductance * clamp_knee * (softplus((V(x, vss) - x_limit) / clamp_knee)
                                                 - softplus((-x_limit - V(x, vss)) / clamp_knee));
     I(x, vss) <+ -i1 + V(x, vss) / r1 + ddt(c1 * V(x, vss)) + clamp_x;
 
     // second stage, inverting
-    i2 = i2_max * tanh(gm2 * V(x, vss) / i2_max);
+    i2 = enable * i2_max * tanh(gm2 * V(x, vss) / i2_max);
     clamp_co = clamp_conductance * clamp_knee * (softplus((V(co, vss) - swing_high) / clamp_knee)
                                                  - softplus((swing_low - V(co, vss)) / clamp_knee));
     c_co = c2 + (1.0 - select_low) * cco_high + select_low * cco_low;
@@ -153,21 +160,25 @@ analog begin
     // The two-pole response y + b1 y' + b2 y'' = A (u + a1 u') is held on two
     // state nodes, the output above VREF and b1 times its slope. The gain
     // acts on SENSE above VREF, so that its small error from one, fitted
-    // at half scale, adds no offset.
+    // at half scale, adds no offset. EN gates the input inside ddt(), because
+    // ddt() times a varying factor compiles to an implicit equation that rings
+    // under trapezoidal integration and stalls the time step.
     I(sense, vss) <+ ddt(cin_buffer * V(sense, vss));
     V(sense_noisy, sense) <+ white_noise(buffer_white, "buffer_white") + flicker_noise(buffer_flicker, 1.0, "buffer_flicker");
 
     I(buffer_out, vss)   <+ V(buffer_out, vss) + V(buffer_slope, vss)
                             + (buffer_b2 / buffer_b1) * ddt(V(buffer_slope, vss))
-                            - buffer_gain * (V(sense_noisy, vref) + buffer_a1 * ddt(V(sense_noisy, vref)));
+                            - buffer_gain * (enable * V(sense_noisy, vref) + buffer_a1 * ddt(enable * V(sense_noisy, vref)));
     I(buffer_slope, vss) <+ V(buffer_slope, vss) - buffer_b1 * ddt(V(buffer_out, vss));
-    V(out, vss) <+ V(vref, vss) + V(buffer_out, vss);
+
+    // In power-down OUT is left on the pull-down resistance alone.
+    V(out, vss) <+ enable * (V(vref, vss) + V(buffer_out, vss)) + (1.0 - enable) * standby_resistance * I(out, vss);
 
     // ------------------------------------------------------------------------
     // Supply and bias pins
     // ------------------------------------------------------------------------
 
-    I(vdd, vss)   <+ supply_current;
+    I(vdd, vss)   <+ enable * supply_current + (1.0 - enable) * standby_current;
     I(ibias, vss) <+ V(ibias, vss) / rbias;
 end
 

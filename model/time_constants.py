@@ -148,10 +148,25 @@ def exact_coefficients(elements):
 
 
 def bandwidth_estimates(b1, b2):
+    """Dominant-pole, two-coefficient and exact -3 dB frequencies of 1 + b1 s + b2 s^2.
+
+    The exact figure is the root of (1 - b2 w^2)^2 + (b1 w)^2 = 2, taken as
+    w^2 = 2 / (d + sqrt(d^2 + 4 b2^2)) with d = b1^2 - 2 b2. That is the
+    usual closed form with its numerator rationalised, so it keeps its
+    precision when b2 is small and gives 1/b1 at b2 = 0.
+    """
+    for name, value in (("b1", b1), ("b2", b2)):
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+            raise ValueError(f"{name} must be a finite number, got {value!r}")
     if not b1 > 0:
         raise ValueError(f"b1 must be positive, got {b1}")
+    if b2 < 0:
+        raise ValueError(f"b2 must not be negative, got {b2}")
     spread = b1 ** 2 - 2 * b2
 
     # At or below zero the poles are complex with Q above 0.707 and the estimate means nothing
     two_coefficient = 1 / (2 * math.pi * math.sqrt(spread)) if spread > 0 else None
-    return {"dominant_hz": 1 / (2 * math.pi * b1), "two_coefficient_hz": two_coefficient}
+
+    omega = math.sqrt(2 / (spread + math.hypot(spread, 2 * b2)))
+    return {"dominant_hz": 1 / (2 * math.pi * b1), "two_coefficient_hz": two_coefficient,
+            "exact_hz": omega / (2 * math.pi)}

@@ -1,11 +1,11 @@
 * ============================================================================
-* fixture.spice    HOLIS model instance, supplies, bias, range drive and load
+* fixture.spice    HOLIS model instance, supplies, bias, drives and load
 * ============================================================================
 
 .param vdd  = 1.8
 .param vref = 0.5
 
-nholis  vdd         0      iin    vref ibias range out holis_fitted
+nholis  vdd         0      iin    vref ibias range en out holis_fitted
 
 .include ../benches/supplies.spice
 

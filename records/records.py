@@ -623,7 +623,8 @@ def document(card, fit, results, limits):
     lines += paragraph(
         "Each record is a plain ngspice deck in records/ with the fixture of records/fixture.spice, which is that",
         "of the benches: a 1.8 V supply, VREF at 0.5 V, 10 uA into IBIAS from VDD, 3 pF and a noiseless 10 MOhm",
-        "source resistance on IIN, 2 pF on OUT, and RANGE driven through 1 kOhm. No PDK models are loaded.")
+        "source resistance on IIN, 2 pF on OUT, and RANGE and EN driven through 1 kOhm, EN held high. No PDK",
+        "models are loaded.")
     lines += card_section(card, fit)
     lines += coulomb_section(results["coulomb"], usable(results["linearity"]), card)
     lines += linearity_section(results["linearity"], limits)

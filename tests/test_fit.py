@@ -197,6 +197,20 @@ def test_buffer_that_is_not_a_follower_fails():
         fit.fit_buffer(FREQUENCY, 1.0 / (1 - 1e-8 * S))
 
 
+def test_power_down():
+    params = fit.power_down({"standby_a": 1.6e-9, "standby_ohm": 815.0, "other": 1.0})
+    assert params == {"standby_current": 1.6e-9, "standby_resistance": 815.0}
+
+
+@pytest.mark.parametrize("figures", [{"standby_a": 1.6e-9}, {"standby_a": -1e-12, "standby_ohm": 815.0},
+                                     {"standby_a": 1.6e-9, "standby_ohm": 0.0},
+                                     {"standby_a": float("nan"), "standby_ohm": 815.0},
+                                     {"standby_a": 1.6e-9, "standby_ohm": float("inf")}])
+def test_power_down_refuses_garbled_figures(figures):
+    with pytest.raises(fit.FitError):
+        fit.power_down(figures)
+
+
 def test_noise_white_and_flicker():
     white, flicker = 2.5e-16, 1.8e-11
     density = np.sqrt(white + flicker / FREQUENCY)

@@ -2,6 +2,7 @@
 # test_time_constants.py    known-answer tests of the zero-value time constants
 # ============================================================================
 
+import math
 import sys
 from pathlib import Path
 
@@ -89,8 +90,36 @@ def test_bandwidth_complex_poles():
 
 
 # ----------------------------------------------------------------------------
+# Exact -3 dB frequency
+# ----------------------------------------------------------------------------
+
+def test_exact_butterworth():
+    omega = 2 * math.pi * 5e6
+    estimates = time_constants.bandwidth_estimates(math.sqrt(2) / omega, 1 / omega ** 2)
+    assert estimates["exact_hz"] == pytest.approx(5e6, rel=TIGHT)
+
+
+def test_exact_single_pole():
+    assert time_constants.bandwidth_estimates(1e-6, 0.0)["exact_hz"] == pytest.approx(159154.9, rel=1e-6)
+
+
+# real poles, complex poles and a second pole far out
+@pytest.mark.parametrize("b1, b2", [(79e-9, 2.3e-15), (1e-6, 0.6e-12), (1e-6, 1e-20)])
+def test_exact_is_half_power(b1, b2):
+    omega = 2 * math.pi * time_constants.bandwidth_estimates(b1, b2)["exact_hz"]
+    assert abs(1 + 1j * omega * b1 - b2 * omega ** 2) ** 2 == pytest.approx(2, rel=TIGHT)
+
+
+# ----------------------------------------------------------------------------
 # Garbled input
 # ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("b1, b2", [(-1e-6, 0.0), (0.0, 0.0), (1e-6, -1e-13), (math.nan, 0.0),
+                                    (math.inf, 1e-12), (1e-6, math.nan), (1e-6, math.inf), ("1e-6", 0.0)])
+def test_garbled_coefficients(b1, b2):
+    with pytest.raises(ValueError):
+        time_constants.bandwidth_estimates(b1, b2)
+
 
 @pytest.mark.parametrize("elements", [
     [("L", "1", "0", 1e-9), ("C", "1", "0", 1e-12)],
