@@ -3,7 +3,7 @@
 # ============================================================================
 
 CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
-BENCHES := transfer ac step noise offset range loop buffer_loop power supply standby model bias core_open feedback_switch
+BENCHES := transfer ac step noise offset range loop buffer_loop power supply standby peaking model bias core_open feedback_switch
 CORNER  ?= tt
 PYTHON  ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -11,7 +11,7 @@ JOBS    ?= 4
 
 CROSSING_CONFIG  := crossings/holis_crossings.toml
 CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
-CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby
+CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
 .PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle test check clean

@@ -40,8 +40,10 @@ chold  hold   0      1
 vshift 0      shift  dc 0
 einn   inn    shift  hold 0 1
 
-* Replica of the Miller capacitor, read back to scale the integrator gain
-* into g_m1. Keep its size equal to xcc in the core.
+* Replica of the compensation capacitor, read back to scale the integrator
+* gain into g_m1. Keep its size equal to xcc in the core. C_c returns to
+* fold_p, which the output stage's local loop holds still, so the whole
+* signal current of the pair reaches C_c and the figure is g_m of one side.
 vccref ccref  0      dc 0 ac 1
 xccref ccref  0      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

@@ -171,7 +171,7 @@ def main():
     print(f"c1_ff = {params['c1'] * 1e15:.4g}")
     print(f"c2_ff = {params['c2'] * 1e15:.4g}")
     print(f"cc_ff = {params['cc'] * 1e15:.4g}")
-    print(f"rz_kohm = {params['rz'] / 1e3:.4g}")
+    print(f"rfold_kohm = {params['rfold'] / 1e3:.4g}")
     print(f"cin_core_ff = {params['cin_core'] * 1e15:.4g}")
     for name in RANGES:
         print(f"rf_{name}_kohm = {params[f'rf_{name}'] / 1e3:.5g}")

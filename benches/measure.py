@@ -115,6 +115,24 @@ def bandwidth_3db(freq, gain_db):
     return _log_crossing(freq, gain_db, below[0], level)
 
 
+def largest_rise(freq, gain_db):
+    """Largest rise of a response with frequency, in dB above the lowest point below it.
+
+    A low-pass that only falls gives zero. A resonance gives the height of its
+    peak above the dip before it, even where the whole peak lies under the
+    lowest-frequency value.
+    """
+    freq = np.asarray(freq, float)
+    gain_db = np.asarray(gain_db, float)
+    if len(freq) < 3 or len(gain_db) != len(freq):
+        raise MeasureError("need at least three points of frequency and gain")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency must rise")
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasureError("gain is not finite")
+    return float(np.max(gain_db - np.minimum.accumulate(gain_db)))
+
+
 def injection_loop_gain(voltage_v, voltage_i, current_v, current_i):
     """Loop gain from a series voltage injection and a shunt current injection.
 

@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import (MeasureError, bandwidth_3db, column, edges, injection_loop_gain, level_before,  # noqa: E402
-                     line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
+from measure import (MeasureError, bandwidth_3db, column, edges, injection_loop_gain, largest_rise,  # noqa: E402
+                     level_before, line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
 
 FULL_SCALE = {"high": 3e-6, "low": 30e-6}
 SWING = 0.6
@@ -68,6 +68,20 @@ def ac(folder):
     for name in FULL_SCALE:
         table = read_table(folder / f"ac_{name}.txt")
         figures[f"bw_{name}_mhz"] = bandwidth_3db(first_column(table), column(table, "gain_db")) / 1e6
+    return figures
+
+
+def peaking(folder):
+    """Largest rise with frequency at the core output and in the buffer's own gain, each range."""
+    figures = {}
+    for part in ("core", "buffer"):
+        worst = None
+        for name in FULL_SCALE:
+            table = read_table(folder / f"peaking_{name}.txt")
+            rise = largest_rise(first_column(table), column(table, f"{part}_db"))
+            figures[f"{part}_rise_{name}_db"] = rise
+            worst = rise if worst is None else max(worst, rise)
+        figures[f"{part}_rise_db"] = worst
     return figures
 
 
@@ -179,7 +193,8 @@ def buffer_loop(folder):
 
 
 BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range": range_change, "loop": loop,
-           "buffer_loop": buffer_loop, "standby": standby, "enable_toggle": enable_toggle}
+           "buffer_loop": buffer_loop, "standby": standby, "enable_toggle": enable_toggle,
+           "peaking": peaking}
 
 
 def main(argv):

@@ -21,18 +21,26 @@ xinp2     fold_right  inp      tail        vss  sky130_fd_pr__nfet_03v3_nvt  w=1
 * ----------------------------------------------------------------------------
 
 * folding sources
-xsrcl     fold_left   bias_p   vdd         vdd  sky130_fd_pr__pfet_01v8      w=32    l=1    nf=4  ad=9.28  as=9.28  pd=34.32   ps=34.32   $ 40 uA, four units
-xsrcr     fold_right  bias_p   vdd         vdd  sky130_fd_pr__pfet_01v8      w=32    l=1    nf=4  ad=9.28  as=9.28  pd=34.32   ps=34.32   $ 40 uA, four units
+* Six units, so each cascode branch carries 40 uA, twice the pair's share.
+xsrcl     fold_left   bias_p   vdd         vdd  sky130_fd_pr__pfet_01v8      w=48    l=1    nf=4  ad=13.92 as=13.92 pd=50.32   ps=50.32   $ 60 uA, six units
+xsrcr     fold_right  bias_p   vdd         vdd  sky130_fd_pr__pfet_01v8      w=48    l=1    nf=4  ad=13.92 as=13.92 pd=50.32   ps=50.32   $ 60 uA, six units
 
 * PMOS cascodes
-xcpl      mirror      bias_pc  fold_left   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=1    nf=2  ad=4.64  as=4.64  pd=17.16   ps=17.16   $ 20 uA, two units
-xcpr      stage1      bias_pc  fold_right  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=1    nf=2  ad=4.64  as=4.64  pd=17.16   ps=17.16   $ 20 uA, two units
+* L is 3 um so that g_m r_o of the cascode lifts the upper half of stage1's
+* impedance. With 1 um cascodes the first stage gained 58 dB at ss_hot, and
+* that gain is the rejection of VDD at 10 kHz, because the driver needs
+* stage1 to follow VDD.
+xcpl      mirror      bias_pc  fold_left   vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=3    nf=6  ad=27.84 as=27.84 pd=99.48   ps=99.48   $ 40 uA, four units
+xcpr      stage1      bias_pc  fold_right  vdd  sky130_fd_pr__pfet_01v8_lvt  w=96    l=3    nf=6  ad=27.84 as=27.84 pd=99.48   ps=99.48   $ 40 uA, four units
 
 * NMOS cascode mirror
-xcnl      mirror      bias_nc  sink_left   vss  sky130_fd_pr__nfet_01v8      w=8     l=2    nf=1  ad=2.32  as=2.32  pd=8.58    ps=8.58    $ 20 uA, two units
-xcnr      stage1      bias_nc  sink_right  vss  sky130_fd_pr__nfet_01v8      w=8     l=2    nf=1  ad=2.32  as=2.32  pd=8.58    ps=8.58    $ 20 uA, two units
-xsnl      sink_left   mirror   vss         vss  sky130_fd_pr__nfet_01v8      w=8     l=2    nf=1  ad=2.32  as=2.32  pd=8.58    ps=8.58    $ 20 uA, two units
-xsnr      sink_right  mirror   vss         vss  sky130_fd_pr__nfet_01v8      w=8     l=2    nf=1  ad=2.32  as=2.32  pd=8.58    ps=8.58    $ 20 uA, two units
+* The cascodes are wide and short, so their g_m keeps sink_right, where the
+* compensation current returns, a low-impedance node, and their V_GS leaves
+* the mirror below them in saturation at 40 uA.
+xcnl      mirror      bias_nc  sink_left   vss  sky130_fd_pr__nfet_01v8      w=48    l=1    nf=4  ad=13.92 as=13.92 pd=50.32   ps=50.32   $ g_m for the compensation node
+xcnr      stage1      bias_nc  sink_right  vss  sky130_fd_pr__nfet_01v8      w=48    l=1    nf=4  ad=13.92 as=13.92 pd=50.32   ps=50.32   $ g_m for the compensation node
+xsnl      sink_left   mirror   vss         vss  sky130_fd_pr__nfet_01v8      w=16    l=2    nf=1  ad=4.64  as=4.64  pd=16.58   ps=16.58   $ 40 uA, four units
+xsnr      sink_right  mirror   vss         vss  sky130_fd_pr__nfet_01v8      w=16    l=2    nf=1  ad=4.64  as=4.64  pd=16.58   ps=16.58   $ 40 uA, four units
 
 * ----------------------------------------------------------------------------
 * Output stage
@@ -43,13 +51,36 @@ xsink     out         bias_n   vss         vss  sky130_fd_pr__nfet_01v8      w=5
 
 * ----------------------------------------------------------------------------
 * Compensation
-* ----------------------------------------------------------------------------
-* The nulling resistor is about twice 1/g_m2, so the zero sits in the left
-* half plane near the output pole and adds about 30 degrees of margin.
+* C_c returns from out to sink_right, the source of the NMOS cascode whose
+* drain is stage1. The cascode refers that node to ground and passes the
+* compensation current up into stage1, so the pole splitting of a Miller
+* capacitor stays, but stage1 is no longer tied to out at high frequency
+* and is left to follow VDD through the driver's gate capacitance. A VDD
+* step then leaves the driver's V_SG alone. Returned to stage1 directly,
+* the same capacitor passed VDD to out at +2 to +6 dB near 10 MHz. The
+* feedforward current lands on a low-impedance node, so there is no
+* nulling resistor. Three squares give 4.8 pF, which holds the unity-gain
+* frequency near 25 MHz at ff_cold, below the cascode node's pole.
+* The first terminal (c0) is the capm top plate, so sink_right is on capm
+* and out on the metal-3 bottom plate.
 
-xzero     stage1      miller   vss              sky130_fd_pr__res_high_po    w=1.41  l=14                                                  $ 3.5 kOhm, zero near g_m2/C_L
-xmiller1  miller      out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ half of 3.2 pF
-xmiller2  miller      out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ half of 3.2 pF
+xcomp1    sink_right  out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ a third of 4.8 pF
+xcomp2    sink_right  out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ a third of 4.8 pF
+xcomp3    sink_right  out                       sky130_fd_pr__cap_mim_m3_1   w=28    l=28                                                  $ a third of 4.8 pF
+
+* Damping of the local loop
+* C_c, the cascode and the driver make a local loop around stage1 whose
+* gain falls as two integrators above g_m/C_c of the cascode. Without this
+* branch the buffer's gain rose 8.7 dB with frequency at tt, 11.9 dB at
+* ss_cold and 7.7 dB at ff_cold (peaking bench), a resonance near 100 MHz.
+* Above about 4 MHz the branch puts 42 kOhm across stage1, so the local
+* loop falls as one integrator where it crosses unity. It returns to VDD,
+* so stage1 keeps following VDD. The resistor trades the two loops: with
+* 57 kOhm the gain still rose 0.88 dB at ss_cold, and with 35 kOhm the
+* buffer kept 58 deg at ff_cold against 59 deg here.
+
+xdampr    stage1      damp     vss              sky130_fd_pr__res_high_po    w=1.41  l=30                                                  $ 42 kOhm
+xdampc    damp        vdd                       sky130_fd_pr__cap_mim_m3_1   w=22    l=22                                                  $ 1 pF, corner near 4 MHz
 
 * ----------------------------------------------------------------------------
 * Power-down

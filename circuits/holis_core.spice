@@ -21,9 +21,22 @@ xinn   fold_n inn     tail   tail sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=8 a
 xsinkp fold_p bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=30  l=2   nf=2 ad=8.7  as=8.7  pd=31.16  ps=31.16
 xsinkn fold_n bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=30  l=2   nf=2 ad=8.7  as=8.7  pd=31.16  ps=31.16
 
-* folding cascodes, 25 uA each at bias_nc density
-xcasnp x      bias_nc fold_p vss  sky130_fd_pr__nfet_01v8     w=10  l=2   nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
-xcasnn mirror bias_nc fold_n vss  sky130_fd_pr__nfet_01v8     w=10  l=2   nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
+* folding cascodes, 25 uA each
+* L is 0.5 um, a quarter of the bias_nc unit's. C_c returns to fold_p, so
+* the cascode's g_m over the capacitance at fold_p is a pole inside the
+* output stage's local loop, which closes near 100 MHz. With the core
+* extracted and 2 um cascodes, the core output's response rose 7 dB to
+* 12 dB with frequency (peaking bench, tt, ss_hot, ff_cold), and without the
+* bias_nc decoupling as well OUT oscillated at 70 MHz in the 20 kOhm range.
+xcasnp x      bias_nc fold_p vss  sky130_fd_pr__nfet_01v8     w=10  l=0.5 nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
+xcasnn mirror bias_nc fold_n vss  sky130_fd_pr__nfet_01v8     w=10  l=0.5 nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
+
+* bias_nc decoupling, about 0.9 pF
+* The bias tree's diode holds bias_nc only at its own 1/g_m, so without
+* this cap the cascode gates follow fold_p at high frequency and fold_p is
+* a weaker return for C_c. Without it the extracted core's output rose
+* 1.1 dB with frequency at tt (peaking bench), against 0.004 dB with it.
+xdec   vss    bias_nc vss    vss  sky130_fd_pr__nfet_01v8     w=40  l=3   nf=4 ad=11.6 as=11.6 pd=42.32  ps=42.32
 
 * ----------------------------------------------------------------------------
 * Mirror load
@@ -59,14 +72,17 @@ xsinko out    bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=40  l=2   nf=4 a
 * could lift out and push current into the feedback network.
 xpoff  x      en      vdd    vdd  sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58   ps=1.58
 
-* Miller compensation
-* R_z is about four times 1/g_m2, so its zero sits in the left half plane
-* near the output pole and returns phase at the low range's crossover. It is
-* 13 um rather than 11 um because the drawn core's wiring took 3.2 degrees
-* of the low range's margin at ff_hot.
-* The first terminal of xcc (c0) is the capm top plate, so zero is on capm
+* Compensation
+* C_c returns from out to fold_p, the source of the folding cascode whose
+* drain is x. The cascode holds fold_p near ground and carries the
+* capacitor's current up into x, so the pole splitting stays, but x is no
+* longer tied to out and follows VDD through the driver's own gate
+* capacitance, and a VDD ripple leaves the driver's V_SG alone. With C_c on
+* x through R_z, the sense node followed VDD at -26 dB at 1 MHz (ss_hot,
+* 200 kOhm range); from fold_p it follows at -62 dB. The current lands on a
+* low-impedance node, so there is no R_z.
+* The first terminal of xcc (c0) is the capm top plate, so fold_p is on capm
 * and out on the metal-3 bottom plate.
-xrz    x      zero    vss         sky130_fd_pr__res_high_po   w=0.69 l=13
-xcc    zero   out                 sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+xcc    fold_p out                 sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
 .ends holis_core

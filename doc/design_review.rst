@@ -148,10 +148,15 @@ following table.
        equals the first stage's gain, 58 dB, flat from 100 Hz, and no
        change of compensation moves it.
      - Breaks supply_rejection_10k at ss_hot
-     - The buffer's first stage gains at least 8 dB at ss_hot, and
-       buffer_margin and offset are checked again.
+     - The buffer's folded cascode has 3 um PMOS cascodes and 40 uA in
+       each cascode branch, which lifts the first stage's gain. C_c
+       returns to the source of the NMOS cascode under stage1, and a
+       42 kOhm and 1 pF branch from stage1 to VDD damps the local loop
+       that this makes. buffer_margin and offset were run again at the
+       five corners.
      - supply: rejection_10k_db in row supply_rejection_10k at every
-       corner
+       corner; buffer_loop and offset rows; peaking: buffer_rise_db in
+       row buffer_peaking
    * - DR-15
      - EN low with 3 uA drawn by an ideal source. IIN is pulled to about
        -0.5 V through the core's output sink and the NMOS halves of the

@@ -9,7 +9,8 @@ of the bench and corner named beside it, or in ``make crossings`` for the
 crossing corners. Those of section 4 come from the extracted core, with the
 other blocks on the schematic, in the runs named there, and those of
 section 5 from the Verilog-A model beside the same transistors in the model
-bench. No limit is missed at present.
+bench. Section 6 covers the power-down mode and supply rejection, with the
+runs named in each entry.
 
 1. Bias tree
 ============
@@ -220,3 +221,123 @@ AC short on OUT. In a run at tt the noise analysis stopped near 1.4 kHz
 without an error line, and the next command failed on the missing noise1
 plot. Run alone after the operating point, the same analysis completed. The
 .noise now runs straight after the operating point, before any alter.
+
+6. Power-down and supply rejection
+==================================
+
+6.1 Supply bench figures lost after a reset
+-------------------------------------------
+
+The first supply bench measured the 200 kOhm range, ran ``reset`` and the
+20 kOhm range, and then compared the two ranges' measures. ngspice stopped
+with "RHS invalid" on every line that named a 200 kOhm measure, because a
+measure belongs to the plot of its analysis and the second analysis made a
+new current plot. The worse-of-two lines now read the first range's
+measures through the name of its plot.
+
+6.2 Power-down gating of the model's buffer
+-------------------------------------------
+
+The first model with EN gated the buffer's drive as the enable factor times
+A (u + a1 du/dt). In a scratch deck on the fitted tt card, with an ideal
+1 uA source on IIN, the time step fell to about 1e-16 s some 2.7 us after
+EN rose, and the run was stopped after 200 s with 190,000 points in
+0.1 us. OpenVAF compiles a derivative multiplied by a varying factor into
+an implicit equation, which rang from step to step under trapezoidal
+integration. The gate now acts inside the derivative, A (e u + a1 d(e u)/dt),
+and the same deck finished in 3.4 s.
+
+6.3 Core: the sense node followed VDD at 1 MHz
+----------------------------------------------
+
+With the Miller capacitor and R_z from X to CO, the sense node of the
+200 kOhm range followed VDD at -26.3 dB at 1 MHz at ss_hot (supply bench
+with the buffer's input taken from the sense node, schematic), because
+C_c held the driver's gate to CO and a VDD ripple changed its V_SG. C_c
+now returns from CO to fold_p, the source of the folding cascode under X,
+and R_z is gone. In ``signoff sim signoff/holis.toml supply --corner
+ss_hot --schematic`` the sense node then followed at -62.4 dB, and OUT at
+-24.6 dB in the 20 kOhm range, which left the buffer as the cause of the
+1 MHz figure (section 6.4).
+
+The same change shortened the folding cascodes from 2 um to 0.5 um and
+decoupled bias_nc with a 0.9 pF NMOS capacitor. On the schematic both
+looked idle: with 2 um cascodes and no decoupling, the low range's loop
+margin at ff_hot read 69.8 deg against 59.4 deg, and the supply, ac and
+step benches moved little (``signoff sim`` of loop, supply, ac and step,
+``--schematic``). Both were taken out, and the next ``signoff run
+signoff/holis.toml``, with the core extracted, failed range_settling at
+three corners and offset_low at ss_cold (26.9 mV, 6 of 30 samples
+outside). OUT oscillated at 70 MHz with 34 mV peak to peak in the 20 kOhm
+range at tt. The local loop from CO through C_c, fold_p, the cascode, X and
+the driver closes near 100 MHz, and the slow 2 um cascode with the 52 fF
+that the layout adds on fold_p left it without margin, while the loop
+bench, which breaks the outer loop only, still read 80.6 deg. The 0.5 um
+cascodes and the decoupling went back in, and the peaking bench with the
+rows core_peaking and buffer_peaking now watches both local loops up to
+500 MHz. With 2 um cascodes it read a rise of 5.8 dB to 25.3 dB at the core
+output at the five corners, with the core extracted.
+
+6.4 Buffer: supply_rejection_10k, supply_rejection_1m and supply_gain_peak
+--------------------------------------------------------------------------
+
+Before any change the buffer set all three rows at ss_hot: 58.8 dB at
+10 kHz, 20.2 dB at 1 MHz, and +5.8 dB at the highest point at ss_cold
+(schematic). At 10 kHz the rejection equals the first stage's gain (the
+design review's DR-12). Four attempts were run, each with
+``signoff sim signoff/holis.toml BENCH --corner C --schematic``.
+
+1. Longer and wider folded cascode, with 40 uA in each cascode branch
+   (PMOS cascodes 96/3, sources 48/1, NMOS cascodes 48/1, mirror 16/2),
+   C_c of 3.2 pF returned from OUT to sink_right, the source of the NMOS
+   cascode under stage1, no nulling resistor, and 35 kOhm with 1 pF from
+   stage1 to VDD. The supply rows were met at tt (70.0 dB, 34.7 dB,
+   -16.3 dB) and at ss_hot (65.5 dB, 32.6 dB, -15.9 dB), but buffer_margin
+   read 47.3 deg at tt, 39.7 deg at ff_hot and 35.1 deg at ff_cold.
+2. The same devices under the old compensation (Miller capacitor and
+   nulling resistor on stage1): 65.9 dB at 10 kHz at ss_cold, but 24.9 dB
+   at 1 MHz at ss_hot, a highest point of +11.9 dB at ss_cold, and
+   39.6 deg of buffer margin at ff_cold.
+3. C_c of 4.8 pF on sink_right, without the branch to VDD. Every supply
+   row and buffer_margin (69.6 deg at ff_cold) was met at the five
+   corners, but the model bench could not fit the buffer (b2 below zero at
+   every corner). The buffer alone in unity gain into 2 pF, in a scratch
+   deck swept to 3 GHz, peaked +8.5 dB near 106 MHz at tt, +10.7 dB at
+   ss_cold and +9.5 dB at ff_cold, and the peaking bench, added after
+   section 6.3, later read a rise of the buffer's gain of 8.7 dB, 11.9 dB
+   and 7.7 dB at those corners with the core extracted. Above g_m/C_c of
+   the NMOS cascode the local loop from OUT through C_c, the cascode,
+   stage1 and the driver falls as two integrators, and it crosses unity
+   near 100 MHz.
+4. A resistor and 1 pF from stage1 to VDD damp that loop, since above
+   about 3 MHz stage1 then sees the resistor. With 7 kOhm the peak moved
+   to 45 MHz (+7.1 dB at tt, +11.6 dB at ff_cold), with 14 kOhm it read
+   +2.2 dB at tt and +5.9 dB at ff_cold, with 35 kOhm it was gone but
+   buffer_margin read 58.1 deg at ff_cold, and with 57 kOhm it was gone
+   at the five corners with 61.4 deg at ff_cold, all in the scratch deck.
+   In the peaking bench, with the core extracted, 57 kOhm still let the
+   buffer's gain rise 0.88 dB at ss_cold, 48 kOhm 0.23 dB, and 42 kOhm
+   (l=30) not at all at ss_cold and ss_hot, with 59.4 deg at ff_cold.
+   42 kOhm stands.
+
+The figures of the design as it stands are in the datasheet, section 4.
+
+6.5 Model: the core fit read a negative C_1
+-------------------------------------------
+
+With C_c returned to fold_p, the model bench stopped at every corner with
+"core: c1 = -5.61326e-13 is negative" (ff_cold). The fit took
+Y11 + Y12 as X's own admittance, which holds for a Miller branch between
+X and CO, but the cascode now carries C_c's current into X one way and X
+drives nothing back, so Y12 no longer appears in Y11. The fit now reads
+X's admittance from Y11 alone and g_m2 from Y21, and the model returns C_c
+to a node of its own held at R_fold, whose current it copies into X.
+
+6.6 Model: the buffer fit read a negative b2 at ss_cold
+-------------------------------------------------------
+
+With the damped buffer of section 6.4 the buffer fit gave b1 = 7.39 ns and
+b2 = -2.96e-18 s2 at ss_cold and stopped. Between 1 MHz and 40 MHz the
+buffer is one pole with a little excess phase, and the least-squares
+solve put a small negative b2 on it. Where b2 comes out at or below zero
+the fit now solves for one pole and the zero alone, with b2 = 0.

@@ -19,7 +19,6 @@ LAYERS = {
 SD = 0.45          # source/drain strip between fingers
 TRACK = 0.7        # metal 2 track pitch
 STUB = 0.26        # metal 1 stub width
-RZ_LENGTH = 13     # body of R_z, as in the schematic
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -198,12 +197,14 @@ def ring(x1, y1, x2, y2, kind):
 
 RING_X = 4.5                       # left ring centre line of every band
 LEFT_BIAS_P, LEFT_BIAS_PC = 0.5, 1.5
-LEFT_INN, LEFT_INP = 2.5, 3.5
+LEFT_BIAS_NC, LEFT_BIAS_N = 2.5, 3.5
+# inn sits next to the ring, away from the bias_pc riser, which follows VDD.
+LEFT_INP, LEFT_INN = 2.5, 3.5
 INSET = 0.745                      # ring centre line to the first diffusion
 BOTTOM = 0.0                       # cell bottom edge
 
 # ----------------------------------------------------------------------------
-# Bottom band: folding sinks, folding cascodes and output sink
+# Bottom band: folding sinks, folding cascodes, output sink and decoupling
 # ----------------------------------------------------------------------------
 
 by1 = BOTTOM + 1.2
@@ -235,9 +236,13 @@ sinko_end = mos(sinko_x0, device_y, "n", 10, 2, ["bias_n"] * 4,
 # folding cascodes, same orientation, diffusion break between them, next to
 # the corridor so that x and mirror stay short
 casnp_x0 = sinko_end + 1.0
-casnp_end = mos(casnp_x0, device_y, "n", 10, 2, ["bias_nc"], ["fold_p", "x"], "bottom", bottom_reach)
+casnp_end = mos(casnp_x0, device_y, "n", 10, 0.5, ["bias_nc"], ["fold_p", "x"], "bottom", bottom_reach)
 casnn_x0 = casnp_end + 1.0
-casnn_end = mos(casnn_x0, device_y, "n", 10, 2, ["bias_nc"], ["fold_n", "mirror"], "bottom", bottom_reach)
+casnn_end = mos(casnn_x0, device_y, "n", 10, 0.5, ["bias_nc"], ["fold_n", "mirror"], "bottom", bottom_reach)
+
+# bias_nc decoupling, four 10 um by 3 um fingers under the corridor
+dec_x0 = casnn_end + 1.0
+dec_end = mos(dec_x0, device_y, "n", 10, 3, ["bias_nc"] * 4, ["vss"] * 5, "bottom", bottom_reach)
 
 # ----------------------------------------------------------------------------
 # Middle band: input pair
@@ -287,8 +292,7 @@ fold_p_x = px2 + 1.3
 fold_n_x = fold_p_x + 1.5
 mirror_x = fold_n_x + 1.5
 x_x = mirror_x + 1.5
-rz_x = x_x + 1.3
-out_x = rz_x + 1.8
+out_x = x_x + 1.8
 
 # ----------------------------------------------------------------------------
 # Top band: tail, mirror load with cascodes, output driver
@@ -357,13 +361,28 @@ drive_reach = {"vdd": (ty1, False), "x": (x_c, True), "out": (drive_out_y, True)
 drive_end = mos(drive_x0, drive_y, "p", 10, 1, ["x"] * 4, ["vdd", "out", "vdd", "out", "vdd"],
                 "top", drive_reach, lvt=True)
 
+# power-down pull-up above the x track, en up to the top edge
+# The 0.15 um gate contact sits closer to the columns than metal 1 spacing
+# allows, so both columns leave downwards, and the vdd column reaches the
+# ring's right side on metal 2. The gate gets a poly pad under its contact.
+poff_x0 = drive_end + 1.0
+poff_y = x_c + 1.6
+poff_vdd_y = x_c + 0.9
+en_y = poff_y + 2.0
+poff_reach = {"x": (x_c, True), "vdd": (poff_vdd_y, True), "en": (en_y, True)}
+mos(poff_x0, poff_y, "p", 1, 0.15, ["en"], ["x", "vdd"], "top", poff_reach)
+en_x = poff_x0 + SD + 0.15 / 2
+poff_vdd_x = en_x + 0.15 / 2 + SD / 2
+box("poly", en_x - 0.175, poff_y + 1.135, en_x + 0.175, poff_y + 1.505)
+
 # ----------------------------------------------------------------------------
 # Rings of the outer bands
 # ----------------------------------------------------------------------------
 
-edge_x2 = max(casnn_end + INSET, x_x + 1.0)
+edge_x2 = max(dec_end + INSET, x_x + 1.0)
+top_x2 = x_x + 1.0
 ring(RING_X, by1, edge_x2, by2, "p")
-ring(RING_X, ty1, max(drive_end + INSET, x_x + 1.0), ty2, "n")
+ring(RING_X, ty1, top_x2, ty2, "n")
 
 # ----------------------------------------------------------------------------
 # Tracks
@@ -371,8 +390,8 @@ ring(RING_X, ty1, max(drive_end + INSET, x_x + 1.0), ty2, "n")
 
 # bottom band
 first_sink = sink_x0 + SD / 2
-track(bias_n_y, LEFT_INP, sinko_end)
-track(bias_nc_y, LEFT_INN, casnn_end)
+track(bias_n_y, LEFT_BIAS_N, sinko_end)
+track(bias_nc_y, LEFT_BIAS_NC, dec_end)
 track(fold_p_b, first_sink, fold_p_x)
 track(fold_n_b, first_sink, fold_n_x)
 track(x_b, casnp_x0, x_x)
@@ -399,12 +418,14 @@ track(src_n_hi, src_n_join, island_x)
 track(src_p_hi, stack_x0, src_p_join)
 track(mirror_c, mirror_join, island_x)
 track(drive_out_y, drive_x0, out_x)
+track(poff_vdd_y, poff_vdd_x, top_x2)
+via1(top_x2, poff_vdd_y)
 
 # ----------------------------------------------------------------------------
-# Miller capacitor and zero resistor
+# Compensation capacitor
 # ----------------------------------------------------------------------------
 
-# The top plate (capm, first terminal of the kit's model) is zero, and the
+# The top plate (capm, first terminal of the kit's model) is fold_p, and the
 # metal 3 bottom plate is out, so its substrate load sits on a driven node.
 # The plate runs 1.5 um past capm to the out riser, because other metal 3
 # within 1.34 um of capm is an error in Magic's rules.
@@ -418,33 +439,10 @@ for row in range(54):
     for column in range(54):
         square("via3", capm_x0 + 0.4 + column * 0.4, capm_y0 + 0.4 + row * 0.4, 0.2)
 
-# R_z, vertical in the corridor, x at the top head and zero at the bottom head
-rz_y = (py1 + py2) / 2
-body = RZ_LENGTH / 2
-box("poly", rz_x - 0.345, rz_y - body - 2.08, rz_x + 0.345, rz_y + body + 2.08)
-box("res", rz_x - 0.345, rz_y - body, rz_x + 0.345, rz_y + body)
-box("rpm", rz_x - 0.635, rz_y - body - 2.28, rz_x + 0.635, rz_y + body + 2.28)
-box("npc", rz_x - 0.44, rz_y - body - 2.175, rz_x + 0.44, rz_y + body + 2.175)
-box("psdm", rz_x - 1.12, rz_y - body - 2.855, rz_x + 1.12, rz_y + body + 2.855)
-for sign in (1, -1):
-    head = rz_y + sign * (body + 1.0)
-    box("licon", rz_x - 0.095, head - 1.0, rz_x + 0.095, head + 1.0)
-    box("li", rz_x - 0.345, head - 1.08, rz_x + 0.345, head + 1.08)
-    for row in range(6):
-        y = head - 0.9 + row * 0.36
-        square("mcon", rz_x - 0.18, y, 0.17)
-        square("mcon", rz_x + 0.18, y, 0.17)
-    box("met1", rz_x - 0.295, head - 1.055, rz_x + 0.295, head + 1.05)
-rz_top = rz_y + body + 1.0
-rz_bottom = rz_y - body - 1.0
-via1(rz_x, rz_top)
-box("met2", x_x, rz_top - 0.16, rz_x, rz_top + 0.16)
-via2(x_x, rz_top)
-via1(rz_x, rz_bottom)
-via2(rz_x, rz_bottom)
-via3(rz_x, rz_bottom)
-square("met3", rz_x, rz_bottom, 0.5)
-box("met4", rz_x - 0.2, rz_bottom - 0.2, capm_x0 + 1.0, rz_bottom + 0.2)
+# fold_p strap on metal 4 from its riser, over the corridor, to capm
+strap_y = cap_y0 + 4.95
+via3(fold_p_x, strap_y)
+box("met4", fold_p_x - 0.2, strap_y - 0.2, capm_x0 + 1.0, strap_y + 0.2)
 
 # ----------------------------------------------------------------------------
 # Risers
@@ -458,7 +456,7 @@ tapped_riser(LEFT_INN, inn_low, inn_high)
 tapped_riser(fold_p_x, fold_p_b, fold_p_1, fold_p_2)
 tapped_riser(fold_n_x, fold_n_b, fold_n_1, fold_n_2)
 
-# mirror and x between the outer bands, x on to R_z
+# mirror and x between the outer bands
 tapped_riser(mirror_x, mirror_b, mirror_gate_y)
 track(x_c, stack_x0 + 1.9 + 3.35 + 2 * ISLAND_GAP, x_x)
 tapped_riser(x_x, x_b, x_c)
@@ -469,8 +467,8 @@ tapped_riser(out_x, drive_out_y, out_b)
 # bias lines to the bottom edge
 tapped_riser(LEFT_BIAS_P, BOTTOM + 0.3, bias_p_y)
 tapped_riser(LEFT_BIAS_PC, BOTTOM + 0.3, bias_pc_y)
-tapped_riser(LEFT_INN, BOTTOM + 0.3, bias_nc_y)
-tapped_riser(LEFT_INP, BOTTOM + 0.3, bias_n_y)
+tapped_riser(LEFT_BIAS_NC, BOTTOM + 0.3, bias_nc_y)
+tapped_riser(LEFT_BIAS_N, BOTTOM + 0.3, bias_n_y)
 
 # tail from the top band down to the pair ring
 for column in (1, 3, 5, 7):
@@ -485,12 +483,13 @@ for column in (1, 3, 5, 7):
 cell_right = cap_x0 + 25.1
 cell_top = ty2 + 1.2
 for name, x in (("bias_p", LEFT_BIAS_P), ("bias_pc", LEFT_BIAS_PC),
-                ("bias_nc", LEFT_INN), ("bias_n", LEFT_INP)):
+                ("bias_nc", LEFT_BIAS_NC), ("bias_n", LEFT_BIAS_N)):
     pin(name, x - 0.2, BOTTOM, x + 0.2, BOTTOM + 0.5)
 via1(RING_X + 10.0, by1)
 pin("vss", RING_X + 9.84, BOTTOM, RING_X + 10.16, by1)
 via1(RING_X + 10.0, ty2)
 pin("vdd", RING_X + 9.84, ty2, RING_X + 10.16, cell_top)
+pin("en", en_x - 0.16, en_y, en_x + 0.16, cell_top)
 pin_y = (fold_p_1 + fold_p_2) / 2
 for name, x in (("inp", LEFT_INP), ("inn", LEFT_INN)):
     y = pin_y + (0.5 if name == "inp" else -0.5)

@@ -6,7 +6,7 @@ import sys
 
 # added capacitance per net in fF, and the matched pairs with their limit
 BUDGET_FF = {
-    "inp": 10, "inn": 10, "x": 15, "zero": 15, "mirror": 15,
+    "inp": 10, "inn": 10, "x": 15, "mirror": 15,
     "fold_p": 25, "fold_n": 25, "src_p": 25, "src_n": 25,
     "tail": 200, "out": 30,
 }
@@ -33,7 +33,17 @@ def farads(text):
 
 
 def net_totals(lines):
-    """Sum each net's wiring capacitors, in fF, over the lines of a netlist."""
+    """Sum each net's wiring capacitors, in fF, over the lines of a netlist.
+
+    Coupling between the two plates of a MIM capacitor, which Magic extracts
+    at the plate edge, belongs to the capacitor and is left out.
+    """
+    lines = list(lines)
+    plates = set()
+    for line in lines:
+        fields = line.split()
+        if line[:1] in ("X", "x") and len(fields) >= 4 and "cap_mim" in fields[3]:
+            plates.add(frozenset(fields[1:3]))
     totals = {}
     found = False
     for number, line in enumerate(lines, 1):
@@ -45,9 +55,11 @@ def net_totals(lines):
         value = farads(fields[3]) * 1e15
         if value < 0:
             raise NetlistError(f"line {number}: negative capacitance")
+        found = True
+        if frozenset(fields[1:3]) in plates:
+            continue
         for net in fields[1:3]:
             totals[net] = totals.get(net, 0.0) + value
-        found = True
     if not found:
         raise NetlistError("no capacitor in the netlist")
     return totals

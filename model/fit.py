@@ -85,8 +85,11 @@ def fit_core(frequency, from_input, into_x, into_out):
 
     Each argument is a pair (v_x, v_out) of complex arrays. The currents into
     X and OUT give the two-node impedance matrix, whose inverse holds every
-    element: Y11 + Y12 = 1/R_1 + sC_1, Y22 + Y12 = 1/R_2 + sC_2, -Y12 is the
-    Miller branch, and Y21 - Y12 = g_m2. The input response, times that
+    element. C_c returns from OUT to the source of the folding cascode, a
+    node held near ground by the cascode's R_fold = 1/g_m, and the cascode
+    carries the capacitor's current up into X without letting X drive it
+    back. So Y11 = 1/R_1 + sC_1, -Y12 = sC_c / (1 + sC_c R_fold),
+    Y22 + Y12 = 1/R_2 + sC_2 and Y21 = g_m2. The input response, times that
     matrix, is the first stage's current into X per volt.
     """
     def y_at(point):
@@ -100,9 +103,9 @@ def fit_core(frequency, from_input, into_x, into_out):
 
     omega = 2 * math.pi * MID_HZ
     low, mid = y_at(LOW_HZ), y_at(MID_HZ)
-    node_x_low, node_out_low = low[0, 0] + low[0, 1], low[1, 1] + low[0, 1]
-    node_x_mid, node_out_mid = mid[0, 0] + mid[0, 1], mid[1, 1] + mid[0, 1]
-    miller = 1 / -mid[0, 1]
+    node_x_low, node_out_low = low[0, 0], low[1, 1] + low[0, 1]
+    node_x_mid, node_out_mid = mid[0, 0], mid[1, 1] + mid[0, 1]
+    compensation = 1 / -mid[0, 1]
 
     # The input raises OUT through a falling X, so its current into X is negative.
     gm1_low = -stage_one(LOW_HZ)
@@ -113,17 +116,17 @@ def fit_core(frequency, from_input, into_x, into_out):
         "gm1":    gm1_low.real,
         "r1":     1 / node_x_low.real,
         "c1":     node_x_mid.imag / omega,
-        "gm2":    (low[1, 0] - low[0, 1]).real,
+        "gm2":    low[1, 0].real,
         "r2":     1 / node_out_low.real,
         "c2":     node_out_mid.imag / omega,
-        "cc":     -1 / (omega * miller.imag),
-        "rz":     miller.real,
+        "cc":     -1 / (omega * compensation.imag),
+        "rfold":  compensation.real,
         "tau1":   tau_first,
     }
-    for name in ("gm1", "r1", "gm2", "r2", "cc"):
+    for name in ("gm1", "r1", "gm2", "r2", "cc", "rfold"):
         if not params[name] > 0:
             raise FitError(f"core: {name} = {params[name]:g} is not positive")
-    for name in ("c1", "c2", "rz"):
+    for name in ("c1", "c2"):
         if params[name] < 0:
             raise FitError(f"core: {name} = {params[name]:g} is negative")
     return params
@@ -235,12 +238,22 @@ def fit_buffer(frequency, gain, top=BUFFER_TOP_HZ):
     s = 2j * math.pi * frequency[band]
     response = gain[band]
     weight = 1 / np.abs(s)
-    matrix = np.column_stack([response * s, response * s ** 2, -dc.real * s]) * weight[:, None]
     target = (dc.real - response) * weight
-    b1, b2, a1 = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
-                                 np.concatenate([target.real, target.imag]), rcond=None)[0]
-    if not (b1 > 0 and b2 > 0):
-        raise FitError(f"buffer: b1 {b1:g} and b2 {b2:g} give no stable pair of poles")
+
+    def solve(columns):
+        matrix = np.column_stack(columns) * weight[:, None]
+        return np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                               np.concatenate([target.real, target.imag]), rcond=None)[0]
+
+    b1, b2, a1 = solve([response * s, response * s ** 2, -dc.real * s])
+
+    # A well-damped buffer whose second pole lies above the band gives b2 at
+    # or just below zero. Its response is then one pole and a zero.
+    if b1 > 0 and b2 <= 0:
+        b1, a1 = solve([response * s, -dc.real * s])
+        b2 = 0.0
+    if not b1 > 0:
+        raise FitError(f"buffer: b1 {b1:g} and b2 {b2:g} give no stable pole")
     return {"buffer_gain": dc.real, "buffer_a1": float(a1), "buffer_b1": float(b1), "buffer_b2": float(b2)}
 
 
@@ -329,8 +342,9 @@ def closed_loop_elements(params, range_name, sense_capacitance=3e-12, source_res
         ("G", "0", "x", control, "0", params["gm1"]),
         ("R", "x", "0", params["r1"]),
         ("C", "x", "0", params["c1"], "c_1"),
-        ("R", "x", "miller", params["rz"]),
-        ("C", "miller", "co", params["cc"], "c_c"),
+        ("C", "co", "fold", params["cc"], "c_c"),
+        ("R", "fold", "0", params["rfold"]),
+        ("G", "0", "x", "fold", "0", 1 / params["rfold"]),
         ("G", "co", "0", "x", "0", params["gm2"]),
         ("R", "co", "0", params["r2"]),
         ("C", "co", "0", params["c2"] + params["cco" + suffix], "c_2"),

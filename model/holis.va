@@ -9,7 +9,7 @@ module holis(vdd, vss, iin, vref, ibias, range, en, out);
 
 inout vdd, vss, iin, vref, ibias, range, en, out;
 electrical vdd, vss, iin, vref, ibias, range, en, out;
-electrical inp_noisy, first, x, co, fh, fl, sense, sense_noisy, buffer_out, buffer_slope;
+electrical inp_noisy, first, x, fold, co, fh, fl, sense, sense_noisy, buffer_out, buffer_slope;
 
 // ----------------------------------------------------------------------------
 // Parameters
@@ -24,7 +24,7 @@ parameter real gm2         = 1.0e-3  from (0:inf);
 parameter real r2          = 1.0e6   from (0:inf);
 parameter real c2          = 100e-15 from [0:inf);
 parameter real cc          = 1.0e-12 from (0:inf);
-parameter real rz          = 4.0e3   from [0:inf);
+parameter real rfold       = 4.0e3   from (0:inf);
 parameter real cin_core    = 0.5e-12 from [0:inf);
 parameter real i1_max      = 100e-6  from (0:inf);
 parameter real i2_max      = 100e-6  from (0:inf);
@@ -131,8 +131,11 @@ analog begin
     c_co = c2 + (1.0 - select_low) * cco_high + select_low * cco_low;
     I(co, vss) <+ i2 + V(co, vss) / r2 + ddt(c_co * V(co, vss)) + clamp_co;
 
-    // Miller capacitor and zero resistor, as one series branch
-    I(x, co) <+ ddt(cc * (V(x, co) - rz * I(x, co)));
+    // C_c returns to the folding cascode's source, which the cascode holds
+    // at R_fold and whose current it carries up into X, one way.
+    I(co, fold)  <+ ddt(cc * V(co, fold));
+    I(fold, vss) <+ V(fold, vss) / rfold;
+    I(x, vss)    <+ -V(fold, vss) / rfold;
 
     // ------------------------------------------------------------------------
     // Feedback network

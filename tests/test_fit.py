@@ -69,16 +69,17 @@ def test_value_far_from_any_sample_fails():
 # ----------------------------------------------------------------------------
 
 CORE = {"gm1": 0.7e-3, "r1": 1.5e6, "c1": 0.25e-12, "gm2": 0.9e-3, "r2": 60e3,
-        "c2": 0.12e-12, "cc": 1.0e-12, "rz": 6e3, "tau1": 1.5e-9}
+        "c2": 0.12e-12, "cc": 1.0e-12, "rfold": 6e3, "tau1": 1.5e-9}
 
 
 def core_responses(p):
-    miller = S * p["cc"] / (1 + S * p["rz"] * p["cc"])
+    # C_c from OUT to the fold node, whose current the cascode puts into X
+    branch = S * p["cc"] / (1 + S * p["rfold"] * p["cc"])
     admittance = np.empty((len(S), 2, 2), complex)
-    admittance[:, 0, 0] = 1 / p["r1"] + S * p["c1"] + miller
-    admittance[:, 0, 1] = -miller
-    admittance[:, 1, 0] = p["gm2"] - miller
-    admittance[:, 1, 1] = 1 / p["r2"] + S * p["c2"] + miller
+    admittance[:, 0, 0] = 1 / p["r1"] + S * p["c1"]
+    admittance[:, 0, 1] = -branch
+    admittance[:, 1, 0] = p["gm2"]
+    admittance[:, 1, 1] = 1 / p["r2"] + S * p["c2"] + branch
     impedance = np.linalg.inv(admittance)
     stage_one = -p["gm1"] / (1 + S * p["tau1"])
     from_input = (impedance[:, 0, 0] * stage_one, impedance[:, 1, 0] * stage_one)
@@ -99,6 +100,12 @@ def test_core_keeps_its_two_nodes_apart():
     assert relative(params["c1"], CORE["c2"]) < 0.01
     assert relative(params["c2"], CORE["c1"]) < 0.01
     assert relative(params["r1"], CORE["r2"] * 20) < 0.01
+
+
+def test_core_with_the_compensation_current_reversed_fails():
+    from_input, into_x, into_out = core_responses(dict(CORE, cc=-CORE["cc"]))
+    with pytest.raises(fit.FitError):
+        fit.fit_core(FREQUENCY, from_input, into_x, into_out)
 
 
 def test_core_with_the_input_sign_reversed_fails():
@@ -188,6 +195,15 @@ def test_buffer_with_a_right_half_plane_zero():
     params = fit.fit_buffer(FREQUENCY, response)
     assert relative(params["buffer_a1"], -1.4e-9) < 0.01
     assert relative(params["buffer_b1"], 6.6e-9) < 0.01
+
+
+def test_buffer_with_one_pole_in_the_band_has_no_b2():
+    gain, a1, b1 = 1.0, -1.2e-9, 7.4e-9
+    response = gain * (1 + a1 * S) / (1 + b1 * S)
+    params = fit.fit_buffer(FREQUENCY, response)
+    assert params["buffer_b2"] == 0.0
+    assert relative(params["buffer_b1"], b1) < 0.01
+    assert relative(params["buffer_a1"], a1) < 0.01
 
 
 def test_buffer_that_is_not_a_follower_fails():

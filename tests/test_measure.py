@@ -88,6 +88,65 @@ def test_bandwidth_frequency_falls():
         measure.bandwidth_3db(FREQ[::-1], np.linspace(0, -20, len(FREQ)))
 
 
+def resonance_db(freq, peak_hz, quality):
+    """Two-pole low-pass with unity DC gain."""
+    x = freq / peak_hz
+    return -20 * np.log10(np.abs(1 - x ** 2 + 1j * x / quality))
+
+
+def test_rise_of_a_falling_response_is_zero():
+    gain = 20 * np.log10(1 / np.abs(1 + 1j * FREQ / 3e6))
+    assert measure.largest_rise(FREQ, gain) == 0.0
+
+
+def test_rise_of_a_resonance_is_its_peak():
+    # Q = 4 peaks Q / sqrt(1 - 1/(4 Q^2)) above DC, 12.1 dB
+    quality = 4.0
+    expected = 20 * math.log10(quality / math.sqrt(1 - 1 / (4 * quality ** 2)))
+    assert measure.largest_rise(FREQ, resonance_db(FREQ, 1e8, quality)) == pytest.approx(expected, abs=0.05)
+
+
+def test_rise_of_a_resonance_under_a_falling_response():
+    # A Q = 4 resonance at 100 MHz behind a 1 MHz pole never climbs back to
+    # the DC level, but still rises above the dip before it
+    low_pass = 20 * np.log10(1 / np.abs(1 + 1j * FREQ / 1e6))
+    total = low_pass + resonance_db(FREQ, 1e8, 4.0)
+    rise = measure.largest_rise(FREQ, total)
+    assert np.max(total) == pytest.approx(total[0])
+    assert 3.0 < rise < 12.1
+
+
+def test_rise_depends_on_the_order_of_the_points():
+    assert measure.largest_rise([1.0, 2.0, 3.0, 4.0], [0.0, -10.0, -4.0, -20.0]) == pytest.approx(6.0)
+    assert measure.largest_rise([1.0, 2.0, 3.0, 4.0], [0.0, -4.0, -10.0, -20.0]) == 0.0
+
+
+@pytest.mark.parametrize("freq, gain", [([1.0, 2.0], [0.0, -1.0]), ([1.0, 3.0, 2.0], [0.0, -1.0, -2.0]),
+                                        ([1.0, 2.0, 3.0], [0.0, float("nan"), -2.0])])
+def test_rise_of_garbled_input_fails(freq, gain):
+    with pytest.raises(MeasureError):
+        measure.largest_rise(freq, gain)
+
+
+def test_peaking_picks_the_worse_range(tmp_path):
+    flat = np.zeros_like(FREQ)
+    bump = resonance_db(FREQ, 1e8, 2.0)
+    write_table(tmp_path / "peaking_high.txt", ["frequency", "core_db", "buffer_db"], [FREQ, bump, flat])
+    write_table(tmp_path / "peaking_low.txt", ["frequency", "core_db", "buffer_db"], [FREQ, flat, bump])
+    figures = post.peaking(tmp_path)
+    assert figures["core_rise_high_db"] == pytest.approx(figures["core_rise_db"])
+    assert figures["buffer_rise_low_db"] == pytest.approx(figures["buffer_rise_db"])
+    assert figures["core_rise_low_db"] == 0.0 and figures["buffer_rise_high_db"] == 0.0
+    assert figures["core_rise_db"] > 5.0
+
+
+def test_peaking_missing_range(tmp_path):
+    write_table(tmp_path / "peaking_high.txt", ["frequency", "core_db", "buffer_db"],
+                [FREQ, np.zeros_like(FREQ), np.zeros_like(FREQ)])
+    with pytest.raises(MeasureError):
+        post.peaking(tmp_path)
+
+
 def loop_gain(crossover_scale, pole, turns=0):
     gain = crossover_scale / (1j * FREQ) / (1 + 1j * FREQ / pole)
     phase = np.degrees(np.angle(gain)) + 360 * turns

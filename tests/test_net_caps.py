@@ -32,6 +32,14 @@ def test_sums_each_net_in_femtofarads():
     assert "fold_n" not in totals
 
 
+def test_mim_plate_coupling_is_left_out():
+    lines = ["X5 fold_p out sky130_fd_pr__cap_mim_m3_1 l=22 w=22",
+             "C0 fold_p out 4.2e-14", "C1 out fold_p 1f", "C2 fold_p vss 3f"]
+    totals = net_caps.net_totals(lines)
+    assert totals["fold_p"] == pytest.approx(3.0)
+    assert "out" not in totals
+
+
 def test_matching_is_the_same_in_both_orders():
     totals = {"inp": 7.0, "inn": 12.0}
     assert net_caps.mismatch(totals, "inp", "inn") == pytest.approx(5.0)
