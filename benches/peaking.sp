@@ -5,8 +5,8 @@
 
 * Both amplifiers return their compensation capacitor to a cascode source,
 * so each has a local loop through C_c, the cascode and its driver that
-* closes near 100 MHz, far above the loops that the loop and buffer_loop
-* benches probe. A local loop that rings shows as a rise of the response
+* closes far above the loops that the loop and buffer_loop benches probe:
+* in earlier cuts the core's rang at 70 MHz and the buffer's near 100 MHz. A local loop that rings shows as a rise of the response
 * with frequency: at the core output, and in the buffer's own gain from the
 * feedback node to OUT. benches/post.py takes the largest rise of each,
 * in each range. 100 points a decade resolve a peak of Q up to about 20.

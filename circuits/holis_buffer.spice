@@ -56,11 +56,11 @@ xsink     out         bias_n   vss         vss  sky130_fd_pr__nfet_01v8      w=5
 * compensation current up into stage1, so the pole splitting of a Miller
 * capacitor stays, but stage1 is no longer tied to out at high frequency
 * and is left to follow VDD through the driver's gate capacitance. A VDD
-* step then leaves the driver's V_SG alone. Returned to stage1 directly,
-* the same capacitor passed VDD to out at +2 to +6 dB near 10 MHz. The
-* feedforward current lands on a low-impedance node, so there is no
-* nulling resistor. Three squares give 4.8 pF, which holds the unity-gain
-* frequency near 25 MHz at ff_cold, below the cascode node's pole.
+* step then leaves the driver's V_SG alone. With a Miller capacitor and
+* nulling resistor on stage1, VDD reached out at +2 dB to +6 dB above
+* 10 MHz (supply bench). The feedforward current lands on a low-impedance
+* node, so there is no nulling resistor. Three squares give 4.8 pF. Two,
+* with a 35 kOhm damping branch, left the buffer 35 deg at ff_cold.
 * The first terminal (c0) is the capm top plate, so sink_right is on capm
 * and out on the metal-3 bottom plate.
 

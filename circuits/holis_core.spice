@@ -24,10 +24,11 @@ xsinkn fold_n bias_n  vss    vss  sky130_fd_pr__nfet_01v8     w=30  l=2   nf=2 a
 * folding cascodes, 25 uA each
 * L is 0.5 um, a quarter of the bias_nc unit's. C_c returns to fold_p, so
 * the cascode's g_m over the capacitance at fold_p is a pole inside the
-* output stage's local loop, which closes near 100 MHz. With the core
-* extracted and 2 um cascodes, the core output's response rose 7 dB to
-* 12 dB with frequency (peaking bench, tt, ss_hot, ff_cold), and without the
-* bias_nc decoupling as well OUT oscillated at 70 MHz in the 20 kOhm range.
+* output stage's local loop, which closes far above the outer loop. With
+* the core extracted and 2 um cascodes, the core output's response rose
+* 7 dB to 12 dB with frequency (peaking bench, tt, ss_hot, ff_cold), and
+* without the bias_nc decoupling as well OUT oscillated at 70 MHz in the
+* 20 kOhm range.
 xcasnp x      bias_nc fold_p vss  sky130_fd_pr__nfet_01v8     w=10  l=0.5 nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
 xcasnn mirror bias_nc fold_n vss  sky130_fd_pr__nfet_01v8     w=10  l=0.5 nf=1 ad=2.9  as=2.9  pd=10.58  ps=10.58
 

@@ -15,8 +15,12 @@ both ranges. The feedback network is res_high_po with cap_mim_m3_1
 compensation, and its range switches sit inside the loop. A unity-gain
 two-stage buffer with a native NMOS input pair copies the selected feedback
 node to OUT and drives the 2 pF sampling capacitor. The integrated input
-noise over 1 kHz to 1 MHz is 0.38 nA rms at the typical corner, of which
-the 200 kOhm resistor alone makes 0.29 nA.
+noise over 1 kHz to 1 MHz is 0.39 nA rms at the typical corner, of which
+the 200 kOhm resistor alone makes 0.29 nA. EN low powers HOLIS down to
+1.6 nA from VDD at tt and pulls OUT to VSS, and it wakes up within 0.9 us.
+VDD reaches OUT at -65 dB or less at 10 kHz and -32 dB or less at 1 MHz at
+every corner, because both amplifiers return their compensation capacitor
+to a cascode source rather than to the driver's gate.
 
 The block diagram is shown below. The force switch joins the core output
 (CO) to the far end of the selected resistor and carries the input current,
@@ -141,13 +145,17 @@ high resistors and capacitors), ss_cold (ss, 1.62 V, -40 C, high), ff_cold
 =============================
 
 The characteristics at each corner are listed in the following table. They
-come from the run ``signoff run signoff/holis.toml`` of 2026-12-25
-(build/signoff/holis/spec/values.csv). In that run holis_core is its
-extracted layout (Magic, capacitance only), and the feedback network, bias
-tree and buffer are their schematics with estimated top-level wire loads.
-The model rows compare the Verilog-A model with those same transistors.
-Offset is the mean minus or plus 3 sigma of 30 fixed-seed mismatch samples,
-and the worse end is given. Gain accuracy and power are held at tt alone.
+come from the run ``signoff run signoff/holis.toml`` of 2026-12-25 that
+ended SIGNOFF PASS (build/signoff/holis/spec/values.csv). In that run
+holis_core is its extracted layout (Magic, capacitance only), and the
+feedback network, bias tree and buffer are their schematics with estimated
+top-level wire loads. The model rows compare the Verilog-A model with those
+same transistors. Offset is the mean minus or plus 3 sigma of 30
+fixed-seed mismatch samples, and the worse end is given. Gain accuracy,
+power and the standby row of 0.1 uA are held at tt alone. The rows from
+the standby current down are the project's own, beyond the specification:
+power-down, supply rejection with 1.5 uA drawn from IIN, and the two local
+loops of the compensation.
 
 .. list-table::
    :header-rows: 1
@@ -162,152 +170,217 @@ and the worse end is given. Gain accuracy and power are held at tt alone.
      - ff_hot
    * - Input noise, 1 kHz to 1 MHz, 200 kOhm (nA rms)
      - at most 1.0 (0.6 stretch)
-     - 0.382
-     - 0.416
-     - 0.329
-     - 0.363
-     - 0.461
+     - 0.391
+     - 0.422
+     - 0.341
+     - 0.374
+     - 0.473
    * - Bandwidth, 200 kOhm (MHz)
      - at least 1
-     - 3.37
-     - 2.44
-     - 2.61
-     - 4.72
-     - 4.52
+     - 3.42
+     - 2.45
+     - 2.66
+     - 4.84
+     - 4.61
    * - Bandwidth, 20 kOhm (MHz)
      - at least 5
-     - 9.17
-     - 6.51
-     - 7.13
-     - 13.2
-     - 13.4
+     - 10.3
+     - 7.09
+     - 8.17
+     - 15.4
+     - 14.4
    * - Overshoot, half-scale step, 200 kOhm (%)
      - at most 10
-     - 0.31
-     - 0.03
-     - 0.01
-     - 1.24
-     - 3.69
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.12
+     - 1.08
    * - Overshoot, half-scale step, 20 kOhm (%)
      - at most 10
-     - 0.72
-     - 0.26
-     - 0.14
-     - 1.70
-     - 3.83
+     - 0.09
+     - 0.01
+     - 0.01
+     - 0.92
+     - 3.11
    * - Offset at OUT, 200 kOhm (mV)
      - within 10
-     - -5.85
-     - -6.14
-     - -6.21
-     - -5.69
-     - -6.68
+     - -7.63
+     - -8.00
+     - -7.86
+     - -7.45
+     - -8.75
    * - Offset at OUT, 20 kOhm (mV)
      - within 10
-     - -5.80
-     - -6.11
-     - -6.15
-     - -5.66
-     - -6.65
+     - -7.57
+     - -7.96
+     - -7.79
+     - -7.40
+     - -8.71
    * - Transimpedance, 200 kOhm (kOhm)
      - 198 to 202
-     - 200.01
+     - 200.00
      -
      -
      -
      -
    * - Transimpedance, 20 kOhm (kOhm)
      - 19.8 to 20.2
-     - 20.000
+     - 19.999
      -
      -
      -
      -
    * - Linearity, 200 kOhm (% FS)
      - at most 0.1
-     - 0.0006
-     - 0.0016
-     - 0.0013
-     - 0.0005
+     - 0.0002
      - 0.0018
+     - 0.0005
+     - 0.0002
+     - 0.0008
    * - Linearity, 20 kOhm (% FS)
      - at most 0.1
-     - 0.0007
-     - 0.0014
-     - 0.0013
-     - 0.0006
-     - 0.0043
+     - 0.0003
+     - 0.0016
+     - 0.0005
+     - 0.0003
+     - 0.0032
    * - Range change settling to 0.5 % (us)
      - at most 2
-     - 0.190
-     - 0.294
-     - 0.297
-     - 0.205
-     - 0.256
+     - 0.229
+     - 0.345
+     - 0.325
+     - 0.143
+     - 0.221
    * - Loop phase margin, 200 kOhm (deg)
      - at least 50
-     - 80.1
-     - 81.7
-     - 87.7
-     - 75.9
-     - 65.4
+     - 73.3
+     - 73.3
+     - 72.1
+     - 71.2
+     - 65.5
    * - Loop phase margin, 20 kOhm (deg)
      - at least 50
-     - 77.3
-     - 77.7
-     - 72.6
-     - 72.3
-     - 54.7
+     - 69.1
+     - 69.6
+     - 70.6
+     - 65.7
+     - 56.4
    * - Buffer phase margin (deg)
      - at least 55
-     - 79.4
-     - 89.7
-     - 64.6
-     - 70.4
-     - 71.6
+     - 67.8
+     - 74.5
+     - 75.4
+     - 59.4
+     - 62.7
    * - Supply power (mW)
      - at most 1.2
-     - 0.958
+     - 1.024
      -
      -
      -
      -
    * - Model bandwidth error, 200 kOhm (%)
      - at most 10
-     - 0.43
-     - 0.93
-     - 3.33
-     - 0.46
-     - 0.90
+     - 0.03
+     - 0.01
+     - 2.84
+     - 0.12
+     - 1.06
    * - Model bandwidth error, 20 kOhm (%)
      - at most 10
-     - 2.89
-     - 3.33
-     - 1.44
-     - 4.16
-     - 5.65
+     - 1.94
+     - 1.18
+     - 0.46
+     - 2.31
+     - 8.38
+   * - Standby current into VDD, EN low (uA)
+     - at most 0.1 at tt, 5 at every corner
+     - 0.0016
+     - 0.0326
+     - 0.0001
+     - 0.0004
+     - 0.889
+   * - OUT with EN low, 3 uA drawn (mV)
+     - at most 20
+     - 0.0001
+     - 0.0081
+     - 0.0000
+     - 0.0000
+     - 0.171
+   * - Wake-up to 0.5 %, 1.5 uA, 200 kOhm (us)
+     - at most 5
+     - 0.68
+     - 0.73
+     - 0.86
+     - 0.62
+     - 0.52
+   * - Supply rejection at 10 kHz, worse range (dB)
+     - at least 60
+     - 69.9
+     - 65.4
+     - 66.9
+     - 73.0
+     - 66.4
+   * - Supply rejection at 1 MHz, worse range (dB)
+     - at least 30
+     - 34.5
+     - 32.5
+     - 33.6
+     - 36.9
+     - 35.1
+   * - Highest gain from VDD to OUT, 1 kHz to 100 MHz (dB)
+     - at most -3
+     - -16.6
+     - -15.7
+     - -15.3
+     - -17.3
+     - -17.8
+   * - Core output rise with frequency, to 500 MHz (dB)
+     - at most 1
+     - 0.00
+     - 0.12
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Buffer gain rise with frequency, to 500 MHz (dB)
+     - at most 1
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
 
 The transimpedance follows the absolute value of res_high_po, about 325 Ohm
 per square at nominal and 14 % either way at the resistor corners, so it is
 held at tt. Its linearity is held at every corner. The buffer's phase
-margin is read on its schematic, since the buffer has no layout.
+margin and peaking are read on its schematic, since the buffer has no
+layout. The standby current is leakage: it is 1.6 nA at tt and rises to
+0.89 uA at ff_hot.
+
+The offset's worse end moved from -6.68 mV to -8.75 mV (ff_hot) when the
+buffer's folded cascode took 40 uA in each branch for supply rejection. The
+folding sources and the mirror now carry that current beside an input pair
+of 20 uA a side, so their mismatch weighs more at the input; the offset was
+not split by device to confirm it. The model's bandwidth error in the 20 kOhm range rose from
+5.65 % to 8.38 % at ff_hot with the new compensation (section 7).
 
 5. Typical curves
 =================
 
 The curves below are generated by ``make plots`` from the runs
 ``signoff sim signoff/holis.toml BENCH --corner tt`` of the ac, noise,
-step, range and offset benches, on the transistors with the core
-extracted.
+step, range, offset and supply benches of 2026-12-25, on the transistors
+with the core extracted.
 
 The closed-loop response of both ranges into 2 pF is shown below, with the
--3 dB points of 3.37 MHz and 9.17 MHz marked.
+-3 dB points of 3.42 MHz and 10.3 MHz marked.
 
 .. image:: ac_response.png
 
 The input noise density of the 200 kOhm range is shown below. It falls
-from 1.08 pA/rtHz at 1 kHz, where the core's flicker noise still shows, to
-0.33 pA/rtHz near 180 kHz, close to the 0.29 pA/rtHz of the 200 kOhm
+from 1.27 pA/rtHz at 1 kHz, where the core's flicker noise still shows, to
+0.34 pA/rtHz near 210 kHz, close to the 0.29 pA/rtHz of the 200 kOhm
 resistor, and rises to 0.45 pA/rtHz at 1 MHz as the core's voltage noise
 acts on the input capacitance.
 
@@ -319,16 +392,26 @@ below for both ranges.
 .. image:: step_response.png
 
 A range change at a constant 3 uA is shown below. OUT settles to 0.5 % of
-its final value in 0.16 us going to the 20 kOhm range and 0.19 us going
+its final value in 0.20 us going to the 20 kOhm range and 0.23 us going
 back.
 
 .. image:: range_change.png
 
 The offset at OUT over the 30 fixed-seed samples at tt is shown below. The
-mean is -0.20 mV and the standard deviation 1.88 mV in the 200 kOhm range,
-and the 20 kOhm range is within 0.01 mV of both.
+mean is -0.17 mV and the standard deviation 2.48 mV in the 200 kOhm range,
+and the 20 kOhm range is within 0.02 mV of both.
 
 .. image:: offset_histogram.png
+
+The gain from VDD to OUT of both ranges, with 1.5 uA drawn from IIN, is
+shown below. At 10 kHz OUT follows VDD at -69.9 dB (200 kOhm) and
+-72.6 dB (20 kOhm), and at 1 MHz at -34.5 dB and -53.8 dB, so the
+200 kOhm range sets both rows. IIN itself follows VDD at -68.1 dB at
+1 MHz in the 200 kOhm range. The highest point between
+1 kHz and 100 MHz is -16.6 dB. The model leaves supply rejection out
+(section 7).
+
+.. image:: supply_rejection.png
 
 6. Pole budget
 ==============
@@ -343,20 +426,25 @@ capacitors, one's open-circuit time constant times the other's with the
 first shorted. The two-coefficient figure is 1/(2 pi sqrt(b1^2 - 2 b2)),
 the root of the sum of inverse squared poles in the notes on open-circuit
 time-constant analysis after Gray and Meyer, with the zeros left out. The
-elements are those that the model bench fits from its block simulations at
-the same corner (section 7). The loop is solved by model/time_constants.py,
-and the buffer's own b1 and b2 are combined with the loop's as a product of
-denominators.
+exact figure is the -3 dB frequency of 1 + b1 s + b2 s^2 itself, the root
+of (1 - b2 w^2)^2 + (b1 w)^2 = 2, which model/time_constants.py takes as
+w^2 = 2 / (d + sqrt(d^2 + 4 b2^2)) with d = b1^2 - 2 b2, so that it holds
+as Q nears 0.707 where the two-coefficient figure fails. The elements are
+those that the model bench fits from its block simulations at the same
+corner (section 7): C_c now returns from the core output to the fold node,
+held at R_fold, whose current is copied into X. The loop is solved by
+model/time_constants.py, and the buffer's own b1 and b2 are combined with
+the loop's as a product of denominators.
 
 The estimates are listed beside the ngspice bandwidth of the transistors in
 the following table, from the model bench in the run ``signoff run
-signoff/holis.toml`` of 2026-12-25
+signoff/holis.toml`` of 2026-12-25 that ended SIGNOFF PASS
 (build/signoff/holis/spec/model/CORNER/command.log). Q is sqrt(b2)/b1, and
 the error of each estimate against ngspice is in parentheses.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 11 12 8 17 17 13
+   :widths: 9 9 8 8 6 15 15 15 10
 
    * - Range
      - Corner
@@ -365,92 +453,103 @@ the error of each estimate against ngspice is in parentheses.
      - Q
      - 1/(2 pi b1) (MHz)
      - Two-coefficient (MHz)
+     - Exact (MHz)
      - ngspice (MHz)
    * - 200 kOhm
      - tt
-     - 79.2
-     - 2380
-     - 0.62
-     - 2.01 (-40 %)
-     - 4.09 (+21 %)
-     - 3.37
+     - 69.7
+     - 1524
+     - 0.56
+     - 2.29 (-33 %)
+     - 3.75 (+10 %)
+     - 3.08 (-10 %)
+     - 3.42
    * - 200 kOhm
      - ss_hot
-     - 106.1
-     - 3998
-     - 0.60
-     - 1.50 (-38 %)
-     - 2.79 (+14 %)
-     - 2.44
+     - 95.2
+     - 2642
+     - 0.54
+     - 1.67 (-32 %)
+     - 2.59 (+6 %)
+     - 2.22 (-9 %)
+     - 2.45
    * - 200 kOhm
      - ss_cold
-     - 100.3
-     - 3427
-     - 0.58
-     - 1.59 (-39 %)
-     - 2.81 (+8 %)
-     - 2.61
+     - 84.3
+     - 1890
+     - 0.52
+     - 1.89 (-29 %)
+     - 2.76 (+4 %)
+     - 2.46 (-7 %)
+     - 2.66
    * - 200 kOhm
      - ff_cold
-     - 55.3
-     - 1250
-     - 0.64
-     - 2.88 (-39 %)
-     - 6.73 (+43 %)
-     - 4.72
+     - 51.1
+     - 916
+     - 0.59
+     - 3.12 (-36 %)
+     - 5.71 (+18 %)
+     - 4.28 (-12 %)
+     - 4.84
    * - 200 kOhm
      - ff_hot
-     - 60.4
-     - 1742
-     - 0.69
-     - 2.64 (-42 %)
-     - 12.56 (+178 %)
-     - 4.52
+     - 59.2
+     - 1432
+     - 0.64
+     - 2.69 (-42 %)
+     - 6.29 (+36 %)
+     - 3.76 (-18 %)
+     - 4.61
    * - 20 kOhm
      - tt
-     - 38.2
-     - 606
-     - 0.64
-     - 4.17 (-55 %)
-     - 10.12 (+10 %)
-     - 9.17
+     - 28.6
+     - 317
+     - 0.62
+     - 5.56 (-46 %)
+     - 11.67 (+14 %)
+     - 7.74 (-25 %)
+     - 10.28
    * - 20 kOhm
      - ss_hot
-     - 50.9
-     - 1042
-     - 0.63
-     - 3.13 (-52 %)
-     - 7.10 (+9 %)
-     - 6.51
+     - 39.9
+     - 591
+     - 0.61
+     - 3.99 (-44 %)
+     - 7.83 (+10 %)
+     - 5.52 (-22 %)
+     - 7.09
    * - 20 kOhm
      - ss_cold
-     - 49.6
-     - 951
-     - 0.62
-     - 3.21 (-55 %)
-     - 6.72 (-6 %)
-     - 7.13
+     - 33.6
+     - 395
+     - 0.59
+     - 4.74 (-42 %)
+     - 8.63 (+6 %)
+     - 6.50 (-20 %)
+     - 8.17
    * - 20 kOhm
      - ff_cold
-     - 25.0
-     - 275
-     - 0.66
-     - 6.36 (-52 %)
-     - 18.12 (+37 %)
-     - 13.21
+     - 20.8
+     - 180
+     - 0.64
+     - 7.65 (-50 %)
+     - 18.53 (+20 %)
+     - 10.72 (-30 %)
+     - 15.37
    * - 20 kOhm
      - ff_hot
-     - 27.3
-     - 357
-     - 0.69
-     - 5.83 (-57 %)
-     - 28.41 (+112 %)
-     - 13.43
+     - 26.1
+     - 311
+     - 0.68
+     - 6.09 (-58 %)
+     - 20.47 (+42 %)
+     - 8.60 (-40 %)
+     - 14.43
 
 The open-circuit time constants at tt are listed in the following table.
-The feedback pair R_F C_F and the Miller capacitor make almost all of the
-loop's b1. The buffer adds its own b1 of 13.1 ns, which its zero (a1 of
-6.5 ns) largely takes back in the response.
+The feedback pair R_F C_F and C_c make almost all of the loop's b1. The
+buffer adds its own b1 of 7.07 ns, with a zero (a1 of -2.36 ns) in the
+right half plane.
 
 .. list-table::
    :header-rows: 1
@@ -462,34 +561,37 @@ loop's b1. The buffer adds its own b1 of 13.1 ns, which its zero (a1 of
    * - C_F
      - 58.98
      - 18.00
-   * - C_c, with R_z
-     - 7.05
-     - 7.02
+   * - C_c, with R_fold
+     - 3.46
+     - 3.43
    * - buffer input
-     - 0.118
-     - 0.118
+     - 0.117
+     - 0.117
    * - sense node (3 pF and the input capacitance)
-     - 0.017
-     - 0.005
+     - 0.019
+     - 0.006
    * - first-stage node, output node, branch node and first-stage lag
      - 0.009
      - 0.009
    * - buffer b1
-     - 13.05
-     - 13.05
+     - 7.07
+     - 7.07
    * - total b1
-     - 79.2
-     - 38.2
+     - 69.7
+     - 28.6
 
-Neither estimate is close, for two reasons. The poles are not far apart, Q
-is 0.58 to 0.69, so 1/(2 pi b1) reads 38 % to 57 % low, more than the 25 %
-expected near Q = 0.55 in HOLIS architecture, section 4. The buffer's pole and zero near
-16 MHz and 24 MHz add 6 ns to 18 ns to b1 that the response does not lose.
-The two-coefficient figure is within 15 % at the slow corners in both
-ranges and at tt in the 20 kOhm range, and it fails as Q nears 0.707, where b1^2 - 2 b2 goes to
-zero, which is why it reads 112 % and 178 % high at ff_hot. The closed-loop
-bandwidth therefore comes from ngspice, and the budget serves to show which
-time constants set it.
+With C_c on the fold node, its open-circuit time constant at tt is
+3.46 ns, against 7.05 ns for the Miller branch with R_z before. The
+dominant-pole figure reads 29 % to 58 % low, because the poles are not far
+apart (Q of 0.52 to 0.68) and the buffer's b1 adds to the sum although its
+zero takes some of it back. The two-coefficient figure reads 4 % to 42 %
+high, worst at ff_hot where Q is highest. The exact figure of the same two
+coefficients reads 7 % to 40 % low: it is right for the truncated
+denominator, but the truncation keeps the buffer's b1 without its zero and
+drops the higher coefficients, so it reads low wherever the buffer's pole
+counts, most in the 20 kOhm range. The closed-loop bandwidth therefore
+comes from ngspice, and the budget serves to show which time constants set
+it.
 
 7. Behavioural model
 ====================
@@ -500,7 +602,9 @@ holis_top, and the 3 pF sense node stays in the bench. Its elements are the
 following:
 
 - the core as g_m1 with a one-pole lag, the first-stage node (R_1, C_1),
-  g_m2 with the output node (R_2, C_2), and C_c in series with R_z,
+  g_m2 with the output node (R_2, C_2), and C_c from the output to a fold
+  node held at R_fold, whose current is copied into the first-stage node,
+  as the folding cascode does,
 - the core's input capacitance and its input-referred white and flicker
   noise, which enter in series with VREF,
 - per range, R_F with its 4kT/R_F noise, C_F, the force switch, the branch
@@ -508,7 +612,8 @@ following:
   CO, all selected by a smooth function of RANGE,
 - the sense switch and the buffer's input capacitance,
 - the buffer as A (1 + a1 s) / (1 + b1 s + b2 s^2), with its
-  input-referred white and flicker noise,
+  input-referred white and flicker noise (b2 is zero where the fit finds
+  one pole in its band, as at ss_cold),
 - smooth clamps that hold CO between the core's measured swing ends,
 - the supply current of the three blocks, and
 - in power-down, the standby supply current and the resistance that pulls
@@ -530,7 +635,7 @@ IIN by the replica mirror, and the pull-down from the buffer alone as a
 values. The closed-loop bandwidth is never a parameter. The bench then runs
 the same closed-loop testbench on the model and on holis_top. The fitted
 core at tt is listed in the following table, from the run ``signoff run
-signoff/holis.toml`` of 2026-12-25.
+signoff/holis.toml`` of 2026-12-25 that ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -540,22 +645,23 @@ signoff/holis.toml`` of 2026-12-25.
      - tt
      - Note
    * - g_m1
-     - 0.673 mS
-     - input pair, with a 1.66 ns lag from the mirror and folding nodes
+     - 0.728 mS
+     - input pair, with a 2.00 ns lag from the mirror and folding nodes
    * - R_1, C_1
-     - 1.68 MOhm, 250 fF
+     - 1.37 MOhm, 255 fF
      - first-stage node X
    * - g_m2
      - 0.706 mS
      - output device
    * - R_2, C_2
-     - 63.7 kOhm, 204 fF
+     - 63.8 kOhm, 300 fF
      - core output, with the 8 fF wire estimate
-   * - C_c, R_z
-     - 1027 fF, 6.73 kOhm
-     - the Miller branch, with the output device's gate-drain capacitance
+   * - C_c, R_fold
+     - 931 fF, 2.31 kOhm
+     - C_c and the fold node's resistance, about 1/g_m of the folding
+       cascode
    * - core input capacitance
-     - 311 fF
+     - 282 fF
      - at IIN, with VREF and CO held
    * - R_F, C_F, 200 kOhm range
      - 200.0 kOhm, 295 fF
@@ -564,7 +670,7 @@ signoff/holis.toml`` of 2026-12-25.
      - 20.0 kOhm, 900 fF
      - force switch 0.14 kOhm
    * - buffer
-     - A 1.0001, b1 13.1 ns, b2 29.2 ns2, a1 6.5 ns
+     - A 1.0000, b1 7.07 ns, b2 9.1 ns2, a1 -2.36 ns
      - fitted from 1 MHz to 40 MHz
 
 The model is compared with the transistors at each corner in the following
@@ -584,37 +690,37 @@ are printed figures, and only the bandwidths are rows.
      - ff_cold
      - ff_hot
    * - Bandwidth, 200 kOhm (MHz)
-     - 3.38 / 3.37
-     - 2.46 / 2.44
-     - 2.70 / 2.61
-     - 4.74 / 4.72
-     - 4.56 / 4.52
+     - 3.41 / 3.42
+     - 2.45 / 2.45
+     - 2.74 / 2.66
+     - 4.83 / 4.84
+     - 4.66 / 4.61
    * - Bandwidth, 20 kOhm (MHz)
-     - 9.43 / 9.17
-     - 6.73 / 6.51
-     - 7.23 / 7.13
-     - 13.76 / 13.21
-     - 14.19 / 13.43
+     - 10.48 / 10.28
+     - 7.17 / 7.09
+     - 8.21 / 8.17
+     - 15.73 / 15.37
+     - 15.64 / 14.43
    * - Input noise (nA rms)
-     - 0.388 / 0.382
-     - 0.424 / 0.416
-     - 0.336 / 0.329
-     - 0.367 / 0.363
-     - 0.467 / 0.461
+     - 0.399 / 0.391
+     - 0.433 / 0.422
+     - 0.346 / 0.341
+     - 0.379 / 0.374
+     - 0.482 / 0.473
    * - Lowest OUT (V)
      - -0.001 / 0.004
      - 0.006 / 0.007
      - 0.027 / 0.003
      - -0.003 / 0.003
-     - 0.009 / 0.013
+     - 0.009 / 0.014
    * - Highest OUT (V)
-     - 1.760 / 1.728
-     - 1.556 / 1.481
+     - 1.760 / 1.737
+     - 1.557 / 1.502
      - 1.516 / 1.559
-     - 1.952 / 1.939
-     - 1.570 / 1.482
+     - 1.952 / 1.941
+     - 1.570 / 1.499
 
-The model's highest OUT differs from the transistors' by up to 88 mV
+The model's highest OUT differs from the transistors' by up to 71 mV
 (ff_hot), because the model bounds only the core output, at the ends
 measured on the unloaded core, and its buffer has no swing limit of its
 own. For the same reason its lowest OUT dips a few millivolts below ground
@@ -624,8 +730,8 @@ The planted fault c_low (tests/faults/c_low.patch) types the length of
 C_low as three times its side, about 2.7 pF. Under it, ``signoff sim
 signoff/holis.toml model --corner tt`` on a patched copy fitted C_F of
 2686 fF in the 20 kOhm range, and the model's bandwidth fell with the
-transistors' to 3.01 MHz against 3.00 MHz (0.3 %), from 9.43 MHz and
-9.17 MHz without the fault. The faults check of the run ``signoff run
+transistors' to 3.02 MHz against 3.02 MHz (0.08 %), from 10.48 MHz and
+10.28 MHz without the fault. The faults check of the run ``signoff run
 signoff/holis.toml`` catches it through the row bandwidth_low.
 
 8. Core layout
@@ -633,19 +739,21 @@ signoff/holis.toml`` catches it through the row bandwidth_low.
 
 The core is drawn by layout/holis_core.py, a klayout.db script, and
 simulated after extraction in every bench of the whole circuit. The cell is
-80.3 um by 73.6 um (5,910 um2). The run ``signoff run
-signoff/holis_core.toml`` of 2026-12-25 ended SIGNOFF PASS, with zero DRC
-errors in the kit's KLayout deck and in Magic's rules, an LVS match, the
-open-loop gain row met from 75.8 dB (ff_hot) to 94.4 dB (ff_cold), and the
-planted layout fault caught by LVS. The layout is shown below, generated by
+79.0 um by 73.6 um (5,814 um2). The run ``signoff run
+signoff/holis_core.toml`` of 2026-12-25, with C_c returned to fold_p and
+the power-down pull-up drawn, ended SIGNOFF PASS, with zero DRC errors in
+the kit's KLayout deck and in Magic's rules, an LVS match, the open-loop
+gain row met from 75.4 dB (ff_hot) to 93.4 dB (ff_cold), and the planted
+layout fault caught by LVS. The layout is shown below, generated by
 ``make layout-png``.
 
 .. image:: holis_core_layout.png
 
 The wiring capacitance that extraction adds to each net is compared with
 the budget of the plan in the following table, from ``make layout-caps``.
-The floorplan, the matching and the parts of each figure are described in
-HOLIS core layout.
+The coupling between C_c's own plates is left out, since it belongs to the
+capacitor. The floorplan, the matching and the parts of each figure are
+described in HOLIS core layout.
 
 .. list-table::
    :header-rows: 1
@@ -657,23 +765,19 @@ HOLIS core layout.
      - Status
    * - inp, inn
      - 10
-     - 52.4, 53.4
+     - 53.4, 52.4
      - over
    * - x
      - 15
-     - 20.1
+     - 20.4
      - over
-   * - zero
-     - 15
-     - 46.5
-     - over, 42.6 fF of it to out
    * - mirror
      - 15
-     - 25.5
+     - 26.1
      - over
    * - fold_p, fold_n
      - 25
-     - 48.5, 50.6
+     - 52.1, 50.9
      - over
    * - src_p, src_n
      - 25
@@ -681,18 +785,19 @@ HOLIS core layout.
      - within
    * - tail
      - 200
-     - 251.7
-     - 143 fF of well, within its 0.2 pF
+     - 251.8
+     - the pair's well, within its 0.2 pF
    * - out
      - 30
-     - 71.2
-     - over, 42.6 fF of it to zero
+     - 28.8
+     - within
 
-Every row of the specification is met at the five corners with these
-capacitances. They cost the 20 kOhm range 3.2 deg of loop margin at
-ff_hot, most of it on the folding nodes, mirror and x, and R_z was
-lengthened from 11 um to 13 um to restore it (HOLIS design failures,
-section 4.4).
+Every row is met at the five corners with these capacitances. The 52 fF on
+fold_p sits inside the core's local loop through C_c and the folding
+cascode, and with 2 um cascodes it let that loop oscillate at 70 MHz in the
+20 kOhm range (HOLIS design failures, section 6.3). The 0.5 um cascodes and
+the bias_nc decoupling hold the core output's rise with frequency to
+0.12 dB at most (row core_peaking).
 
 9. Records on the model
 =======================
@@ -701,11 +806,12 @@ The records too long for CI run on the model fitted at tt, by ``make
 records``, and are written to HOLIS model records, in doc/. They are a
 12 ms coulomb-counting profile from 10 nA to full scale in both ranges
 with four range changes, fine DC sweeps of both ranges to 1.1 times full
-scale, and the output noise spectrum from 10 Hz to 100 MHz. In that run
-the counted charge was within 4.3 pC (0.006 %) of the 70.5 nC drawn, and
-the worst deviation from the best-fit line was 1.3 uV in the 20 kOhm range.
-The model holds no mismatch, so the transistors' offset of up to 6.7 mV at
-3 sigma is not in those figures. At 10 nA that offset alone would read as
-up to 33 nA in the 200 kOhm range, so light-load counting needs the offset
-trimmed or calibrated out.
+scale, and the output noise spectrum from 10 Hz to 100 MHz. In the run of
+2026-12-25, on the card fitted to the compensation that returns C_c to the
+folding cascode, the counted charge was within 9.0 pC (0.013 %) of the
+70.5 nC drawn, and the worst deviation from the best-fit line was 1.5 uV
+in the 20 kOhm range. The model holds no mismatch, so the transistors'
+offset of up to 8.75 mV at 3 sigma is not in those figures. At 10 nA that
+offset alone would read as up to 44 nA in the 200 kOhm range, so
+light-load counting needs the offset trimmed or calibrated out.
 

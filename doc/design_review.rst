@@ -131,7 +131,8 @@ following table.
      - The first terminal (c0) is stated as the capm top plate. The Miller
        capacitor's zero net takes capm and out takes metal 3, and the
        feedback comment now says that iin is on the bottom plate.
-     - LVS of the drawn core, with zero on capm and out on metal 3
+     - LVS of the drawn core, with the capacitor's inner net (now fold_p)
+       on capm and out on metal 3
    * - DR-11
      - EN low at tt and ss_cold. With the reference diode kept on IBIAS and
        bias_p pulled to VDD, the bias_p sink xnsp still copies the 10 uA

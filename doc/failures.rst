@@ -270,13 +270,17 @@ signoff/holis.toml``, with the core extracted, failed range_settling at
 three corners and offset_low at ss_cold (26.9 mV, 6 of 30 samples
 outside). OUT oscillated at 70 MHz with 34 mV peak to peak in the 20 kOhm
 range at tt. The local loop from CO through C_c, fold_p, the cascode, X and
-the driver closes near 100 MHz, and the slow 2 um cascode with the 52 fF
-that the layout adds on fold_p left it without margin, while the loop
-bench, which breaks the outer loop only, still read 80.6 deg. The 0.5 um
-cascodes and the decoupling went back in, and the peaking bench with the
-rows core_peaking and buffer_peaking now watches both local loops up to
-500 MHz. With 2 um cascodes it read a rise of 5.8 dB to 25.3 dB at the core
-output at the five corners, with the core extracted.
+the driver closes far above the outer loop's crossover, and the slow 2 um
+cascode with the 52 fF that the layout adds on fold_p left it without
+margin, while the loop bench, which breaks the outer loop only, still read
+80.6 deg. The 0.5 um cascodes and the decoupling went back in, and the
+peaking bench with the rows core_peaking and buffer_peaking now watches
+both local loops up to 500 MHz. On a scratch copy with 2 um cascodes and no
+decoupling, a first version of that bench swept to 3 GHz read a rise of
+5.8 dB to 25.3 dB at the core output at the five corners, with the core
+extracted. With 2 um cascodes and the decoupling it read 7.2 dB to 11.6 dB
+(tt, ss_hot, ff_cold), and with 0.5 um cascodes and no decoupling 0.4 dB
+to 1.1 dB, against at most 0.12 dB with both.
 
 6.4 Buffer: supply_rejection_10k, supply_rejection_1m and supply_gain_peak
 --------------------------------------------------------------------------

@@ -47,31 +47,42 @@ Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-1
 
 | Row                  | Limit             | View           | tt        | ss_hot    | ss_cold   | ff_cold   | ff_hot    |
 |----------------------|-------------------|----------------|-----------|-----------|-----------|-----------|-----------|
-| noise_input          | at most 1.0 nA    | extracted core | 0.382     | 0.416     | 0.329     | 0.363     | 0.461     |
-| noise_input_stretch  | at most 0.6 nA    | extracted core | 0.382     | 0.416     | 0.329     | 0.363     | 0.461     |
-| bandwidth_high       | at least 1 MHz    | extracted core | 3.37      | 2.44      | 2.61      | 4.72      | 4.52      |
-| bandwidth_low        | at least 5 MHz    | extracted core | 9.17      | 6.51      | 7.13      | 13.2      | 13.4      |
-| overshoot_high       | at most 10 %      | extracted core | 0.31      | 0.03      | 0.01      | 1.24      | 3.69      |
-| overshoot_low        | at most 10 %      | extracted core | 0.72      | 0.26      | 0.14      | 1.70      | 3.83      |
-| offset_high          | within 10 mV      | extracted core | -5.85     | -6.14     | -6.21     | -5.69     | -6.68     |
-| offset_low           | within 10 mV      | extracted core | -5.80     | -6.11     | -6.15     | -5.66     | -6.65     |
-| transimpedance_high  | 198 to 202 kOhm   | extracted core | 200.01    | tt only   |           |           |           |
-| transimpedance_low   | 19.8 to 20.2 kOhm | extracted core | 20.000    | tt only   |           |           |           |
-| linearity_high       | at most 0.1 % FS  | extracted core | 0.0006    | 0.0016    | 0.0013    | 0.0005    | 0.0018    |
-| linearity_low        | at most 0.1 % FS  | extracted core | 0.0007    | 0.0014    | 0.0013    | 0.0006    | 0.0043    |
-| range_settling       | at most 2 us      | extracted core | 0.190     | 0.294     | 0.297     | 0.205     | 0.256     |
-| loop_margin_high     | at least 50 deg   | extracted core | 80.1      | 81.7      | 87.7      | 75.9      | 65.4      |
-| loop_margin_low      | at least 50 deg   | extracted core | 77.3      | 77.7      | 72.6      | 72.3      | 54.7      |
-| buffer_margin        | at least 55 deg   | schematic      | 79.4      | 89.7      | 64.6      | 70.4      | 71.6      |
-| power (mW)           | at most 1.2 mW    | extracted core | 0.958     | tt only   |           |           |           |
-| model_bandwidth_high | at most 10 %      | model          | 0.43      | 0.93      | 3.33      | 0.46      | 0.90      |
-| model_bandwidth_low  | at most 10 %      | model          | 2.89      | 3.33      | 1.44      | 4.16      | 5.65      |
+| noise_input          | at most 1.0 nA    | extracted core | 0.391     | 0.422     | 0.341     | 0.374     | 0.473     |
+| noise_input_stretch  | at most 0.6 nA    | extracted core | 0.391     | 0.422     | 0.341     | 0.374     | 0.473     |
+| bandwidth_high       | at least 1 MHz    | extracted core | 3.42      | 2.45      | 2.66      | 4.84      | 4.61      |
+| bandwidth_low        | at least 5 MHz    | extracted core | 10.3      | 7.09      | 8.17      | 15.4      | 14.4      |
+| overshoot_high       | at most 10 %      | extracted core | 0.00      | 0.00      | 0.00      | 0.12      | 1.08      |
+| overshoot_low        | at most 10 %      | extracted core | 0.09      | 0.01      | 0.01      | 0.92      | 3.11      |
+| offset_high          | within 10 mV      | extracted core | -7.63     | -8.00     | -7.86     | -7.45     | -8.75     |
+| offset_low           | within 10 mV      | extracted core | -7.57     | -7.96     | -7.79     | -7.40     | -8.71     |
+| transimpedance_high  | 198 to 202 kOhm   | extracted core | 200.00    | tt only   |           |           |           |
+| transimpedance_low   | 19.8 to 20.2 kOhm | extracted core | 19.999    | tt only   |           |           |           |
+| linearity_high       | at most 0.1 % FS  | extracted core | 0.0002    | 0.0018    | 0.0005    | 0.0002    | 0.0008    |
+| linearity_low        | at most 0.1 % FS  | extracted core | 0.0003    | 0.0016    | 0.0005    | 0.0003    | 0.0032    |
+| range_settling       | at most 2 us      | extracted core | 0.229     | 0.345     | 0.325     | 0.143     | 0.221     |
+| loop_margin_high     | at least 50 deg   | extracted core | 73.3      | 73.3      | 72.1      | 71.2      | 65.5      |
+| loop_margin_low      | at least 50 deg   | extracted core | 69.1      | 69.6      | 70.6      | 65.7      | 56.4      |
+| buffer_margin        | at least 55 deg   | schematic      | 67.8      | 74.5      | 75.4      | 59.4      | 62.7      |
+| power                | at most 1.2 mW    | extracted core | 1.024     | tt only   |           |           |           |
+| model_bandwidth_high | at most 10 %      | model          | 0.03      | 0.01      | 2.84      | 0.12      | 1.06      |
+| model_bandwidth_low  | at most 10 %      | model          | 1.94      | 1.18      | 0.46      | 2.31      | 8.38      |
+| standby_current      | at most 0.1 uA    | extracted core | 0.0016    | tt only   |           |           |           |
+| standby_leakage      | at most 5 uA      | extracted core | 0.0016    | 0.0326    | 0.0001    | 0.0004    | 0.889     |
+| standby_out          | at most 20 mV     | extracted core | 0.0001    | 0.0081    | 0.0000    | 0.0000    | 0.171     |
+| wakeup               | at most 5 us      | extracted core | 0.68      | 0.73      | 0.86      | 0.62      | 0.52      |
+| supply_rejection_10k | at least 60 dB    | extracted core | 69.9      | 65.4      | 66.9      | 73.0      | 66.4      |
+| supply_rejection_1m  | at least 30 dB    | extracted core | 34.5      | 32.5      | 33.6      | 36.9      | 35.1      |
+| supply_gain_peak     | at most -3 dB     | extracted core | -16.6     | -15.7     | -15.3     | -17.3     | -17.8     |
+| core_peaking         | at most 1 dB      | extracted core | 0.00      | 0.12      | 0.00      | 0.00      | 0.00      |
+| buffer_peaking       | at most 1 dB      | extracted core | 0.00      | 0.00      | 0.00      | 0.00      | 0.00      |
 
-The units are those of the limit column. The tool's status column reads "met on the schematic" for every row, because three of the four blocks have no layout yet. The feedback resistor makes 0.29 nA of the 0.38 nA input noise at tt (noise bench, figure resistor_na). The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
+The units are those of the limit column. The tool's status column reads "met on the schematic" for every row, because three of the four blocks have no layout yet. The feedback resistor makes 0.29 nA of the 0.39 nA input noise at tt (noise bench, figure resistor_na). The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
 
-The two model rows compare the Verilog-A model with the transistors of the same run, the core extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves, the pole budget of each range and corner, the model and the core layout.
+The rows from standby_current down are the project's own, beyond the specification, in signoff/holis.toml. The power-down rows come from benches/standby.sp, with EN low and 3 uA drawn from IIN by an NMOS replica mirror (benches/replica.spice); the standby current is the mean current into holis_top's VDD pin alone over 2 us after 18 us of power-down, and the wake-up time runs from EN rising at 1.5 uA until OUT stays within 0.5 %. The rejection rows come from benches/supply.sp, an AC source on VDD with 1.5 uA drawn, the worse of the two ranges. The two peaking rows come from benches/peaking.sp and watch the local loops that the compensation of core and buffer makes, up to 500 MHz. EN driven low and high during a range change and at full scale in both ranges is recorded in HOLIS crossing corners, section 4.
 
-The core has its own configuration, signoff/holis_core.toml, which holds the drawn core alone at the five corners. It ended SIGNOFF PASS on 2026-12-25 with zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, its planted layout fault caught, and its open-loop gain row (at least 70 dB) met from 75.8 dB at ff_hot to 94.4 dB at ff_cold. The layout, its matching and its extracted capacitance against the plan's budget are described in HOLIS core layout, in doc/.
+The two model rows compare the Verilog-A model with the transistors of the same run, the core extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves (with the supply rejection of both ranges), the pole budget of each range and corner, the model and the core layout.
+
+The core has its own configuration, signoff/holis_core.toml, which holds the drawn core alone at the five corners. It ended SIGNOFF PASS on 2026-12-25 with zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, its planted layout fault caught, and its open-loop gain row (at least 70 dB) met from 75.4 dB at ff_hot to 93.4 dB at ff_cold. The layout, its matching and its extracted capacitance against the plan's budget are described in HOLIS core layout, in doc/.
 
 ## 3. Blocks
 
@@ -79,9 +90,9 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 
 | Block          | File                          | Contents | Current |
 |----------------|-------------------------------|----------|---------|
-| holis_core     | circuits/holis_core.spice, layout/holis_core.py | pfet_01v8_lvt pair of 200 um2 per side, folded cascode, lvt common-source output stage, Miller capacitor with zero-nulling resistor, drawn in 80.3 um by 73.6 um | 258 uA |
+| holis_core     | circuits/holis_core.spice, layout/holis_core.py | pfet_01v8_lvt pair of 200 um2 per side, folded cascode, lvt common-source output stage, compensation capacitor returned to the folding cascode's source, power-down pull-up, drawn in 79.0 um by 73.6 um | 260 uA |
 | holis_feedback | circuits/holis_feedback.spice | 200 kOhm and 20 kOhm res_high_po, 0.3 pF and 0.9 pF cap_mim_m3_1, four lvt transmission gates, make-before-break decoder | under 5 uA static |
-| holis_buffer   | circuits/holis_buffer.spice   | nfet_03v3_nvt pair of 180 um2 per side, folded cascode, lvt common-source output stage | 224 uA |
+| holis_buffer   | circuits/holis_buffer.spice   | nfet_03v3_nvt pair of 180 um2 per side, folded cascode with 3 um PMOS cascodes, lvt common-source output stage, compensation capacitor returned to the NMOS cascode's source with a damping branch on stage1, power-down switches | 260 uA |
 | holis_bias     | circuits/holis_bias.spice     | cascode bias tree from IBIAS | 40 uA plus IBIAS |
 | holis_top      | circuits/holis_top.spice      | wiring and estimated wire capacitance | |
 
@@ -101,15 +112,16 @@ The other targets are listed in the following table.
 |-------------------|------|
 | `make gds`        | draws build/gds/holis_core.gds from layout/holis_core.py |
 | `make model`      | compiles model/holis.va into build/holis.osdi with OpenVAF |
-| `make plots`      | runs the ac, noise, step, range and offset benches at tt and writes the datasheet's curves into doc/ |
+| `make plots`      | runs the ac, noise, step, range, offset and supply benches at tt and writes the datasheet's curves into doc/ |
 | `make records`    | fits the model at tt and runs the long records on it, writing doc/records.rst |
 | `make check`      | the unit tests, then `signoff run` on signoff/holis.toml and signoff/holis_core.toml |
 | `make layout-caps`| extracts the core and prints each net's wiring capacitance against the plan's budget |
 | `make layout-png` | writes doc/holis_core_layout.png from the GDS (the committed picture is generated by it) |
 | `make crossings`  | every bench at the crossing corners, outside CI |
+| `make enable-toggle` | EN low and high during a range change and at full scale in both ranges, at the five corners, outside CI |
 
 CI runs `.ci/run`, which installs the Python packages, builds the GDS and the model and runs `make check`. A whole run on a clean clone with an empty HOME took 3 min 25 s on 8 cores on 2026-12-25, both configurations ending SIGNOFF PASS.
 
 ## 5. Open items
 
-A row or part not yet met would be listed in signoff/pending, which CI prints. The list is empty. In the runs of 2026-12-25, `signoff run signoff/holis.toml` and `signoff run signoff/holis_core.toml` both ended SIGNOFF PASS, with every row met at the five corners and the three planted faults (range_decoder and c_low in circuits/holis_feedback.spice, core_layout in layout/holis_core.py) caught. The top level, the feedback network, the bias tree and the buffer are not drawn, so their wiring is still the estimate in circuits/holis_top.spice.
+A row or part not yet met would be listed in signoff/pending, which CI prints. The list is empty. In the runs of 2026-12-25, `signoff run signoff/holis.toml` and `signoff run signoff/holis_core.toml` both ended SIGNOFF PASS, with every row met at the five corners and the four planted faults (range_decoder and c_low in circuits/holis_feedback.spice, standby_sink in circuits/holis_bias.spice, core_layout in layout/holis_core.py) caught. The top level, the feedback network, the bias tree and the buffer are not drawn, so their wiring is still the estimate in circuits/holis_top.spice.
