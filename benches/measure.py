@@ -40,8 +40,8 @@ def run_ngspice(deck):
 # Input
 # ----------------------------------------------------------------------------
 
-def read_table(path):
-    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+def read_rows(path):
+    """Header and numbers of an ngspice wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -60,6 +60,12 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: value not finite")
+    return names, data
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    names, data = read_rows(path)
     return {name: data[:, column] for column, name in enumerate(names)}
 
 

@@ -344,4 +344,10 @@ With the damped buffer of section 6.4 the buffer fit gave b1 = 7.39 ns and
 b2 = -2.96e-18 s2 at ss_cold and stopped. Between 1 MHz and 40 MHz the
 buffer is one pole with a little excess phase, and the least-squares
 solve put a small negative b2 on it. Where b2 comes out at or below zero
-the fit now solves for one pole and the zero alone, with b2 = 0.
+but under a tenth of b1^2 (here 0.054), so that its term is worth under a
+tenth of the b1 term at 1/b1, the fit now solves for one pole and the zero
+alone, with b2 = 0. A first cut took any negative b2 for one pole. Run on a
+copy without the damping branch, it then fitted the resonant buffer of
+section 6.4, attempt 3, without a word, where the old fit had stopped (b2
+of -0.24 b1^2 at tt and -0.70 b1^2 at ss_cold); with the bound it stops
+there again.

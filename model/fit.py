@@ -4,9 +4,15 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
+
+# The wrdata reader of the benches serves the fit too
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+from measure import MeasureError, read_rows  # noqa: E402
 
 
 class FitError(Exception):
@@ -25,6 +31,9 @@ PHASE_HZ = 10e6
 # which its own resonance near 100 MHz no longer matters to the loop.
 BUFFER_TOP_HZ = 40e6
 
+# Largest -b2 / b1^2 that the buffer fit reads as one pole in its band
+NEGLIGIBLE_B2 = 0.1
+
 
 # ----------------------------------------------------------------------------
 # Input
@@ -32,29 +41,15 @@ BUFFER_TOP_HZ = 40e6
 
 def read_complex_table(path):
     """Read an ngspice wrdata file of complex vectors (wr_vecnames, wr_singlescale)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise FitError(f"{path}: fewer than two data rows")
-    header = lines[0]
+    try:
+        header, data = read_rows(path)
+    except MeasureError as error:
+        raise FitError(str(error)) from None
     if len(header) < 3 or len(header) % 2 != 1:
         raise FitError(f"{path}: header is not a scale and pairs of columns")
     names = header[1::2]
     if names != header[2::2]:
         raise FitError(f"{path}: real and imaginary columns do not pair up")
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: value not finite")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise FitError(f"{path}: frequency must rise")
@@ -248,12 +243,14 @@ def fit_buffer(frequency, gain, top=BUFFER_TOP_HZ):
     b1, b2, a1 = solve([response * s, response * s ** 2, -dc.real * s])
 
     # A well-damped buffer whose second pole lies above the band gives b2 at
-    # or just below zero. Its response is then one pole and a zero.
-    if b1 > 0 and b2 <= 0:
+    # or just below zero. Its response is then one pole and a zero. Only a
+    # b2 term worth under a tenth of the b1 term at 1/b1 is taken for that;
+    # a larger negative b2 is a shape that no stable pair of poles gives.
+    if b1 > 0 and -NEGLIGIBLE_B2 * b1 ** 2 < b2 <= 0:
         b1, a1 = solve([response * s, -dc.real * s])
         b2 = 0.0
-    if not b1 > 0:
-        raise FitError(f"buffer: b1 {b1:g} and b2 {b2:g} give no stable pole")
+    if not (b1 > 0 and b2 >= 0):
+        raise FitError(f"buffer: b1 {b1:g} and b2 {b2:g} give no stable pair of poles")
     return {"buffer_gain": dc.real, "buffer_a1": float(a1), "buffer_b1": float(b1), "buffer_b2": float(b2)}
 
 

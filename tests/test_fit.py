@@ -206,6 +206,14 @@ def test_buffer_with_one_pole_in_the_band_has_no_b2():
     assert relative(params["buffer_a1"], a1) < 0.01
 
 
+def test_buffer_with_a_large_negative_b2_fails():
+    # b2 = -0.3 b1^2 is no small error on one pole, so the fit must not fall back
+    b1 = 7.4e-9
+    response = 1.0 / (1 + b1 * S - 0.3 * b1 ** 2 * S ** 2)
+    with pytest.raises(fit.FitError):
+        fit.fit_buffer(FREQUENCY, response)
+
+
 def test_buffer_that_is_not_a_follower_fails():
     with pytest.raises(fit.FitError):
         fit.fit_buffer(FREQUENCY, 2.0 / (1 + 1e-8 * S))
