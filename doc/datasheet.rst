@@ -20,7 +20,9 @@ the 200 kOhm resistor alone makes 0.29 nA. EN low powers HOLIS down to
 1.6 nA from VDD at tt and pulls OUT to VSS, and it wakes up within 0.9 us.
 VDD reaches OUT at -65 dB or less at 10 kHz and -32 dB or less at 1 MHz at
 every corner, because both amplifiers return their compensation capacitor
-to a cascode source rather than to the driver's gate.
+to a cascode source rather than to the driver's gate. The figures of this
+paragraph come from the sign-off run of section 4, on the transistors with
+the core extracted.
 
 The block diagram is shown below. The force switch joins the core output
 (CO) to the far end of the selected resistor and carries the input current,

@@ -120,7 +120,7 @@ The other targets are listed in the following table.
 | `make crossings`  | every bench at the crossing corners, outside CI |
 | `make enable-toggle` | EN low and high during a range change and at full scale in both ranges, at the five corners, outside CI |
 
-CI runs `.ci/run`, which installs the Python packages, builds the GDS and the model and runs `make check`. A whole run on a clean clone with an empty HOME took 5 min 8 s on 8 cores on 2026-12-25, both configurations ending SIGNOFF PASS.
+CI runs `.ci/run`, which installs the Python packages, builds the GDS and the model and runs `make check`. A whole run on a clean clone beside the project with an empty HOME took 5 min 13 s on 8 cores on 2026-12-25, both configurations ending SIGNOFF PASS.
 
 ## 5. Open items
 
