@@ -208,8 +208,8 @@ def ring(x1, y1, x2, y2, kind):
 # MIM square
 # ----------------------------------------------------------------------------
 
-def mim(x0, y0, size):
-    """cap_mim_m3_1 of size x size um with its lower left corner at x0, y0.
+def mim(x0, y0, width, height=None):
+    """cap_mim_m3_1 of width by height um, lower left corner at x0, y0.
 
     The top plate (capm, the model's first terminal) is contacted by a full
     via3 array from a metal 4 plate inset 0.195 um. The metal 3 bottom plate
@@ -217,11 +217,12 @@ def mim(x0, y0, size):
     keeping other metal 3 1.34 um from capm (Magic's rule). Returns the
     metal 4 plate's box.
     """
-    box("met3", x0 - 0.2, y0 - 0.2, x0 + size + 0.2, y0 + size + 0.2)
-    box("capm", x0, y0, x0 + size, y0 + size)
-    box("met4", x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
-    count = int(round((size - 0.4) / 0.4))
-    for row in range(count):
-        for column in range(count):
+    height = width if height is None else height
+    x1, y1 = x0 + width, y0 + height
+    box("met3", x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
+    box("capm", x0, y0, x1, y1)
+    box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
+    for row in range(int((height - 0.76) / 0.4) + 1):
+        for column in range(int((width - 0.76) / 0.4) + 1):
             square("via3", x0 + 0.4 + column * 0.4, y0 + 0.4 + row * 0.4, 0.2)
-    return (x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
+    return (x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
