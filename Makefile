@@ -21,19 +21,27 @@ all: gds model characterize
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-gds: build/gds/holis_core.gds
+DRAWN := holis_core holis_feedback holis_buffer holis_bias
 
-build/gds/holis_core.gds: layout/holis_core.py
-	$(LAYOUT_PYTHON) layout/holis_core.py $@
+gds: $(DRAWN:%=build/gds/%.gds)
 
-# The picture is committed, so this target is run by hand after a change.
-layout-png: build/gds/holis_core.gds
-	$(LAYOUT_PYTHON) layout/render.py $< doc/holis_core_layout.png
+build/gds/%.gds: layout/%.py layout/draw.py
+	$(LAYOUT_PYTHON) $< $@
 
-# wiring capacitance of the extracted core against the plan's budget
-layout-caps: build/gds/holis_core.gds
-	signoff extract signoff/holis_core.toml holis_core
-	$(PYTHON) layout/net_caps.py build/extracted/holis_core.spice
+# The pictures are committed, so this target is run by hand after a change.
+layout-png: gds
+	@for cell in $(DRAWN); do \
+	  $(LAYOUT_PYTHON) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png layout/$$cell.py || exit 1; \
+	done
+
+# wiring capacitance of each extracted block against the plan's limits
+layout-caps: gds
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell > build/extract.$$cell.log 2>&1 \
+	    || { cat build/extract.$$cell.log; exit 1; }; \
+	  echo "== $$cell"; \
+	  $(PYTHON) layout/net_caps.py $$cell build/extracted/$$cell.spice || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Verilog-A model

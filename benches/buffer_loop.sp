@@ -7,6 +7,9 @@
 * Supplies and bias
 * ----------------------------------------------------------------------------
 
+* A configuration that lists only the buffer does not supply the bias tree.
+.include circuits/holis_bias.spice
+
 vdd       vdd         0        {vdd}
 vbuffer   vdd_buffer  0        {vdd}
 ibias     vdd         ibias    10u
