@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle test check clean
+.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle headroom test check clean
 
 all: gds model characterize
 
@@ -120,6 +120,21 @@ enable-toggle: gds model
 	    || echo "enable_toggle $$0: no figures" >> build/enable_toggle/failed'
 	@cat build/enable_toggle/*.log | grep '^enable_toggle' | tee build/enable_toggle/summary.txt
 	@test ! -f build/enable_toggle/failed || { cat build/enable_toggle/failed; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Output-device headroom, outside CI
+# ----------------------------------------------------------------------------
+# Both benches read devices by name, which extraction renumbers, so they run
+# on the schematics. The figures are recorded, not judged.
+headroom: model
+	@rm -rf build/headroom && mkdir -p build/headroom
+	@for corner in $(SIGNOFF_CORNERS); do for bench in core_open buffer_headroom; do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim signoff/holis.toml $$0 --corner $$1 --schematic \
+	    --out build/signoff/headroom.$$0.$$1 > build/headroom/$$0.$$1.log 2>&1; \
+	    head -1 build/headroom/$$0.$$1.log | grep -q "^$$0 $$1: [a-z_0-9]*=" \
+	    || echo "$$0 $$1: no figures" >> build/headroom/failed'
+	@cat build/headroom/*.log | grep -e '^core_open' -e '^buffer_headroom' | tee build/headroom/summary.txt
+	@test ! -f build/headroom/failed || { cat build/headroom/failed; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Checks

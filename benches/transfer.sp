@@ -16,49 +16,32 @@ ven     en_drive    0     dc {vdd}
 set wr_vecnames
 set wr_singlescale
 
-* Read the core's headroom from core_out, a net of holis_top, because the
-* extracted core renumbers its devices. The buffer is not drawn, so its
-* devices are still read by name.
+* Read the core's headroom from core_out, a net of holis_top, because
+* extracted blocks renumber their devices. The buffer's output devices are
+* read in buffer_headroom, run with --schematic.
 save v(out) v(iin) v(vref) v(vdd) v(xtop.core_out)
-save @m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 
 * 200 kOhm range
 dc iin 0 3.3u 0.03u
 wrdata transfer_high.txt v(out) v(iin) v(vref)
 let core_out_vss = v(xtop.core_out)
 let core_out_vdd = v(vdd) - v(xtop.core_out)
-let buffer_drive = abs(@m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let buffer_sink  = @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 meas dc core_out_vss_high_zero_v  find core_out_vss at=0
 meas dc core_out_vss_high_top_v   find core_out_vss at=3.3u
 meas dc core_out_vdd_high_zero_v  find core_out_vdd at=0
 meas dc core_out_vdd_high_top_v   find core_out_vdd at=3.3u
-meas dc buffer_drive_high_zero_v  find buffer_drive at=0
-meas dc buffer_drive_high_top_v   find buffer_drive at=3.3u
-meas dc buffer_sink_high_zero_v   find buffer_sink  at=0
-meas dc buffer_sink_high_top_v    find buffer_sink  at=3.3u
 
 * 20 kOhm range
-* Device vectors come back empty after a reset unless they are saved again.
 alterparam range_level = 1
 reset
 save v(out) v(iin) v(vref) v(vdd) v(xtop.core_out)
-save @m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vds] @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 dc iin 0 33u 0.3u
 wrdata transfer_low.txt v(out) v(iin) v(vref)
 let core_out_vss = v(xtop.core_out)
 let core_out_vdd = v(vdd) - v(xtop.core_out)
-let buffer_drive = abs(@m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xtop.xbuffer.xdrive.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let buffer_sink  = @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vds] - @m.xtop.xbuffer.xsink.msky130_fd_pr__nfet_01v8[vdsat]
 meas dc core_out_vss_low_zero_v   find core_out_vss at=0
 meas dc core_out_vss_low_top_v    find core_out_vss at=33u
 meas dc core_out_vdd_low_zero_v   find core_out_vdd at=0
 meas dc core_out_vdd_low_top_v    find core_out_vdd at=33u
-meas dc buffer_drive_low_zero_v   find buffer_drive at=0
-meas dc buffer_drive_low_top_v    find buffer_drive at=33u
-meas dc buffer_sink_low_zero_v    find buffer_sink  at=0
-meas dc buffer_sink_low_top_v     find buffer_sink  at=33u
 .endc
 .end

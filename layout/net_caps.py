@@ -1,16 +1,31 @@
 # ============================================================================
-# net_caps.py    extracted wiring capacitance of the core against its budget
+# net_caps.py    extracted wiring capacitance against the plan's limits
 # ============================================================================
 
 import sys
 
-# added capacitance per net in fF, and the matched pairs with their limit
-BUDGET_FF = {
-    "inp": 10, "inn": 10, "x": 15, "mirror": 15,
-    "fold_p": 25, "fold_n": 25, "src_p": 25, "src_n": 25,
-    "tail": 200, "out": 30,
+# Wiring capacitance per net in fF, matched pairs with their largest
+# difference, and nets that may couple at most a given amount to one victim.
+# Coupling nets are named by prefix.
+LIMITS = {
+    "holis_core": {
+        "nets": {"inp": 10, "inn": 10, "x": 15, "mirror": 15,
+                 "fold_p": 25, "fold_n": 25, "src_p": 25, "src_n": 25,
+                 "tail": 200, "out": 30},
+        "matched": [("inp", "inn", 2), ("fold_p", "fold_n", 5)],
+    },
+    "holis_feedback": {
+        "nets": {"iin": 40, "fh": 100, "fl": 100},
+        "coupled": ("iin", ("range", "en", "high_gate", "high_select", "high_en", "low_gate",
+                            "low_select", "low_en", "nand_mid", "nor_mid"), 0.5),
+    },
+    "holis_buffer": {
+        "nets": {"inp": 20, "out": 40},
+    },
+    "holis_bias": {
+        "nets": {},
+    },
 }
-MATCHED_FF = [("inp", "inn", 2), ("fold_p", "fold_n", 5)]
 
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
@@ -32,8 +47,8 @@ def farads(text):
     raise NetlistError(f"unreadable capacitance {text!r}")
 
 
-def net_totals(lines):
-    """Sum each net's wiring capacitors, in fF, over the lines of a netlist.
+def capacitors(lines):
+    """Each wiring capacitor of a netlist as (first net, second net, fF).
 
     Coupling between the two plates of a MIM capacitor, which Magic extracts
     at the plate edge, belongs to the capacitor and is left out.
@@ -44,8 +59,8 @@ def net_totals(lines):
         fields = line.split()
         if line[:1] in ("X", "x") and len(fields) >= 4 and "cap_mim" in fields[3]:
             plates.add(frozenset(fields[1:3]))
-    totals = {}
-    found = False
+    found = []
+    any_capacitor = False
     for number, line in enumerate(lines, 1):
         if line[:1] not in ("C", "c"):
             continue
@@ -55,38 +70,73 @@ def net_totals(lines):
         value = farads(fields[3]) * 1e15
         if value < 0:
             raise NetlistError(f"line {number}: negative capacitance")
-        found = True
-        if frozenset(fields[1:3]) in plates:
-            continue
-        for net in fields[1:3]:
-            totals[net] = totals.get(net, 0.0) + value
-    if not found:
+        any_capacitor = True
+        if frozenset(fields[1:3]) not in plates:
+            found.append((fields[1], fields[2], value))
+    if not any_capacitor:
         raise NetlistError("no capacitor in the netlist")
+    return found
+
+
+def net_totals(lines):
+    """Sum each net's wiring capacitors, in fF, over the lines of a netlist."""
+    totals = {}
+    for first, second, value in capacitors(lines):
+        for net in (first, second):
+            totals[net] = totals.get(net, 0.0) + value
     return totals
+
+
+def coupling(lines, victim):
+    """Capacitance in fF from every other net to the victim."""
+    found = {}
+    for first, second, value in capacitors(lines):
+        if victim in (first, second) and first != second:
+            other = second if first == victim else first
+            found[other] = found.get(other, 0.0) + value
+    return found
 
 
 def mismatch(totals, first, second):
     return abs(totals.get(first, 0.0) - totals.get(second, 0.0))
 
 
-def report(totals):
+def report(cell, totals, coupled=None):
+    """Rows of (item, limit, extracted, verdict) for one block."""
+    if cell not in LIMITS:
+        raise NetlistError(f"no limits for cell {cell!r}")
+    limits = LIMITS[cell]
     rows = []
-    for net, limit in BUDGET_FF.items():
+    for net, limit in limits["nets"].items():
         value = totals.get(net, 0.0)
         rows.append((net, limit, value, "over" if value > limit else "within"))
-    for first, second, limit in MATCHED_FF:
+    for first, second, limit in limits.get("matched", []):
         value = mismatch(totals, first, second)
         rows.append((f"{first} - {second}", limit, value, "over" if value > limit else "within"))
+    if "coupled" in limits:
+        victim, prefixes, limit = limits["coupled"]
+        if coupled is None:
+            raise NetlistError(f"{cell}: coupling to {victim} not given")
+        for net, value in sorted(coupled.items()):
+            if net.startswith(prefixes):
+                rows.append((f"{net} to {victim}", limit, value, "over" if value > limit else "within"))
     return rows
 
 
-def main(path):
+def main(cell, path):
     with open(path) as netlist:
-        totals = net_totals(netlist)
-    print(f"{'net':16s} {'budget_fF':>10s} {'extracted_fF':>13s}")
-    for net, limit, value, status in report(totals):
-        print(f"{net:16s} {limit:10.0f} {value:13.1f}  {status}")
+        lines = netlist.readlines()
+    totals = net_totals(lines)
+    coupled = None
+    if "coupled" in LIMITS.get(cell, {}):
+        coupled = coupling(lines, LIMITS[cell]["coupled"][0])
+    print(f"{'net':24s} {'limit_fF':>9s} {'extracted_fF':>13s}")
+    for net, limit, value, status in report(cell, totals, coupled):
+        print(f"{net:24s} {limit:9.1f} {value:13.2f}  {status}")
+    print("all nets, largest first:")
+    for net, value in sorted(totals.items(), key=lambda item: -item[1])[:12]:
+        print(f"  {net:22s} {value:10.2f}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], sys.argv[2])

@@ -47,12 +47,41 @@ def test_matching_is_the_same_in_both_orders():
 
 
 def test_report_marks_a_net_over_its_budget():
-    rows = {row[0]: row for row in net_caps.report({"inp": 10.5, "inn": 9.5, "out": 29.0})}
+    rows = {row[0]: row for row in net_caps.report("holis_core", {"inp": 10.5, "inn": 9.5, "out": 29.0})}
     assert rows["inp"][3] == "over"
     assert rows["inn"][3] == "within"
     assert rows["out"][3] == "within"
     assert rows["inp - inn"][2] == pytest.approx(1.0)
     assert rows["x"][2] == 0.0
+
+
+def test_coupling_to_the_victim_in_either_order():
+    lines = ["C0 iin range_bar 0.3f", "C1 low_gate_n iin 0.7f", "C2 fh vss 2f", "C3 iin low_gate_n 0.1f"]
+    coupled = net_caps.coupling(lines, "iin")
+    assert coupled == pytest.approx({"range_bar": 0.3, "low_gate_n": 0.8})
+
+
+def test_report_marks_a_decoder_net_coupled_over_its_limit():
+    totals = {"iin": 39.0, "fh": 120.0, "fl": 20.0}
+    rows = {row[0]: row for row in net_caps.report("holis_feedback", totals,
+                                                    {"low_gate_n": 0.8, "range_bar": 0.3, "sense": 5.0,
+                                                     "high_tap9": 3.0})}
+    assert rows["iin"][3] == "within"
+    assert rows["fh"][3] == "over"
+    assert rows["low_gate_n to iin"][3] == "over"
+    assert rows["range_bar to iin"][3] == "within"
+    assert "sense to iin" not in rows
+    assert "high_tap9 to iin" not in rows
+
+
+def test_feedback_report_without_coupling_fails():
+    with pytest.raises(NetlistError):
+        net_caps.report("holis_feedback", {"iin": 1.0})
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(NetlistError):
+        net_caps.report("nokit_cell", {"inp": 1.0})
 
 
 @pytest.mark.parametrize("line", ["Cw0 inp tail", "Cw0 inp tail 3e-15x", "Cw0 inp tail -3e-15"])
@@ -68,4 +97,4 @@ def test_netlist_without_capacitors_fails():
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        net_caps.main(tmp_path / "missing.spice")
+        net_caps.main("holis_core", tmp_path / "missing.spice")
