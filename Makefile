@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle headroom test check clean
+.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap headroom test check clean
 
 all: gds model characterize
 
@@ -120,6 +120,25 @@ enable-toggle: gds model
 	    || echo "enable_toggle $$0: no figures" >> build/enable_toggle/failed'
 	@cat build/enable_toggle/*.log | grep '^enable_toggle' | tee build/enable_toggle/summary.txt
 	@test ! -f build/enable_toggle/failed || { cat build/enable_toggle/failed; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Sense-node capacitance, outside CI
+# ----------------------------------------------------------------------------
+# Half-scale steps over a grid of sense-node capacitances at the sign-off
+# corners. The largest capacitance whose overshoot stays within 10 % at
+# every corner in both ranges is printed and recorded, not judged.
+sense-cap: gds model
+	@rm -rf build/sense_cap && mkdir -p build/sense_cap
+	@for corner in $(SIGNOFF_CORNERS); do echo $$corner; done | \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/holis.toml sense_cap --corner $$0 \
+	    --out build/signoff/sense_cap.$$0 > build/sense_cap/$$0.log 2>&1; \
+	    head -1 build/sense_cap/$$0.log | grep -q "^sense_cap $$0: [a-z_0-9]*=" \
+	    || echo "sense_cap $$0: no figures" >> build/sense_cap/failed'
+	@test ! -f build/sense_cap/failed || { cat build/sense_cap/failed; exit 1; }
+	@for corner in $(SIGNOFF_CORNERS); do \
+	  printf '%s ' $$corner; grep -o 'largest_pf=[0-9.]*' build/sense_cap/$$corner.log || exit 1; \
+	done | tee build/sense_cap/summary.txt
+	@sort -t= -k2 -g build/sense_cap/summary.txt | head -1 | sed 's/^/every corner, both ranges: /' | tee -a build/sense_cap/summary.txt
 
 # ----------------------------------------------------------------------------
 # Output-device headroom, outside CI

@@ -13,11 +13,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, bandwidth_3db, column, edges, injection_loop_gain, largest_rise,  # noqa: E402
-                     level_before, line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
+                     largest_passing, level_before, line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
 
 FULL_SCALE = {"high": 3e-6, "low": 30e-6}
 SWING = 0.6
 SETTLE_SHARE = 0.005
+OVERSHOOT_LIMIT_PCT = 10
 HIGH_RESISTOR = "r.xtop.xfeedback.xrh"
 NOISE_PARTS = ("rbody", "rhead")
 
@@ -85,27 +86,54 @@ def peaking(folder):
     return figures
 
 
+def step_overshoot(path):
+    """Overshoot of the rising and the falling edge of one step run, in %."""
+    table = read_table(path)
+    time = first_column(table)
+    out = column(table, "v(out)")
+    drive = column(table, "input")
+    found = edges(time, drive, (drive.min() + drive.max()) / 2)
+    if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
+        raise MeasureError(f"{path.name}: expected one rising then one falling input edge, found {found}")
+    (rise, _), (fall, _) = found
+    span = 0.1 * (fall - rise)
+    low = level_before(time, out, rise, span)
+    high = level_before(time, out, fall, span)
+    return {"rise": overshoot_pct(time, out, rise, fall, low, high),
+            "fall": overshoot_pct(time, out, fall, time[-1], high, low)}
+
+
 def step(folder):
     figures = {}
     for name in FULL_SCALE:
-        table = read_table(folder / f"step_{name}.txt")
-        time = first_column(table)
-        out = column(table, "v(out)")
-        drive = column(table, "input")
-        found = edges(time, drive, (drive.min() + drive.max()) / 2)
-        if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
-            raise MeasureError(f"step_{name}: expected one rising then one falling input edge, found {found}")
-        (rise, _), (fall, _) = found
-        span = 0.1 * (fall - rise)
-        low = level_before(time, out, rise, span)
-        high = level_before(time, out, fall, span)
-        worst = 0.0
-        for start, stop, initial, final, edge in ((rise, fall, low, high, "rise"),
-                                                  (fall, time[-1], high, low, "fall")):
-            value = overshoot_pct(time, out, start, stop, initial, final)
+        overshoot = step_overshoot(folder / f"step_{name}.txt")
+        for edge, value in overshoot.items():
             figures[f"overshoot_{name}_{edge}_pct"] = value
-            worst = max(worst, value)
-        figures[f"overshoot_{name}_pct"] = worst
+        figures[f"overshoot_{name}_pct"] = max(overshoot.values())
+    return figures
+
+
+def sense_cap(folder):
+    """Largest sense-node capacitance of the grid with overshoot within the limit in both ranges."""
+    figures = {}
+    worst = {}
+    grids = {}
+    for name in FULL_SCALE:
+        paths = sorted(folder.glob(f"sense_{name}_*.txt"))
+        if not paths:
+            raise MeasureError(f"sense_cap: no runs of the {name} range")
+        grids[name] = set()
+        for path in paths:
+            picofarads = int(path.stem.rsplit("_", 1)[1])
+            grids[name].add(picofarads)
+            value = max(step_overshoot(path).values())
+            figures[f"overshoot_{name}_{picofarads}pf_pct"] = value
+            worst[picofarads] = max(worst.get(picofarads, 0.0), value)
+    if grids["high"] != grids["low"]:
+        raise MeasureError("sense_cap: the two ranges ran different capacitances")
+    largest = largest_passing(list(worst.items()), OVERSHOOT_LIMIT_PCT)
+    figures["largest_pf"] = 0.0 if largest is None else float(largest)
+    figures["grid_top_pf"] = float(max(worst))
     return figures
 
 
@@ -194,7 +222,7 @@ def buffer_loop(folder):
 
 BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range": range_change, "loop": loop,
            "buffer_loop": buffer_loop, "standby": standby, "enable_toggle": enable_toggle,
-           "peaking": peaking}
+           "peaking": peaking, "sense_cap": sense_cap}
 
 
 def main(argv):

@@ -289,6 +289,59 @@ def test_step_picks_worst_edge(tmp_path, rise_damping, fall_damping):
     assert figures["overshoot_low_pct"] == pytest.approx(peak_pct(0.7), rel=0.02)
 
 
+def test_sense_cap_stops_at_the_first_miss(tmp_path):
+    # damping 0.6 gives 9.5 %, 0.55 gives 12.6 %, 0.5 gives 16.3 %
+    for picofarads, damping in ((3, 0.9), (5, 0.7), (8, 0.6), (10, 0.55), (12, 0.6), (20, 0.5)):
+        write_step(tmp_path / f"sense_high_{picofarads}.txt", damping, 0.9, 0.3)
+        write_step(tmp_path / f"sense_low_{picofarads}.txt", 0.9, 0.9, 0.3)
+    figures = post.sense_cap(tmp_path)
+    assert figures["largest_pf"] == 8
+    assert figures["grid_top_pf"] == 20
+    assert figures["overshoot_high_10pf_pct"] == pytest.approx(peak_pct(0.55), rel=0.02)
+
+
+def test_sense_cap_takes_the_worse_range(tmp_path):
+    for picofarads, damping in ((3, 0.9), (5, 0.7), (8, 0.55)):
+        write_step(tmp_path / f"sense_high_{picofarads}.txt", 0.9, 0.9, 0.3)
+        write_step(tmp_path / f"sense_low_{picofarads}.txt", 0.9, damping, 0.3)
+    assert post.sense_cap(tmp_path)["largest_pf"] == 5
+
+
+def test_sense_cap_none_within(tmp_path):
+    for picofarads in (3, 5):
+        write_step(tmp_path / f"sense_high_{picofarads}.txt", 0.4, 0.9, 0.3)
+        write_step(tmp_path / f"sense_low_{picofarads}.txt", 0.9, 0.9, 0.3)
+    assert post.sense_cap(tmp_path)["largest_pf"] == 0
+
+
+def test_sense_cap_ranges_must_match(tmp_path):
+    write_step(tmp_path / "sense_high_3.txt", 0.9, 0.9, 0.3)
+    write_step(tmp_path / "sense_low_4.txt", 0.9, 0.9, 0.3)
+    with pytest.raises(MeasureError):
+        post.sense_cap(tmp_path)
+
+
+def test_sense_cap_missing_runs(tmp_path):
+    with pytest.raises(MeasureError):
+        post.sense_cap(tmp_path)
+
+
+@pytest.mark.parametrize("points", [[(3, 1.0), (5, 2.0), (8, 12.0), (10, 4.0)],
+                                    [(10, 4.0), (8, 12.0), (5, 2.0), (3, 1.0)]])
+def test_largest_passing_in_either_order(points):
+    assert measure.largest_passing(points, 10) == 5
+
+
+def test_largest_passing_first_fails():
+    assert measure.largest_passing([(3, 11.0), (5, 2.0)], 10) is None
+
+
+@pytest.mark.parametrize("points", [[], [(3, float("nan"))], [(float("inf"), 1.0)]])
+def test_largest_passing_garbled(points):
+    with pytest.raises(MeasureError):
+        measure.largest_passing(points, 10)
+
+
 @pytest.mark.parametrize("tau_to_low, tau_to_high", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
 def test_range_picks_worst_direction(tmp_path, tau_to_low, tau_to_high):
     to_low, to_high = 5e-6, 12e-6
