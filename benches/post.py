@@ -19,7 +19,7 @@ FULL_SCALE = {"high": 3e-6, "low": 30e-6}
 SWING = 0.6
 SETTLE_SHARE = 0.005
 OVERSHOOT_LIMIT_PCT = 10
-HIGH_RESISTOR = "r.xtop.xfeedback.xrh"
+HIGH_CHAIN = {"fh", "iin"} | {f"high_tap{index}" for index in range(1, 10)}
 NOISE_PARTS = ("rbody", "rhead")
 
 
@@ -31,18 +31,57 @@ def first_column(table):
 # Benches
 # ----------------------------------------------------------------------------
 
+def subcircuit_devices(text, name):
+    """(instance, nets and parameters) of each device line in one subcircuit of a netlist."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = []
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            devices.append((keyword, fields[1:]))
+    return devices
+
+
+def high_resistor_units(text):
+    """Instances of holis_feedback's 200 kOhm chain, found by their nets.
+
+    The extracted network renumbers its devices, so the chain is known by
+    the nets fh, high_tap1 to high_tap9 and iin at both ends of a unit.
+    """
+    units = [instance for instance, fields in subcircuit_devices(text, "holis_feedback")
+             if len(fields) >= 3 and any("res_high_po" in field for field in fields)
+             and {fields[0], fields[1]} <= HIGH_CHAIN]
+    if len(units) != 10:
+        raise MeasureError(f"noise: found {len(units)} units of the 200 kOhm resistor, not 10")
+    return units
+
+
 def noise(folder):
     totals = read_totals(folder / "noise_totals.txt")
     if "inoise_total" not in totals:
         raise MeasureError("noise: no inoise_total")
     total = totals["inoise_total"]
+    units = high_resistor_units((folder / "cells.spice").read_text())
 
     # Every body and head element of the 200 kOhm resistor, without the thermal and flicker splits
+    prefixes = tuple(f"inoise_total_r.xtop.xfeedback.{unit}." for unit in units)
     resistor_squared = sum(value ** 2 for name, value in totals.items()
-                           if name.startswith("inoise_total_" + HIGH_RESISTOR)
-                           and name.rsplit(".", 1)[-1] in NOISE_PARTS)
+                           if name.startswith(prefixes) and name.rsplit(".", 1)[-1] in NOISE_PARTS)
     if resistor_squared <= 0:
-        raise MeasureError(f"noise: no noise from {HIGH_RESISTOR}")
+        raise MeasureError("noise: no noise from the 200 kOhm resistor")
     if total <= 0:
         raise MeasureError("noise: total is not positive")
     return {"input_na": total * 1e9,

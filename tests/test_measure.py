@@ -432,16 +432,36 @@ def write_totals(path, entries):
     path.write_text("".join(f"{name} = {value:e}\n" for name, value in entries.items()))
 
 
-def test_noise_figures(tmp_path):
-    resistor = "inoise_total_" + post.HIGH_RESISTOR
+def write_feedback_cells(path, chain_units=10, continued=False):
+    """holis_feedback as Magic extracts it: numbered instances, the chain found by its nets."""
+    nets = ["fh"] + [f"high_tap{index}" for index in range(1, 10)] + ["iin"]
+    lines = [".subckt holis_core vdd vss inp inn out",
+             "X0 high_tap1 high_tap2 vss sky130_fd_pr__res_high_po w=0.69 l=41.35", ".ends",
+             ".subckt holis_feedback vdd vss range core_out iin sense en",
+             "X0 fl iin vss sky130_fd_pr__res_high_po w=0.69 l=41.35",
+             "X1 range_buffered range_slow vss sky130_fd_pr__res_high_po w=0.35 l=50",
+             "X2 core_out high_gate_n fh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15"]
+    for index in range(chain_units):
+        if continued:
+            lines += [f"X{index + 3} {nets[index]} {nets[index + 1]} vss", "+ sky130_fd_pr__res_high_po w=0.69 l=41.35"]
+        else:
+            lines.append(f"X{index + 3} {nets[index]} {nets[index + 1]} vss sky130_fd_pr__res_high_po w=0.69 l=41.35")
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+
+
+@pytest.mark.parametrize("continued", [False, True])
+def test_noise_figures(tmp_path, continued):
+    write_feedback_cells(tmp_path / "cells.spice", continued=continued)
     write_totals(tmp_path / "noise_totals.txt", {
         "inoise_total": 0.5e-9,
-        resistor + "1.rbody": 0.2e-9,
-        resistor + "1.rbody_thermal": 0.2e-9,
-        resistor + "1.rbody_1overf": 0.0,
-        resistor + "2.rbody": 0.2e-9,
-        resistor + "2.rhead": 0.1e-9,
-        "inoise_total_r.xtop.xfeedback.xr_low1.rbody": 0.4e-9,
+        "inoise_total_r.xtop.xfeedback.x3.rbody": 0.2e-9,
+        "inoise_total_r.xtop.xfeedback.x3.rbody_thermal": 0.2e-9,
+        "inoise_total_r.xtop.xfeedback.x3.rbody_1overf": 0.0,
+        "inoise_total_r.xtop.xfeedback.x12.rbody": 0.2e-9,
+        "inoise_total_r.xtop.xfeedback.x12.rhead": 0.1e-9,
+        "inoise_total_r.xtop.xfeedback.x0.rbody": 0.4e-9,
+        "inoise_total_r.xtop.xfeedback.x1.rbody": 0.4e-9,
+        "inoise_total_r.xtop.xcore.x0.rbody": 0.4e-9,
     })
     figures = post.noise(tmp_path)
     assert figures["input_na"] == pytest.approx(0.5)
@@ -450,9 +470,26 @@ def test_noise_figures(tmp_path):
 
 
 def test_noise_silent_resistor(tmp_path):
+    write_feedback_cells(tmp_path / "cells.spice")
     write_totals(tmp_path / "noise_totals.txt", {"inoise_total": 0.5e-9,
-                                                 "inoise_total_" + post.HIGH_RESISTOR + "1.rbody": 0.0})
+                                                 "inoise_total_r.xtop.xfeedback.x0.rbody": 0.3e-9,
+                                                 "inoise_total_r.xtop.xfeedback.x3.rbody": 0.0})
     with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+
+
+@pytest.mark.parametrize("chain_units", [9, 0])
+def test_noise_needs_the_whole_chain(tmp_path, chain_units):
+    write_feedback_cells(tmp_path / "cells.spice", chain_units=chain_units)
+    write_totals(tmp_path / "noise_totals.txt", {"inoise_total": 0.5e-9,
+                                                 "inoise_total_r.xtop.xfeedback.x3.rbody": 0.2e-9})
+    with pytest.raises(MeasureError):
+        post.noise(tmp_path)
+
+
+def test_noise_without_cells_fails(tmp_path):
+    write_totals(tmp_path / "noise_totals.txt", {"inoise_total": 0.5e-9})
+    with pytest.raises(FileNotFoundError):
         post.noise(tmp_path)
 
 
