@@ -73,14 +73,14 @@ xcomp3    sink_right  out                       sky130_fd_pr__cap_mim_m3_1   w=2
 * gain falls as two integrators above g_m/C_c of the cascode. Without this
 * branch the buffer's gain rose 8.7 dB with frequency at tt, 11.9 dB at
 * ss_cold and 7.7 dB at ff_cold (peaking bench), a resonance near 100 MHz.
-* Above about 4 MHz the branch puts 42 kOhm across stage1, so the local
+* Above about 22 MHz the branch puts 7.2 kOhm across stage1, so the local
 * loop falls as one integrator where it crosses unity. It returns to VDD,
 * so stage1 keeps following VDD. The resistor trades the two loops: with
-* 57 kOhm the gain still rose 0.88 dB at ss_cold, and with 35 kOhm the
-* buffer kept 58 deg at ff_cold against 59 deg here.
+* a third more resistance the gain still rose 0.88 dB at ss_cold, and with
+* a sixth less the buffer kept 58 deg at ff_cold against 59 deg here.
 
-xdampr    stage1      damp     vss              sky130_fd_pr__res_high_po    w=1.41  l=30                                                  $ 42 kOhm
-xdampc    damp        vdd                       sky130_fd_pr__cap_mim_m3_1   w=22    l=22                                                  $ 1 pF, corner near 4 MHz
+xdampr    stage1      damp     vss              sky130_fd_pr__res_high_po    w=1.41  l=30                                                  $ 7.2 kOhm at tt
+xdampc    damp        vdd                       sky130_fd_pr__cap_mim_m3_1   w=22    l=22                                                  $ 1 pF, corner near 22 MHz
 
 * ----------------------------------------------------------------------------
 * Power-down

@@ -152,7 +152,7 @@ following table.
      - The buffer's folded cascode has 3 um PMOS cascodes and 40 uA in
        each cascode branch, which lifts the first stage's gain. C_c
        returns to the source of the NMOS cascode under stage1, and a
-       42 kOhm and 1 pF branch from stage1 to VDD damps the local loop
+       7.2 kOhm and 1 pF branch from stage1 to VDD damps the local loop
        that this makes. buffer_margin and offset were run again at the
        five corners.
      - supply: rejection_10k_db in row supply_rejection_10k at every
