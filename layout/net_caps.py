@@ -47,11 +47,12 @@ def farads(text):
     raise NetlistError(f"unreadable capacitance {text!r}")
 
 
-def capacitors(lines):
+def capacitors(lines, plate_coupling=None):
     """Each wiring capacitor of a netlist as (first net, second net, fF).
 
     Coupling between the two plates of a MIM capacitor, which Magic extracts
-    at the plate edge, belongs to the capacitor and is left out.
+    at the plate edge, belongs to the capacitor and is left out. When a dict
+    is given as plate_coupling, it collects what was left out, per pair.
     """
     lines = list(lines)
     plates = set()
@@ -71,8 +72,11 @@ def capacitors(lines):
         if value < 0:
             raise NetlistError(f"line {number}: negative capacitance")
         any_capacitor = True
-        if frozenset(fields[1:3]) not in plates:
+        pair = frozenset(fields[1:3])
+        if pair not in plates:
             found.append((fields[1], fields[2], value))
+        elif plate_coupling is not None:
+            plate_coupling[pair] = plate_coupling.get(pair, 0.0) + value
     if not any_capacitor:
         raise NetlistError("no capacitor in the netlist")
     return found
@@ -117,9 +121,11 @@ def report(cell, totals, coupled=None):
         victim, prefixes, limit = limits["coupled"]
         if coupled is None:
             raise NetlistError(f"{cell}: coupling to {victim} not given")
-        for net, value in sorted(coupled.items()):
-            if net.startswith(prefixes):
-                rows.append((f"{net} to {victim}", limit, value, "over" if value > limit else "within"))
+        aggressors = [(net, value) for net, value in sorted(coupled.items()) if net.startswith(prefixes)]
+        for net, value in aggressors:
+            rows.append((f"{net} to {victim}", limit, value, "over" if value > limit else "within"))
+        if not aggressors:
+            rows.append((f"any decoder net to {victim}", limit, 0.0, "within"))
     return rows
 
 
@@ -133,6 +139,10 @@ def main(cell, path):
     print(f"{'net':24s} {'limit_fF':>9s} {'extracted_fF':>13s}")
     for net, limit, value, status in report(cell, totals, coupled):
         print(f"{net:24s} {limit:9.1f} {value:13.2f}  {status}")
+    plate_coupling = {}
+    capacitors(lines, plate_coupling)
+    for pair, value in sorted(plate_coupling.items(), key=lambda item: sorted(item[0])):
+        print(f"left out, between the plates of a MIM: {' - '.join(sorted(pair))} {value:.2f} fF")
     print("all nets, largest first:")
     for net, value in sorted(totals.items(), key=lambda item: -item[1])[:12]:
         print(f"  {net:22s} {value:10.2f}")

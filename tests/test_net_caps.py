@@ -40,6 +40,19 @@ def test_mim_plate_coupling_is_left_out():
     assert "out" not in totals
 
 
+def test_plate_coupling_is_collected():
+    lines = ["X5 fold_p out sky130_fd_pr__cap_mim_m3_1 l=22 w=22",
+             "C0 fold_p out 4.2e-14", "C1 out fold_p 1f", "C2 fold_p vss 3f"]
+    left_out = {}
+    net_caps.capacitors(lines, left_out)
+    assert left_out == {frozenset(("fold_p", "out")): pytest.approx(43.0)}
+
+
+def test_report_without_a_coupled_decoder_net():
+    rows = net_caps.report("holis_feedback", {"iin": 15.0}, {"fh": 0.2})
+    assert ("any decoder net to iin", 0.5, 0.0, "within") in rows
+
+
 def test_matching_is_the_same_in_both_orders():
     totals = {"inp": 7.0, "inn": 12.0}
     assert net_caps.mismatch(totals, "inp", "inn") == pytest.approx(5.0)
