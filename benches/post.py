@@ -19,7 +19,6 @@ FULL_SCALE = {"high": 3e-6, "low": 30e-6}
 SWING = 0.6
 SETTLE_SHARE = 0.005
 OVERSHOOT_LIMIT_PCT = 10
-HIGH_CHAIN = {"fh", "iin"} | {f"high_tap{index}" for index in range(1, 10)}
 NOISE_PARTS = ("rbody", "rhead")
 
 
@@ -56,14 +55,28 @@ def subcircuit_devices(text, name):
 
 
 def high_resistor_units(text):
-    """Instances of holis_feedback's 200 kOhm chain, found by their nets.
+    """Instances of holis_feedback's 200 kOhm chain, walked from fh to iin.
 
-    The extracted network renumbers its devices, so the chain is known by
-    the nets fh, high_tap1 to high_tap9 and iin at both ends of a unit.
+    The extracted network renumbers its devices and names the taps after
+    their place, so the chain is found as the run of resistors from fh to
+    iin whose inner nodes join two resistors and nothing else.
     """
-    units = [instance for instance, fields in subcircuit_devices(text, "holis_feedback")
-             if len(fields) >= 3 and any("res_high_po" in field for field in fields)
-             and {fields[0], fields[1]} <= HIGH_CHAIN]
+    resistors = [(instance, fields[0], fields[1])
+                 for instance, fields in subcircuit_devices(text, "holis_feedback")
+                 if len(fields) >= 3 and any("res_high_po" in field for field in fields)]
+    nodes = {}
+    for instance, first, second in resistors:
+        for node in (first, second):
+            nodes.setdefault(node, []).append((instance, first, second))
+    units = []
+    node = "fh"
+    while node != "iin":
+        onward = [device for device in nodes.get(node, []) if device[0] not in units]
+        if len(onward) != 1 or (node != "fh" and len(nodes[node]) != 2):
+            raise MeasureError(f"noise: the 200 kOhm resistor does not run as one chain at {node}")
+        instance, first, second = onward[0]
+        units.append(instance)
+        node = second if node == first else first
     if len(units) != 10:
         raise MeasureError(f"noise: found {len(units)} units of the 200 kOhm resistor, not 10")
     return units

@@ -163,21 +163,21 @@ def fit_network(frequency, from_co, from_iin):
     branch = reach_mid / node_mid
     cf = branch.imag / omega
 
-    # F against ground from the divider that R_F || C_F makes with it when
-    # IIN is driven, where F sits near ground and the ratio is well defined
+    # F and CO against ground, fitted as one at CO. The drawn network
+    # couples CO to IIN through the idle branch, and F's share, taken from
+    # the divider with IIN driven, then carries that coupling times
+    # R_F / R_sw. R_sw C is under 0.1 ns, so the split does not matter.
+    cco = (at(frequency, into_co, MID_HZ) - reach_mid).imag / omega
+
     node_back = at(frequency, column(from_iin, "node"), MID_HZ)
-    cnode = (branch * (1 - node_back) / node_back).imag / omega
-
-    # the rest of the current to ground sits on CO
-    cco = (at(frequency, into_co, MID_HZ) - reach_mid - 1j * omega * cnode * node_mid).imag / omega
-
     into_iin = at(frequency, column(from_iin, "iin"), MID_HZ)
     cin = (into_iin - (1 - node_back) * branch).imag / omega
 
-    params = {"rf": rf, "cf": cf, "rsw": rsw, "cnode": cnode, "cco": cco, "cin": cin}
+    params = {"rf": rf, "cf": cf, "rsw": rsw, "cco": cco, "cin": cin}
     for name, value in params.items():
         if value <= 0:
             raise FitError(f"network: {name} = {value:g} is not positive")
+    params["cnode"] = 0.0
     return params
 
 
@@ -346,7 +346,6 @@ def closed_loop_elements(params, range_name, sense_capacitance=3e-12, source_res
         ("R", "co", "0", params["r2"]),
         ("C", "co", "0", params["c2"] + params["cco" + suffix], "c_2"),
         ("R", "co", "node", params["rsw" + suffix]),
-        ("C", "node", "0", params["cnode" + suffix], "c_node"),
         ("R", "node", "iin", params["rf" + suffix]),
         ("C", "node", "iin", params["cf" + suffix], "c_f"),
         ("R", "node", "sense", params["rsense"]),

@@ -140,15 +140,29 @@ def network_responses(p):
 
 def test_network_elements_come_back():
     params = fit.fit_network(FREQUENCY, *network_responses(NETWORK))
-    for name, expected in NETWORK.items():
-        assert relative(params[name], expected) < 0.01, name
+    for name in ("rf", "cf", "rsw", "cin"):
+        assert relative(params[name], NETWORK[name]) < 0.01, name
+    assert relative(params["cco"], NETWORK["cco"] + NETWORK["cnode"]) < 0.01
+    assert params["cnode"] == 0
 
 
-def test_network_with_node_and_co_capacitance_swapped():
-    swapped = dict(NETWORK, cnode=NETWORK["cco"], cco=NETWORK["cnode"])
-    params = fit.fit_network(FREQUENCY, *network_responses(swapped))
-    assert relative(params["cnode"], NETWORK["cco"]) < 0.01
-    assert relative(params["cco"], NETWORK["cnode"]) < 0.01
+@pytest.mark.parametrize("cnode, cco", [(50e-15, 5e-15), (5e-15, 50e-15)])
+def test_network_ground_capacitance_lands_on_co(cnode, cco):
+    params = fit.fit_network(FREQUENCY, *network_responses(dict(NETWORK, cnode=cnode, cco=cco)))
+    assert relative(params["cco"], cnode + cco) < 0.01
+    assert relative(params["cf"], NETWORK["cf"]) < 0.01
+
+
+def test_network_with_coupling_from_co_to_iin():
+    """8 fF straight from CO to IIN, as the drawn network's idle branch gives."""
+    from_co, from_iin = network_responses(NETWORK)
+    direct = S * 8e-15
+    from_co = dict(from_co, co=from_co["co"] + direct, iin=from_co["iin"] + direct)
+    from_iin = dict(from_iin, iin=from_iin["iin"] + direct)
+    params = fit.fit_network(FREQUENCY, from_co, from_iin)
+    assert relative(params["cf"], NETWORK["cf"] + 8e-15) < 0.01
+    assert relative(params["cco"], NETWORK["cco"] + NETWORK["cnode"]) < 0.02
+    assert relative(params["cin"], NETWORK["cin"]) < 0.05
 
 
 def test_network_with_no_path_fails():

@@ -432,9 +432,9 @@ def write_totals(path, entries):
     path.write_text("".join(f"{name} = {value:e}\n" for name, value in entries.items()))
 
 
-def write_feedback_cells(path, chain_units=10, continued=False):
-    """holis_feedback as Magic extracts it: numbered instances, the chain found by its nets."""
-    nets = ["fh"] + [f"high_tap{index}" for index in range(1, 10)] + ["iin"]
+def write_feedback_cells(path, chain_units=10, continued=False, extra=()):
+    """holis_feedback as Magic extracts it: numbered instances, unnamed taps, units either way round."""
+    nets = ["fh"] + [f"net_{index}_{index + 40}" for index in range(1, 10)] + ["iin"]
     lines = [".subckt holis_core vdd vss inp inn out",
              "X0 high_tap1 high_tap2 vss sky130_fd_pr__res_high_po w=0.69 l=41.35", ".ends",
              ".subckt holis_feedback vdd vss range core_out iin sense en",
@@ -442,11 +442,12 @@ def write_feedback_cells(path, chain_units=10, continued=False):
              "X1 range_buffered range_slow vss sky130_fd_pr__res_high_po w=0.35 l=50",
              "X2 core_out high_gate_n fh vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15"]
     for index in range(chain_units):
+        ends = (nets[index], nets[index + 1]) if index % 2 else (nets[index + 1], nets[index])
         if continued:
-            lines += [f"X{index + 3} {nets[index]} {nets[index + 1]} vss", "+ sky130_fd_pr__res_high_po w=0.69 l=41.35"]
+            lines += [f"X{index + 3} {ends[0]} {ends[1]} vss", "+ sky130_fd_pr__res_high_po w=0.69 l=41.35"]
         else:
-            lines.append(f"X{index + 3} {nets[index]} {nets[index + 1]} vss sky130_fd_pr__res_high_po w=0.69 l=41.35")
-    path.write_text("\n".join(lines + [".ends"]) + "\n")
+            lines.append(f"X{index + 3} {ends[0]} {ends[1]} vss sky130_fd_pr__res_high_po w=0.69 l=41.35")
+    path.write_text("\n".join(lines + list(extra) + [".ends"]) + "\n")
 
 
 @pytest.mark.parametrize("continued", [False, True])
@@ -478,9 +479,12 @@ def test_noise_silent_resistor(tmp_path):
         post.noise(tmp_path)
 
 
-@pytest.mark.parametrize("chain_units", [9, 0])
-def test_noise_needs_the_whole_chain(tmp_path, chain_units):
-    write_feedback_cells(tmp_path / "cells.spice", chain_units=chain_units)
+@pytest.mark.parametrize("chain_units, extra", [
+    (9, ()), (0, ()),
+    (10, ("X30 net_4_44 vss vss sky130_fd_pr__res_high_po w=0.69 l=41.35",)),
+])
+def test_noise_needs_the_whole_chain(tmp_path, chain_units, extra):
+    write_feedback_cells(tmp_path / "cells.spice", chain_units=chain_units, extra=extra)
     write_totals(tmp_path / "noise_totals.txt", {"inoise_total": 0.5e-9,
                                                  "inoise_total_r.xtop.xfeedback.x3.rbody": 0.2e-9})
     with pytest.raises(MeasureError):

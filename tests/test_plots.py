@@ -59,8 +59,12 @@ def write_runs(runs):
     noise_freq = np.logspace(3, 6, 121)
     write_table(folder / "noise_density.txt", ["frequency", "inoise_spectrum"],
                 [noise_freq, 1e-12 * np.sqrt(1 + 1e4 / noise_freq)])
-    resistor = f"inoise_total_{post.HIGH_RESISTOR}1.rbody"
-    (folder / "noise_totals.txt").write_text(f"inoise_total = 4e-10\n{resistor} = 3e-10\n")
+    (folder / "noise_totals.txt").write_text("inoise_total = 4e-10\ninoise_total_r.xtop.xfeedback.x1.rbody = 3e-10\n")
+    taps = ["fh"] + [f"tap{index}" for index in range(1, 10)] + ["iin"]
+    units = [f"X{index + 1} {taps[index]} {taps[index + 1]} vss sky130_fd_pr__res_high_po_0p69 l=41.35"
+             for index in range(10)]
+    (folder / "cells.spice").write_text("\n".join([".subckt holis_feedback vdd vss range core_out iin sense en",
+                                                   *units, ".ends"]) + "\n")
 
     folder = runs / "step" / "spec" / "step" / "tt"
     for name, height in (("high", 1.5e-6), ("low", 15e-6)):
