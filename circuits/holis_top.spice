@@ -15,7 +15,7 @@ xbuffer   vdd vss sense out    out      bias_p bias_pc bias_nc bias_n en holis_b
 * ----------------------------------------------------------------------------
 * Wire estimates
 * ----------------------------------------------------------------------------
-* Estimated routing capacitance to substrate until the layout is extracted,
+* Estimated routing capacitance to substrate until the top level is drawn,
 * taken as about 0.1 fF per um of metal 1 or 2 over field.
 cwire_iin      iin      vss  5f
 cwire_core_out core_out vss  8f

@@ -17,12 +17,12 @@ two-stage buffer with a native NMOS input pair copies the selected feedback
 node to OUT and drives the 2 pF sampling capacitor. The integrated input
 noise over 1 kHz to 1 MHz is 0.39 nA rms at the typical corner, of which
 the 200 kOhm resistor alone makes 0.29 nA. EN low powers HOLIS down to
-1.6 nA from VDD at tt and pulls OUT to VSS, and it wakes up within 0.9 us.
-VDD reaches OUT at -65 dB or less at 10 kHz and -32 dB or less at 1 MHz at
+1.7 nA from VDD at tt and pulls OUT to VSS, and it wakes up within 0.9 us.
+VDD reaches OUT at -64 dB or less at 10 kHz and -30 dB or less at 1 MHz at
 every corner, because both amplifiers return their compensation capacitor
 to a cascode source rather than to the driver's gate. The figures of this
-paragraph come from the sign-off run of section 4, on the transistors with
-the core extracted.
+paragraph come from the sign-off run of section 4, with all four blocks
+extracted.
 
 The block diagram is shown below. The force switch joins the core output
 (CO) to the far end of the selected resistor and carries the input current,
@@ -148,11 +148,10 @@ high resistors and capacitors), ss_cold (ss, 1.62 V, -40 C, high), ff_cold
 
 The characteristics at each corner are listed in the following table. They
 come from the run ``signoff run signoff/holis.toml`` of 2026-12-25 that
-ended SIGNOFF PASS (build/signoff/holis/spec/values.csv). In that run
-holis_core is its extracted layout (Magic, capacitance only), and the
-feedback network, bias tree and buffer are their schematics with estimated
-top-level wire loads. The model rows compare the Verilog-A model with those
-same transistors. Offset is the mean minus or plus 3 sigma of 30
+ended SIGNOFF PASS (build/signoff/holis/spec/values.csv). In that run all
+four blocks are their extracted layouts (Magic, capacitance only), and the
+top level between them is a schematic with estimated wire loads. The model
+rows compare the Verilog-A model with those same transistors. Offset is the mean minus or plus 3 sigma of 30
 fixed-seed mismatch samples, and the worse end is given. Gain accuracy,
 power and the standby row of 0.1 uA are held at tt alone. The rows from
 the standby current down are the project's own, beyond the specification:
@@ -172,53 +171,53 @@ loops of the compensation.
      - ff_hot
    * - Input noise, 1 kHz to 1 MHz, 200 kOhm (nA rms)
      - at most 1.0 (0.6 stretch)
-     - 0.391
-     - 0.422
-     - 0.341
-     - 0.374
-     - 0.473
+     - 0.392
+     - 0.424
+     - 0.342
+     - 0.375
+     - 0.475
    * - Bandwidth, 200 kOhm (MHz)
      - at least 1
-     - 3.42
-     - 2.45
-     - 2.66
-     - 4.84
-     - 4.61
+     - 3.01
+     - 2.19
+     - 2.38
+     - 4.18
+     - 3.99
    * - Bandwidth, 20 kOhm (MHz)
      - at least 5
-     - 10.3
-     - 7.09
-     - 8.17
-     - 15.4
-     - 14.4
+     - 9.34
+     - 6.51
+     - 7.56
+     - 13.75
+     - 12.67
    * - Overshoot, half-scale step, 200 kOhm (%)
      - at most 10
      - 0.00
      - 0.00
      - 0.00
-     - 0.12
-     - 1.08
+     - 0.00
+     - 0.08
    * - Overshoot, half-scale step, 20 kOhm (%)
      - at most 10
-     - 0.09
+     - 0.00
+     - 0.00
      - 0.01
-     - 0.01
-     - 0.92
-     - 3.11
+     - 0.14
+     - 1.25
    * - Offset at OUT, 200 kOhm (mV)
      - within 10
-     - -7.63
-     - -8.00
-     - -7.86
-     - -7.45
-     - -8.75
+     - 7.82
+     - 7.88
+     - 7.92
+     - 7.80
+     - -7.40
    * - Offset at OUT, 20 kOhm (mV)
      - within 10
-     - -7.57
-     - -7.96
-     - -7.79
-     - -7.40
-     - -8.71
+     - 7.76
+     - 7.77
+     - 7.86
+     - 7.75
+     - -7.37
    * - Transimpedance, 200 kOhm (kOhm)
      - 198 to 202
      - 200.00
@@ -236,112 +235,112 @@ loops of the compensation.
    * - Linearity, 200 kOhm (% FS)
      - at most 0.1
      - 0.0002
-     - 0.0018
+     - 0.0019
      - 0.0005
      - 0.0002
-     - 0.0008
+     - 0.0007
    * - Linearity, 20 kOhm (% FS)
      - at most 0.1
      - 0.0003
-     - 0.0016
+     - 0.0017
      - 0.0005
      - 0.0003
      - 0.0032
    * - Range change settling to 0.5 % (us)
      - at most 2
-     - 0.229
-     - 0.345
-     - 0.325
-     - 0.143
-     - 0.221
+     - 0.279
+     - 0.396
+     - 0.369
+     - 0.203
+     - 0.231
    * - Loop phase margin, 200 kOhm (deg)
      - at least 50
-     - 73.3
-     - 73.3
+     - 74.9
+     - 74.1
      - 72.1
-     - 71.2
-     - 65.5
+     - 73.3
+     - 67.7
    * - Loop phase margin, 20 kOhm (deg)
      - at least 50
-     - 69.1
      - 69.6
-     - 70.6
-     - 65.7
-     - 56.4
+     - 69.7
+     - 70.2
+     - 66.7
+     - 57.2
    * - Buffer phase margin (deg)
      - at least 55
-     - 67.8
-     - 74.5
-     - 75.4
-     - 59.4
-     - 62.7
+     - 69.1
+     - 75.3
+     - 76.2
+     - 61.3
+     - 64.5
    * - Supply power (mW)
      - at most 1.2
-     - 1.024
+     - 1.023
      -
      -
      -
      -
    * - Model bandwidth error, 200 kOhm (%)
      - at most 10
-     - 0.03
-     - 0.01
-     - 2.84
+     - 0.06
      - 0.12
-     - 1.06
+     - 1.79
+     - 0.12
+     - 0.72
    * - Model bandwidth error, 20 kOhm (%)
      - at most 10
-     - 1.94
-     - 1.18
-     - 0.46
-     - 2.31
-     - 8.38
+     - 1.61
+     - 0.82
+     - 0.18
+     - 2.11
+     - 7.29
    * - Standby current into VDD, EN low (uA)
      - at most 0.1 at tt, 5 at every corner
-     - 0.0016
-     - 0.0326
+     - 0.0017
+     - 0.0334
      - 0.0001
-     - 0.0004
-     - 0.889
+     - 0.0005
+     - 0.8923
    * - OUT with EN low, 3 uA drawn (mV)
      - at most 20
      - 0.0001
-     - 0.0081
+     - 0.0080
      - 0.0000
      - 0.0000
-     - 0.171
+     - 0.1729
    * - Wake-up to 0.5 %, 1.5 uA, 200 kOhm (us)
      - at most 5
-     - 0.68
-     - 0.73
-     - 0.86
-     - 0.62
-     - 0.52
+     - 0.75
+     - 0.77
+     - 0.90
+     - 0.63
+     - 0.45
    * - Supply rejection at 10 kHz, worse range (dB)
      - at least 60
-     - 69.9
-     - 65.4
-     - 66.9
-     - 73.0
-     - 66.4
+     - 69.1
+     - 64.9
+     - 66.5
+     - 72.0
+     - 66.2
    * - Supply rejection at 1 MHz, worse range (dB)
      - at least 30
-     - 34.5
-     - 32.5
-     - 33.6
-     - 36.9
-     - 35.1
+     - 32.7
+     - 30.9
+     - 32.1
+     - 34.8
+     - 33.3
    * - Highest gain from VDD to OUT, 1 kHz to 100 MHz (dB)
      - at most -3
-     - -16.6
      - -15.7
-     - -15.3
-     - -17.3
-     - -17.8
+     - -15.0
+     - -14.0
+     - -16.2
+     - -16.9
    * - Core output rise with frequency, to 500 MHz (dB)
      - at most 1
      - 0.00
-     - 0.12
+     - 0.08
      - 0.00
      - 0.00
      - 0.00
@@ -355,17 +354,23 @@ loops of the compensation.
 
 The transimpedance follows the absolute value of res_high_po, about 325 Ohm
 per square at nominal and 14 % either way at the resistor corners, so it is
-held at tt. Its linearity is held at every corner. The buffer's phase
-margin and peaking are read on its schematic, since the buffer has no
-layout. The standby current is leakage: it is 1.6 nA at tt and rises to
-0.89 uA at ff_hot.
+held at tt. Its linearity is held at every corner. The standby current is
+leakage: it is 1.7 nA at tt and rises to 0.89 uA at ff_hot.
 
-The offset's worse end moved from -6.68 mV to -8.75 mV (ff_hot) when the
-buffer's folded cascode took 40 uA in each branch for supply rejection. The
-folding sources and the mirror now carry that current beside an input pair
-of 20 uA a side, so their mismatch weighs more at the input; the offset was
-not split by device to confirm it. The model's bandwidth error in the 20 kOhm range rose from
-5.65 % to 8.38 % at ff_hot with the new compensation (section 7).
+Drawing the feedback network, buffer and bias tree moved these figures
+from the run with the core alone extracted. The bandwidths fell by about
+12 % (3.42 MHz to 3.01 MHz at tt in the 200 kOhm range), because C_F grew
+by the edge coupling of its MIM square and by 8 fF from CORE_OUT through
+the idle branch (HOLIS layout, section 3.3). The offset's worse end moved
+from -8.75 mV to +7.92 mV (ss_cold). The extracted buffer is simulated
+finger by finger, each finger with its own mismatch draw, where its
+schematic draws once for each instance; the offset was not split by device
+to show that this is the cause. The buffer's margin rose from 59.4 deg to
+61.3 deg at ff_cold with the shield under its OUT plate (HOLIS layout,
+section 4.3). Supply rejection at 1 MHz fell from 32.5 dB to 30.9 dB at
+ss_hot, 0.9 dB inside its limit; the change was not traced to a net. The
+model's bandwidth error in the 20 kOhm range fell from 8.38 % to 7.29 % at
+ff_hot.
 
 5. Typical curves
 =================
@@ -459,98 +464,98 @@ the error of each estimate against ngspice is in parentheses.
      - ngspice (MHz)
    * - 200 kOhm
      - tt
-     - 69.7
-     - 1524
-     - 0.56
-     - 2.29 (-33 %)
-     - 3.75 (+10 %)
-     - 3.08 (-10 %)
-     - 3.42
+     - 76.3
+     - 1651
+     - 0.53
+     - 2.09 (-31 %)
+     - 3.17 (+6 %)
+     - 2.76 (-8 %)
+     - 3.01
    * - 200 kOhm
      - ss_hot
-     - 95.2
-     - 2642
-     - 0.54
-     - 1.67 (-32 %)
-     - 2.59 (+6 %)
-     - 2.22 (-9 %)
-     - 2.45
+     - 103.3
+     - 2872
+     - 0.52
+     - 1.54 (-30 %)
+     - 2.27 (+4 %)
+     - 2.02 (-8 %)
+     - 2.19
    * - 200 kOhm
      - ss_cold
-     - 84.3
-     - 1890
-     - 0.52
-     - 1.89 (-29 %)
-     - 2.76 (+4 %)
-     - 2.46 (-7 %)
-     - 2.66
+     - 91.5
+     - 2045
+     - 0.49
+     - 1.74 (-27 %)
+     - 2.43 (+2 %)
+     - 2.23 (-6 %)
+     - 2.38
    * - 200 kOhm
      - ff_cold
-     - 51.1
-     - 916
-     - 0.59
-     - 3.12 (-36 %)
-     - 5.71 (+18 %)
-     - 4.28 (-12 %)
-     - 4.84
+     - 56.5
+     - 987
+     - 0.56
+     - 2.81 (-33 %)
+     - 4.55 (+9 %)
+     - 3.78 (-10 %)
+     - 4.18
    * - 200 kOhm
      - ff_hot
-     - 59.2
-     - 1432
-     - 0.64
-     - 2.69 (-42 %)
-     - 6.29 (+36 %)
-     - 3.76 (-18 %)
-     - 4.61
+     - 65.6
+     - 1562
+     - 0.60
+     - 2.43 (-39 %)
+     - 4.64 (+16 %)
+     - 3.35 (-16 %)
+     - 3.99
    * - 20 kOhm
      - tt
-     - 28.6
-     - 317
-     - 0.62
-     - 5.56 (-46 %)
-     - 11.67 (+14 %)
-     - 7.74 (-25 %)
-     - 10.28
+     - 30.6
+     - 351
+     - 0.61
+     - 5.20 (-44 %)
+     - 10.36 (+11 %)
+     - 7.21 (-23 %)
+     - 9.34
    * - 20 kOhm
      - ss_hot
-     - 39.9
-     - 591
-     - 0.61
-     - 3.99 (-44 %)
-     - 7.83 (+10 %)
-     - 5.52 (-22 %)
-     - 7.09
+     - 42.5
+     - 652
+     - 0.60
+     - 3.75 (-42 %)
+     - 7.12 (+9 %)
+     - 5.17 (-21 %)
+     - 6.51
    * - 20 kOhm
      - ss_cold
-     - 33.6
-     - 395
-     - 0.59
-     - 4.74 (-42 %)
-     - 8.63 (+6 %)
-     - 6.50 (-20 %)
-     - 8.17
+     - 35.7
+     - 435
+     - 0.58
+     - 4.46 (-41 %)
+     - 7.91 (+5 %)
+     - 6.09 (-19 %)
+     - 7.56
    * - 20 kOhm
      - ff_cold
-     - 20.8
-     - 180
-     - 0.64
-     - 7.65 (-50 %)
-     - 18.53 (+20 %)
-     - 10.72 (-30 %)
-     - 15.37
+     - 22.4
+     - 198
+     - 0.63
+     - 7.12 (-48 %)
+     - 15.66 (+14 %)
+     - 9.93 (-28 %)
+     - 13.75
    * - 20 kOhm
      - ff_hot
-     - 26.1
-     - 311
-     - 0.68
-     - 6.09 (-58 %)
-     - 20.47 (+42 %)
-     - 8.60 (-40 %)
-     - 14.43
+     - 28.2
+     - 348
+     - 0.66
+     - 5.64 (-56 %)
+     - 15.81 (+25 %)
+     - 7.93 (-37 %)
+     - 12.67
 
 The open-circuit time constants at tt are listed in the following table.
 The feedback pair R_F C_F and C_c make almost all of the loop's b1. The
-buffer adds its own b1 of 7.07 ns, with a zero (a1 of -2.36 ns) in the
+buffer adds its own b1 of 8.00 ns, with a zero (a1 of -2.27 ns) in the
 right half plane.
 
 .. list-table::
@@ -561,34 +566,34 @@ right half plane.
      - 200 kOhm (ns)
      - 20 kOhm (ns)
    * - C_F
-     - 58.98
-     - 18.00
+     - 64.66
+     - 19.04
    * - C_c, with R_fold
      - 3.46
      - 3.43
    * - buffer input
-     - 0.117
-     - 0.117
+     - 0.130
+     - 0.130
    * - sense node (3 pF and the input capacitance)
      - 0.019
      - 0.006
-   * - first-stage node, output node, branch node and first-stage lag
+   * - first-stage node, output node and first-stage lag
      - 0.009
      - 0.009
    * - buffer b1
-     - 7.07
-     - 7.07
+     - 8.00
+     - 8.00
    * - total b1
-     - 69.7
-     - 28.6
+     - 76.3
+     - 30.6
 
 With C_c on the fold node, its open-circuit time constant at tt is
 3.46 ns, against 7.05 ns for the Miller branch with R_z before. The
-dominant-pole figure reads 29 % to 58 % low, because the poles are not far
-apart (Q of 0.52 to 0.68) and the buffer's b1 adds to the sum although its
-zero takes some of it back. The two-coefficient figure reads 4 % to 42 %
+dominant-pole figure reads 27 % to 56 % low, because the poles are not far
+apart (Q of 0.49 to 0.66) and the buffer's b1 adds to the sum although its
+zero takes some of it back. The two-coefficient figure reads 2 % to 25 %
 high, worst at ff_hot where Q is highest. The exact figure of the same two
-coefficients reads 7 % to 40 % low: it is right for the truncated
+coefficients reads 6 % to 37 % low: it is right for the truncated
 denominator, but the truncation keeps the buffer's b1 without its zero and
 drops the higher coefficients, so it reads low wherever the buffer's pole
 counts, most in the 20 kOhm range. The closed-loop bandwidth therefore
@@ -610,8 +615,9 @@ following:
 - the core's input capacitance and its input-referred white and flicker
   noise, which enter in series with VREF,
 - per range, R_F with its 4kT/R_F noise, C_F, the force switch, the branch
-  node's capacitance when selected and when idle, and the capacitance at
-  CO, all selected by a smooth function of RANGE,
+  node's capacitance when idle, and the capacitance at CO, which also
+  holds the selected branch node's, all selected by a smooth function of
+  RANGE,
 - the sense switch and the buffer's input capacitance,
 - the buffer as A (1 + a1 s) / (1 + b1 s + b2 s^2), with its
   input-referred white and flicker noise (b2 is zero where the fit finds
@@ -666,13 +672,13 @@ signoff/holis.toml`` of 2026-12-25 that ended SIGNOFF PASS.
      - 282 fF
      - at IIN, with VREF and CO held
    * - R_F, C_F, 200 kOhm range
-     - 200.0 kOhm, 295 fF
+     - 200.0 kOhm, 323 fF
      - force switch 1.02 kOhm
    * - R_F, C_F, 20 kOhm range
-     - 20.0 kOhm, 900 fF
+     - 20.0 kOhm, 952 fF
      - force switch 0.14 kOhm
    * - buffer
-     - A 1.0000, b1 7.07 ns, b2 9.1 ns2, a1 -2.36 ns
+     - A 1.0000, b1 8.00 ns, b2 10.3 ns2, a1 -2.27 ns
      - fitted from 1 MHz to 40 MHz
 
 The model is compared with the transistors at each corner in the following
@@ -692,114 +698,168 @@ are printed figures, and only the bandwidths are rows.
      - ff_cold
      - ff_hot
    * - Bandwidth, 200 kOhm (MHz)
-     - 3.41 / 3.42
-     - 2.45 / 2.45
-     - 2.74 / 2.66
-     - 4.83 / 4.84
-     - 4.66 / 4.61
+     - 3.00 / 3.01
+     - 2.19 / 2.19
+     - 2.42 / 2.38
+     - 4.18 / 4.18
+     - 4.02 / 3.99
    * - Bandwidth, 20 kOhm (MHz)
-     - 10.48 / 10.28
-     - 7.17 / 7.09
-     - 8.21 / 8.17
-     - 15.73 / 15.37
-     - 15.64 / 14.43
+     - 9.48 / 9.34
+     - 6.56 / 6.51
+     - 7.54 / 7.56
+     - 14.04 / 13.75
+     - 13.59 / 12.67
    * - Input noise (nA rms)
-     - 0.399 / 0.391
-     - 0.433 / 0.422
-     - 0.346 / 0.341
-     - 0.379 / 0.374
-     - 0.482 / 0.473
+     - 0.402 / 0.392
+     - 0.436 / 0.424
+     - 0.348 / 0.342
+     - 0.380 / 0.375
+     - 0.485 / 0.475
    * - Lowest OUT (V)
      - -0.001 / 0.004
      - 0.006 / 0.007
-     - 0.027 / 0.003
+     - 0.028 / 0.003
      - -0.003 / 0.003
      - 0.009 / 0.014
    * - Highest OUT (V)
-     - 1.760 / 1.737
-     - 1.557 / 1.502
-     - 1.516 / 1.559
+     - 1.760 / 1.738
+     - 1.557 / 1.503
+     - 1.515 / 1.560
      - 1.952 / 1.941
-     - 1.570 / 1.499
+     - 1.570 / 1.498
 
-The model's highest OUT differs from the transistors' by up to 71 mV
+The model's highest OUT differs from the transistors' by up to 72 mV
 (ff_hot), because the model bounds only the core output, at the ends
 measured on the unloaded core, and its buffer has no swing limit of its
 own. For the same reason its lowest OUT dips a few millivolts below ground
 at tt and ff_cold.
 
 The planted fault c_low (tests/faults/c_low.patch) types the length of
-C_low as three times its side, about 2.7 pF. Under it, ``signoff sim
-signoff/holis.toml model --corner tt`` on a patched copy fitted C_F of
-2686 fF in the 20 kOhm range, and the model's bandwidth fell with the
-transistors' to 3.02 MHz against 3.02 MHz (0.08 %), from 10.48 MHz and
-10.28 MHz without the fault. The faults check of the run ``signoff run
-signoff/holis.toml`` catches it through the row bandwidth_low.
+C_low as three times its side, about 2.7 pF, in the circuit file and in
+the layout script alike. Under it, ``signoff sim signoff/holis.toml model
+--corner tt`` on a patched copy, with the GDS rebuilt by ``make gds``,
+fitted C_F of 2814 fF in the 20 kOhm range from the extracted network, and
+the model's bandwidth fell with the transistors' to 2.87 MHz against
+2.87 MHz (0.12 %), from 9.49 MHz and 9.34 MHz without the fault. The faults
+check of the run ``signoff run signoff/holis.toml`` catches it through the
+row bandwidth_low.
 
-8. Core layout
-==============
+8. Layout
+=========
 
-The core is drawn by layout/holis_core.py, a klayout.db script, and
-simulated after extraction in every bench of the whole circuit. The cell is
-79.0 um by 73.6 um (5,814 um2). The run ``signoff run
-signoff/holis_core.toml`` of 2026-12-25, with C_c returned to fold_p and
-the power-down pull-up drawn, ended SIGNOFF PASS, with zero DRC errors in
-the kit's KLayout deck and in Magic's rules, an LVS match, the open-loop
-gain row met from 75.4 dB (ff_hot) to 93.4 dB (ff_cold), and the planted
-layout fault caught by LVS. The layout is shown below, generated by
-``make layout-png``.
-
-.. image:: holis_core_layout.png
-
-The wiring capacitance that extraction adds to each net is compared with
-the budget of the plan in the following table, from ``make layout-caps``.
-The coupling between C_c's own plates is left out, since it belongs to the
-capacitor. The floorplan, the matching and the parts of each figure are
-described in HOLIS core layout.
+The four blocks are drawn by klayout.db scripts in layout/ and simulated
+after extraction (Magic, capacitance only) in every bench of the whole
+circuit. The top level between them is still a schematic with estimated
+wire loads. Each block has its own configuration, signoff/CELL.toml, which
+requires zero DRC errors in the kit's KLayout deck and in Magic's rules, an
+LVS match and the extracted netlist, and holds one row on the block alone
+at the five corners. The cells and the runs ``signoff run
+signoff/CELL.toml`` of 2026-12-25, each of which ended SIGNOFF PASS, are
+listed in the following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 16 16 30 38
 
-   * - Net
-     - Budget (fF)
+   * - Cell
+     - Size (um)
+     - Row of its own configuration
+     - Range over the five corners
+   * - holis_core
+     - 79.0 by 73.6
+     - core_gain, at least 70 dB
+     - 75.4 dB (ff_hot) to 93.4 dB (ff_cold)
+   * - holis_feedback
+     - 98.7 by 55.5
+     - force_high_switch, at most 9 kOhm
+     - 0.84 kOhm (ff_cold) to 4.91 kOhm (ss_cold)
+   * - holis_buffer
+     - 105.8 by 106.6
+     - buffer_phase_margin, at least 55 deg
+     - 61.4 deg (ff_cold) to 76.2 deg (ss_cold)
+   * - holis_bias
+     - 39.0 by 30.9
+     - bias_sink, 9 uA to 11 uA
+     - 9.02 uA (ss_cold) to 9.52 uA (ss_hot)
+
+The core's and the feedback network's configurations each plant a fault in
+the layout script, which LVS catches. The wiring capacitance of the nets
+that the plan limits is compared with the limits in the following table,
+from ``make layout-caps``. The coupling between a MIM capacitor's own
+plates is left out, since it belongs to the capacitor. The floorplans, the
+matching and the parts of each figure are described in HOLIS layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 16 16 16
+
+   * - Cell
+     - Net
+     - Limit (fF)
      - Extracted (fF)
      - Status
-   * - inp, inn
+   * - holis_core
+     - inp, inn
      - 10
      - 53.4, 52.4
      - over
-   * - x
+   * - holis_core
+     - x, mirror
      - 15
-     - 20.4
+     - 20.4, 26.1
      - over
-   * - mirror
-     - 15
-     - 26.1
-     - over
-   * - fold_p, fold_n
+   * - holis_core
+     - fold_p, fold_n
      - 25
      - 52.1, 50.9
      - over
-   * - src_p, src_n
-     - 25
-     - 12.9, 14.0
-     - within
-   * - tail
-     - 200
-     - 251.8
-     - the pair's well, within its 0.2 pF
-   * - out
+   * - holis_core
+     - out
      - 30
      - 28.8
      - within
+   * - holis_feedback
+     - IIN
+     - 40
+     - 15.3
+     - within
+   * - holis_feedback
+     - any decoder net to IIN
+     - 0.5
+     - 0
+     - within
+   * - holis_feedback
+     - fh, fl
+     - 100
+     - 23.3, 30.6
+     - within
+   * - holis_buffer
+     - inp (SENSE)
+     - 20
+     - 18.9
+     - within
+   * - holis_buffer
+     - out
+     - 40
+     - 27.3
+     - within, with a shield on sink_right under the plate
 
 Every row is met at the five corners with these capacitances. The 52 fF on
 fold_p sits inside the core's local loop through C_c and the folding
 cascode, and with 2 um cascodes it let that loop oscillate at 70 MHz in the
 20 kOhm range (HOLIS design failures, section 6.3). The 0.5 um cascodes and
 the bias_nc decoupling hold the core output's rise with frequency to
-0.12 dB at most (row core_peaking).
+0.08 dB at most (row core_peaking). The buffer's shield moves about 220 fF
+of its OUT plate's area capacitance from the substrate into C_c, which
+adds 4.6 % to C_c; without it OUT carried 59.9 fF.
+
+.. image:: holis_core_layout.png
+
+.. image:: holis_feedback_layout.png
+
+.. image:: holis_buffer_layout.png
+
+.. image:: holis_bias_layout.png
 
 9. Records on the model
 =======================

@@ -14,9 +14,9 @@ runs on scratch copies as well as on reading.
 
 A third review read the plan's power-down and supply-rejection section and
 the signed-off design, with short schematic runs on scratch copies. It gave
-DR-11, DR-12 and DR-15. DR-13 and DR-14 concern the drawing of the
-feedback network, buffer and bias tree, which has not been done, so they
-are not in this table yet.
+DR-11 to DR-15. DR-13 and DR-14 concern the drawing of the feedback
+network, buffer and bias tree, and their tests ran once those blocks were
+drawn.
 
 1. Findings
 ===========
@@ -97,9 +97,11 @@ following table.
        corner.
      - Breaks transimpedance_high, transimpedance_low, linearity_high and
        linearity_low once the core is drawn
-     - No bench of the whole circuit reads a core device by name. The
-       transfer bench reads the core's headroom from the net core_out, and
-       the device margins stay in core_open, run with --schematic.
+     - No bench of the whole circuit reads a device of a drawn block by
+       name. The transfer bench reads the core's headroom from the net
+       core_out, and the output devices' margins of core and buffer stay
+       in core_open and buffer_headroom, run with --schematic by
+       ``make headroom``.
      - transfer at every corner on the extracted core. core_open on a copy
        with xdrive and xsinko renamed still gives all its other figures.
    * - DR-8
@@ -107,10 +109,11 @@ following table.
        configuration that lists only holis_core stops on an unknown
        subcircuit, and its row reads not measured at every corner.
      - Blocks sign-off of the core's own configuration
-     - Every bench that the core's configuration runs includes the blocks
-       it instantiates, so core_open includes the bias tree.
-     - The core's own configuration run in full, its row met at every
-       corner
+     - Every bench that a block's own configuration runs includes the
+       blocks it instantiates, so core_open and buffer_loop include the
+       bias tree.
+     - The core's and the buffer's own configurations run in full, their
+       rows met at every corner
    * - DR-9
      - Magic extracts n-well to substrate at about 120 aF per um2. The
        pair's well with its ring covers 1,100 um2 to 1,300 um2, so tail
@@ -158,6 +161,30 @@ following table.
      - supply: rejection_10k_db in row supply_rejection_10k at every
        corner; buffer_loop and offset rows; peaking: buffer_rise_db in
        row buffer_peaking
+   * - DR-13
+     - range_decoder and c_low patched circuits/holis_feedback.spice
+       alone. Once the feedback network is drawn, every bench simulates
+       the unpatched GDS, so both faults pass unseen.
+     - Both fault entries fail, and the fault that moves the model is lost
+     - A circuit fault in a drawn block patches the circuit file and the
+       layout script together, with build = "make gds", so LVS still
+       matches and the row must catch it. standby_sink, in the drawn bias
+       tree, does the same.
+     - The faults check of signoff/holis.toml with all four blocks drawn:
+       range_decoder caught by transimpedance_high, c_low by
+       bandwidth_low, standby_sink by standby_current
+   * - DR-14
+     - The parasitic limits counted the coupling between a MIM
+       capacitor's own plates at its edge, 0.48 fF per um of perimeter in
+       the core, which no layout can bring under the limits on OUT and IIN.
+     - Limits that no layout meets, and C_F and the Miller capacitance
+       above their budget
+     - The limits count wiring only. The edge coupling is counted in C_F
+       and the Miller capacitance, which the model bench fits from the
+       extracted blocks.
+     - ``make layout-caps`` for every drawn block, recorded in HOLIS
+       layout, sections 2.4 to 5.2; ac and loop rows with the blocks
+       drawn
    * - DR-15
      - EN low with 3 uA drawn by an ideal source. IIN is pulled to about
        -0.5 V through the core's output sink and the NMOS halves of the

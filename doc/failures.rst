@@ -10,7 +10,8 @@ crossing corners. Those of section 4 come from the extracted core, with the
 other blocks on the schematic, in the runs named there, and those of
 section 5 from the Verilog-A model beside the same transistors in the model
 bench. Section 6 covers the power-down mode and supply rejection, with the
-runs named in each entry.
+runs named in each entry, and section 7 the drawing of the feedback
+network, the buffer and the bias tree, with all four blocks extracted.
 
 1. Bias tree
 ============
@@ -351,3 +352,62 @@ copy without the damping branch, it then fitted the resonant buffer of
 section 6.4, attempt 3, without a word, where the old fit had stopped (b2
 of -0.24 b1^2 at tt and -0.70 b1^2 at ss_cold); with the bound it stops
 there again.
+
+7. Drawn blocks
+===============
+
+7.1 Buffer: the damping resistor was a sixth of its stated value
+----------------------------------------------------------------
+
+Extracting the drawn buffer showed xdampr (res_high_po, 1.41 um by 30 um)
+at 7.19 kOhm at tt in a direct ngspice run of the kit's model, against the
+42 kOhm of its comment. The values in the circuit file and in section 6.4
+had been worked out at 2 kOhm per square, the sheet resistance of
+res_xhigh_po, where res_high_po has about 325 Ohm per square. Every bench
+had always simulated the kit's device, so the measured figures of section
+6.4 stand, but each resistance quoted there reads about 5.8 times too
+high. The comments now give 7.2 kOhm and a corner of the branch near
+22 MHz, and state the other trials as ratios to it.
+
+7.2 Model: the network fit read a negative C_CO
+-----------------------------------------------
+
+With the feedback network drawn, the model bench stopped at every corner
+with "network: cco = -2.28359e-12 is not positive" (tt, 200 kOhm range).
+The fit took F's capacitance to ground from the divider that R_F || C_F
+makes with the switch when IIN is driven, which multiplies any error in
+the branch admittance by R_F / R_sw, about 335. The drawn network couples
+CORE_OUT to fl by 8.1 fF, and in the 200 kOhm range fl is the idle branch,
+which follows IIN through R_low, so 8 fF flow straight from CORE_OUT to
+IIN. Read as part of C_F, that current put 2.4 pF on F and left C_CO
+negative. A two-port view cannot separate F's capacitance from a direct
+path once the switch, which carries DC current, is not reciprocal. R_sw C
+is under 0.1 ns, so the fit now takes the capacitance of F and CO to ground
+as one, at CO, and keeps the direct path in C_F (323 fF against 295 fF at
+tt). A known-answer test adds 8 fF from CO to IIN and fails under the old
+fit.
+
+7.3 Noise bench: the feedback resistor's share was lost
+-------------------------------------------------------
+
+The noise bench's post step found the 200 kOhm resistor's noise by the
+instance names xrh1 to xrh10. Extraction renumbers the instances, and
+netgen merges the series units, so the taps between them keep Magic's own
+names (net_66_105_48_27), and the step stopped with "found 0 units". It
+now walks the chain of res_high_po instances from fh to IIN in the run's
+own netlist, and fails unless it finds ten units with nothing else joined
+at a tap. The figure is unchanged: 0.288 nA of the 0.392 nA input noise at
+tt.
+
+7.4 Buffer: OUT's wiring over its limit
+---------------------------------------
+
+1. First drawing, with C_c's three squares on one merged metal 3 plate
+   and the driver and sink beside it: OUT carried 59.9 fF, over its 40 fF
+   limit, most of it the plate's area to the substrate. No placement of
+   the plate brings that under 40 fF.
+2. A metal 2 shield on sink_right under the plate: OUT reads 27.3 fF, and
+   about 220 fF now runs from OUT to sink_right in parallel with C_c
+   (4.6 % more C_c). The buffer's margin at ff_cold rose from 59.0 deg to
+   61.4 deg, and its unity-gain frequency fell by about 4 %. The shield
+   stands, and HOLIS layout, section 4.3, states how the limit is met.

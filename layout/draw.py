@@ -15,6 +15,7 @@ LAYERS = {
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "res": (66, 13),
     "capm": (89, 44), "met2_pin": (69, 16), "met2_label": (69, 5),
+    "hvi": (75, 20), "hvntm": (125, 20), "lvid": (81, 60),
 }
 
 SD = 0.45          # source/drain strip between fingers
@@ -125,24 +126,31 @@ def contact_strip(x, y1, y2, metal=None):
     box("met1", x - STUB / 2, m1 + 0.08, x + STUB / 2, m2 - 0.08)
 
 
-def mos(x0, y0, kind, w, l, gates, columns, gate_side, reach, lvt=False, light=()):
+def mos(x0, y0, kind, w, l, gates, columns, gate_side, reach, lvt=False, light=(), native=False):
     """Fingers left to right; reach maps a net to (y, via) for its stubs.
 
-    Columns of the nets in light carry metal 1 only over the last 1.5 um
-    towards their stub, which keeps their coupling to the neighbours low.
+    Gates are contacted on gate_side ("top" or "bottom"), or with "track"
+    each on the side of its own track. Columns of the nets in light carry
+    metal 1 only over the last 1.5 um towards their stub, which keeps their
+    coupling to the neighbours low. A native device (nfet_03v3_nvt) sits in
+    thick oxide with the native marker and lvtn over it.
     """
     pitch = l + SD
     x1 = x0 + len(gates) * pitch + SD
     y1 = y0 + w
     box("diff", x0, y0, x1, y1)
     box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if lvt:
+    if lvt or native:
         box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+    if native:
+        box("lvid", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+        box("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
+        box("hvi", x0 - 0.3, y0 - 0.7, x1 + 0.3, y1 + 0.7)
 
     for index, net in enumerate(gates):
         left = x0 + SD + index * pitch
         centre = left + l / 2
-        if gate_side == "top":
+        if gate_side == "top" or (gate_side == "track" and reach[net][0] > y1):
             box("poly", left, y0 - 0.13, left + l, y1 + 0.485)
             gate_y = y1 + 0.32
         else:

@@ -4,57 +4,11 @@
 
 import sys
 
-from draw import (LAYERS, SD, TRACK, begin, box, contact_strip, mim, mos, pin, ring, riser,
-                  square, stub, tapped_riser, track, via1, via2, via3, write)
+from draw import (SD, TRACK, begin, box, mim, mos, pin, ring, riser,
+                  square, tapped_riser, track, via1, via2, via3, write)
 
-LAYERS.update({"hvi": (75, 20), "hvntm": (125, 20), "lvid": (81, 60)})
 
 begin("holis_buffer")
-
-
-# ----------------------------------------------------------------------------
-# Native finger row
-# ----------------------------------------------------------------------------
-
-def native_row(x0, y0, w, l, gates, columns, reach):
-    """nfet_03v3_nvt fingers left to right, each gate contacted on its track's side.
-
-    The row sits in thick oxide (hvi) with the native marker (lvid) and lvtn
-    over it. Every column carries metal 1 only over the 1.5 um next to its
-    stub, which keeps the gates' coupling to the columns low.
-    """
-    pitch = l + SD
-    x1 = x0 + len(gates) * pitch + SD
-    y1 = y0 + w
-    box("diff", x0, y0, x1, y1)
-    box("nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    box("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
-    box("lvid", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
-    box("hvntm", x0 - 0.185, y0 - 0.185, x1 + 0.185, y1 + 0.185)
-    box("hvi", x0 - 0.3, y0 - 0.7, x1 + 0.3, y1 + 0.7)
-
-    for index, net in enumerate(gates):
-        left = x0 + SD + index * pitch
-        centre = left + l / 2
-        if reach[net][0] > y1:
-            box("poly", left, y0 - 0.13, left + l, y1 + 0.485)
-            gate_y = y1 + 0.32
-        else:
-            box("poly", left, y0 - 0.485, left + l, y1 + 0.13)
-            gate_y = y0 - 0.32
-        square("licon", centre, gate_y, 0.17)
-        square("npc", centre, gate_y, 0.37)
-        square("li", centre, gate_y, 0.33)
-        square("mcon", centre, gate_y, 0.17)
-        square("met1", centre, gate_y, 0.32)
-        stub(centre, gate_y, reach[net])
-
-    for index, net in enumerate(columns):
-        centre = x0 + SD / 2 + index * pitch
-        metal = (y1 - 1.5, y1) if reach[net][0] > y1 else (y0, y0 + 1.5)
-        contact_strip(centre, y0, y1, metal)
-        stub(centre, sum(metal) / 2, reach[net])
-    return x1
 
 
 # ----------------------------------------------------------------------------
@@ -188,7 +142,8 @@ pair_columns.append("tail")
 pair_reach = {"tail": (tail_p, True), "inn": (inn_y, True), "inp": (inp_y, True),
               "fold_left": (fold_left_p, True), "fold_right": (fold_right_p, True)}
 pair_x0 = RING_X + INSET
-pair_end = native_row(pair_x0, pair_y, 25.0, 0.9, pair_gates, pair_columns, pair_reach)
+pair_end = mos(pair_x0, pair_y, "n", 25.0, 0.9, pair_gates, pair_columns, "track", pair_reach,
+               light=set(pair_columns), native=True)
 px2 = pair_end + INSET
 ring(RING_X, py1, px2, py2, "p")
 
