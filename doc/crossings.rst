@@ -11,10 +11,8 @@ samples) and power were run at each crossing with ``signoff sim
 crossings/holis_crossings.toml offset --corner NAME --samples 30`` and
 ``signoff sim crossings/holis_crossings.toml power --corner NAME``.
 
-Every figure here comes from those runs of 2026-12-25, made after both
-compensation capacitors were returned to cascode sources, with holis_core
-as its extracted layout and the other blocks as their schematics, the same
-netlists as the sign-off run. The supply, standby and peaking benches are
+Every figure here comes from those runs of 2026-12-25, made with all four
+blocks as their extracted layouts, the same netlists as the sign-off run. The supply, standby and peaking benches are
 among them.
 
 1. Corners
@@ -59,26 +57,26 @@ tt alone. Offset is the mean minus and plus 3 sigma of the 30 samples.
      - ss_hot_low_passives
      - ss_cold_low_passives
    * - noise_input (nA)
-     - 0.476
-     - 0.386
+     - 0.477
+     - 0.387
    * - bandwidth_high (MHz)
-     - 4.74
-     - 5.11
+     - 4.10
+     - 4.42
    * - bandwidth_low (MHz)
-     - 14.0
-     - 15.3
+     - 12.3
+     - 13.7
    * - overshoot_high (%)
-     - 1.16
-     - 0.38
+     - 0.10
+     - 0.00
    * - overshoot_low (%)
-     - 2.18
-     - 0.83
+     - 0.65
+     - 0.26
    * - offset_high (mV)
-     - -7.99 to 7.34
-     - -7.84 to 7.39
+     - -6.53 to 7.85
+     - -6.47 to 7.90
    * - offset_low (mV)
-     - -7.96 to 7.27
-     - -7.79 to 7.34
+     - -6.51 to 7.77
+     - -6.43 to 7.85
    * - linearity_high (% of full scale)
      - 0.0001
      - 0.0002
@@ -86,17 +84,17 @@ tt alone. Offset is the mean minus and plus 3 sigma of the 30 samples.
      - 0.0003
      - 0.0001
    * - range_settling (us)
-     - 0.213
-     - 0.140
+     - 0.223
+     - 0.200
    * - loop_margin_high (deg)
-     - 65.5
-     - 63.4
+     - 67.6
+     - 64.3
    * - loop_margin_low (deg)
-     - 59.7
-     - 61.6
+     - 60.4
+     - 61.9
    * - buffer_margin (deg)
-     - 65.4
-     - 65.5
+     - 67.1
+     - 67.3
    * - transimpedance_high (kOhm)
      - 178.0
      - 163.2
@@ -104,37 +102,37 @@ tt alone. Offset is the mean minus and plus 3 sigma of the 30 samples.
      - 17.80
      - 16.32
    * - power (mW)
-     - 0.920
-     - 0.904
+     - 0.917
+     - 0.901
    * - standby_leakage (uA)
-     - 0.0326
+     - 0.0334
      - 0.0001
    * - standby_out (mV)
-     - 0.0081
+     - 0.0080
      - 0.0000
    * - wakeup (us)
-     - 0.61
-     - 0.63
+     - 0.59
+     - 0.62
    * - supply_rejection_10k (dB)
-     - 66.3
-     - 67.7
+     - 65.9
+     - 67.4
    * - supply_rejection_1m (dB)
-     - 34.9
-     - 35.6
+     - 33.2
+     - 33.9
    * - supply_gain_peak (dB)
-     - -16.6
-     - -15.3
+     - -15.8
+     - -14.4
    * - core_peaking (dB)
-     - 0.52
+     - 0.49
      - 0.00
    * - buffer_peaking (dB)
-     - 0.19
+     - 0.14
      - 0.00
 
 The low range's loop margin is least at the hot corners. At
-ss_hot_low_passives it is 59.7 deg, against 56.4 deg at the sign-off corner
+ss_hot_low_passives it is 60.4 deg, against 57.2 deg at the sign-off corner
 ff_hot. The core output's rise with frequency is largest there too,
-0.52 dB against the 1 dB limit. An earlier run of the crossings on the
+0.49 dB against the 1 dB limit. An earlier run of the crossings on the
 schematic, when ff_hot was still a crossing, missed two rows there, which
 were mended as HOLIS design failures, section 2.1, records.
 
@@ -156,14 +154,14 @@ The block benches at the crossings gave the following figures.
      - 86.6
      - 92.7
    * - buffer_loop buffer_ua
-     - 260.2
-     - 254.9
+     - 258.4
+     - 252.6
    * - feedback_switch force_high_max_kohm
-     - 2.24
-     - 4.85
+     - 2.25
+     - 4.92
    * - feedback_switch force_low_max_kohm
-     - 0.318
-     - 0.633
+     - 0.321
+     - 0.652
    * - bias sink_ua
      - 9.52
      - 9.02
@@ -178,8 +176,8 @@ NMOS replica mirror of benches/replica.spice, as in the standby bench. The
 deck is benches/enable_toggle.sp, which only crossings/holis_crossings.toml
 names, so it is outside CI, and ``make enable-toggle`` runs it at the five
 sign-off corners. The figures are listed in the following table, from the
-run of 2026-12-25 (build/enable_toggle/summary.txt), with holis_core as
-its extracted layout and the other blocks as their schematics.
+run of 2026-12-25 (build/enable_toggle/summary.txt), with all four blocks
+as their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -192,35 +190,35 @@ its extracted layout and the other blocks as their schematics.
      - ff_cold
      - ff_hot
    * - OUT before EN falls, 3 uA, 200 kOhm (V)
-     - 1.092
+     - 1.091
      - 1.206
      - 1.139
      - 0.996
      - 1.046
    * - Highest OUT with EN low, 3 uA, 200 kOhm (mV)
-     - 0.001
-     - 0.011
-     - 0.006
-     - 0.003
-     - 0.171
+     - 0.002
+     - 0.009
+     - 0.000
+     - 0.002
+     - 0.175
    * - Lowest IIN with EN low, 3 uA, 200 kOhm (mV)
      - 1.09
      - 1.45
      - 0.90
      - 0.89
-     - 4.08
+     - 4.11
    * - Highest IIN after EN falls, 3 uA, 200 kOhm (V)
-     - 0.525
+     - 0.524
      - 0.513
      - 0.514
-     - 0.579
-     - 0.544
+     - 0.574
+     - 0.543
    * - Wake-up to 0.5 %, 3 uA, 200 kOhm (us)
-     - 0.77
-     - 1.07
-     - 0.98
-     - 0.64
-     - 0.62
+     - 0.83
+     - 1.14
+     - 1.03
+     - 0.63
+     - 0.65
    * - OUT before EN falls, 30 uA, 20 kOhm (V)
      - 1.086
      - 1.192
@@ -228,60 +226,58 @@ its extracted layout and the other blocks as their schematics.
      - 0.994
      - 1.035
    * - Highest OUT with EN low, 30 uA, 20 kOhm (mV)
-     - 0.003
+     - 0.000
      - 0.009
-     - 0.006
      - 0.001
-     - 0.172
+     - 0.002
+     - 0.175
    * - Lowest IIN with EN low, 30 uA, 20 kOhm (mV)
      - 0.26
      - 0.32
      - 0.22
      - 0.22
-     - 1.06
+     - 1.03
    * - Highest IIN after EN falls, 30 uA, 20 kOhm (V)
-     - 0.586
-     - 0.546
-     - 0.560
-     - 0.577
-     - 0.583
+     - 0.591
+     - 0.545
+     - 0.563
+     - 0.569
+     - 0.581
    * - Wake-up to 0.5 %, 30 uA, 20 kOhm (us)
-     - 0.41
-     - 0.45
-     - 0.48
-     - 0.39
-     - 0.41
+     - 0.43
+     - 0.46
+     - 0.51
+     - 0.40
+     - 0.43
    * - Highest OUT with EN low, range changed, 3 uA (mV)
+     - 0.001
+     - 0.008
+     - 0.002
      - 0.000
-     - 0.010
-     - 0.003
-     - 0.000
-     - 0.171
+     - 0.175
    * - Lowest IIN with EN low, range changed, 3 uA (mV)
      - 1.09
      - 1.45
      - 0.89
      - 0.89
-     - 4.08
+     - 4.12
    * - Highest IIN after EN falls, range changed, 3 uA (V)
-     - 0.536
+     - 0.533
      - 0.513
      - 0.514
-     - 0.586
+     - 0.582
      - 0.541
    * - Wake-up to 0.5 %, range changed back, 3 uA (us)
-     - 0.76
-     - 1.04
-     - 0.96
+     - 0.83
+     - 1.12
+     - 1.01
      - 0.63
-     - 0.62
+     - 0.64
 
 With EN low, OUT is pulled to VSS and stays below 0.18 mV, and the
 replica mirror holds IIN between 0.2 mV and 4.1 mV above VSS, where its
-drain junction stays off. The highest IIN rows fall 0.14 us to 0.9 us
-after EN rises, as the loop restarts: IIN overshoots VREF by up to 86 mV
-(ff_cold, range changed) before the loop pulls it back, and at the fall of
-EN it rises no more than 8 mV above VREF. OUT settles to 0.5 % of its
-value before power-down in 0.39 us to 1.07 us, the slowest at ss_hot in the
-200 kOhm range, and the range change made while HOLIS was off adds nothing
-to it.
+drain junction stays off. The highest IIN comes as the loop restarts after
+EN rises: IIN overshoots VREF by up to 91 mV (tt, 20 kOhm range) before
+the loop pulls it back. OUT settles to 0.5 % of its value before
+power-down in 0.40 us to 1.14 us, the slowest at ss_hot in the 200 kOhm
+range, and the range change made while HOLIS was off adds nothing to it.

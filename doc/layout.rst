@@ -58,8 +58,7 @@ capacitor that touches a net. Coupling between the two plates of a MIM
 capacitor, which Magic extracts at the plate edge, belongs to the
 capacitor and is left out of the sums; the tool prints it on its own line.
 The figures in sections 2.4, 3.3, 4.3 and 5.2 are from the run of
-``make layout-caps`` on 2026-12-25 at the commit that the README's results
-name. The limits are those of the plan (HOLIS architecture, sections 10
+``make layout-caps`` of 2026-12-25 on the layouts described here. The limits are those of the plan (HOLIS architecture, sections 10
 and 12) and gate nothing.
 
 2. Core
