@@ -124,7 +124,7 @@ following table.
        n-well stays on tail for headroom at ss_cold.
      - make layout-caps on the drawn core: the pair's n-well, on tail,
        adds 143 fF from tail to VSS, and tail carries 252 fF in all
-       (HOLIS core layout, section 4)
+       (HOLIS layout, section 2.4)
    * - DR-10
      - Magic extracts cap_mim_m3_1 with the capm top plate as its first
        terminal, and LVS does not swap the plates. The feedback block's
@@ -135,7 +135,8 @@ following table.
        capacitor's zero net takes capm and out takes metal 3, and the
        feedback comment now says that iin is on the bottom plate.
      - LVS of the drawn core, with the capacitor's inner net (now fold_p)
-       on capm and out on metal 3
+       on capm and out on metal 3, and of the drawn feedback network, with
+       fh and fl on capm and iin on metal 3
    * - DR-11
      - EN low at tt and ss_cold. With the reference diode kept on IBIAS and
        bias_p pulled to VDD, the bias_p sink xnsp still copies the 10 uA
