@@ -92,7 +92,7 @@ def fit_blocks(run):
                    "node": fit.column(driven_co, nodes[name])}
         from_iin = {"iin": -fit.column(driven_iin, "i(viin)"), "node": fit.column(driven_iin, nodes[name])}
         network = fit.fit_network(frequency, from_co, from_iin)
-        for key in ("rf", "cf", "rsw", "cnode", "cco"):
+        for key in ("rf", "cf", "rsw", "cco"):
             params[f"{key}_{name}"] = network[key]
         cin_network[name] = network["cin"]
         idle[other] = (frequency, fit.column(driven_iin, nodes[other]))

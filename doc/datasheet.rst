@@ -786,7 +786,8 @@ The core's and the feedback network's configurations each plant a fault in
 the layout script, which LVS catches. The wiring capacitance of the nets
 that the plan limits is compared with the limits in the following table,
 from ``make layout-caps``. The coupling between a MIM capacitor's own
-plates is left out, since it belongs to the capacitor. The floorplans, the
+plates at their edge (0.48 fF per um of perimeter) is left out, since it
+belongs to the capacitor. The floorplans, the
 matching and the parts of each figure are described in HOLIS layout.
 
 .. list-table::
@@ -811,12 +812,12 @@ matching and the parts of each figure are described in HOLIS layout.
    * - holis_core
      - fold_p, fold_n
      - 25
-     - 52.1, 50.9
+     - 52.7, 50.9
      - over
    * - holis_core
      - out
      - 30
-     - 28.8
+     - 29.3
      - within
    * - holis_feedback
      - IIN
@@ -841,17 +842,20 @@ matching and the parts of each figure are described in HOLIS layout.
    * - holis_buffer
      - out
      - 40
-     - 27.3
-     - within, with a shield on sink_right under the plate
+     - 293.8
+     - over, 266.5 fF of it to sink_right
 
 Every row is met at the five corners with these capacitances. The 52 fF on
 fold_p sits inside the core's local loop through C_c and the folding
 cascode, and with 2 um cascodes it let that loop oscillate at 70 MHz in the
 20 kOhm range (HOLIS design failures, section 6.3). The 0.5 um cascodes and
 the bias_nc decoupling hold the core output's rise with frequency to
-0.08 dB at most (row core_peaking). The buffer's shield moves about 220 fF
-of its OUT plate's area capacitance from the substrate into C_c, which
-adds 4.6 % to C_c; without it OUT carried 59.9 fF.
+0.08 dB at most (row core_peaking). A metal 2 shield on sink_right under
+the buffer's OUT plate moves that plate's area capacitance from the
+substrate into C_c, about 220 fF or 4.6 % more C_c, and gives the buffer
+2.4 deg more margin at ff_cold. OUT is over its limit with the shield and
+without it (105.9 fF); the limit gates nothing, and the shield stays for
+the margin.
 
 .. image:: holis_core_layout.png
 

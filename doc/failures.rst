@@ -403,11 +403,23 @@ tt.
 ---------------------------------------
 
 1. First drawing, with C_c's three squares on one merged metal 3 plate
-   and the driver and sink beside it: OUT carried 59.9 fF, over its 40 fF
-   limit, most of it the plate's area to the substrate. No placement of
-   the plate brings that under 40 fF.
-2. A metal 2 shield on sink_right under the plate: OUT reads 27.3 fF, and
+   and the driver and sink beside it: ``make layout-caps`` read OUT at
+   59.9 fF, over its 40 fF limit, most of it the plate's area to the
+   substrate. No placement of the plate brings that under 40 fF.
+2. A metal 2 shield on sink_right under the plate: OUT read 27.3 fF, and
    about 220 fF now runs from OUT to sink_right in parallel with C_c
    (4.6 % more C_c). The buffer's margin at ff_cold rose from 59.0 deg to
-   61.4 deg, and its unity-gain frequency fell by about 4 %. The shield
-   stands, and HOLIS layout, section 4.3, states how the limit is met.
+   61.4 deg, and its unity-gain frequency fell by about 4 %.
+3. The 27.3 fF was a fault of the count, not of the layout. layout/net_caps.py
+   left out every capacitor between the two plate nets of a MIM, so the
+   shield's 220 fF, which is wiring, passed as plate coupling. The count
+   now leaves out no more than the plate edge's 0.48 fF per um of
+   perimeter (161.3 fF for C_c's three squares) and counts the rest, with
+   known-answer tests. OUT then reads 293.8 fF with the shield, and
+   105.9 fF on a copy with the shield deleted, where the old count gave
+   59.9 fF. The core's figures moved by 0.5 fF.
+
+OUT stays over its limit, which the plan records and does not gate. The
+shield stays, because it gives the buffer_margin row 2.4 deg at ff_cold
+and no row needs OUT's wiring lower. HOLIS layout, section 4.3, records
+both figures.

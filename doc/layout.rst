@@ -56,10 +56,13 @@ The wiring capacitance of every block is read with ``make layout-caps``,
 which extracts each block with ``signoff extract`` and sums every
 capacitor that touches a net. Coupling between the two plates of a MIM
 capacitor, which Magic extracts at the plate edge, belongs to the
-capacitor and is left out of the sums; the tool prints it on its own line.
-The figures in sections 2.4, 3.3, 4.3 and 5.2 are from the run of
-``make layout-caps`` of 2026-12-25 on the layouts described here. The limits are those of the plan (HOLIS architecture, sections 10
-and 12) and gate nothing.
+capacitor and is left out of the sums, up to the plate edge's 0.48 fF per
+um of perimeter measured on the core; anything between the two plate nets
+beyond that is wiring and counts. The tool prints what it left out on its
+own line. The figures in sections 2.4, 3.3, 4.3 and 5.2 are from the run
+of ``make layout-caps`` of 2026-12-25 on the layouts described here. The
+limits are those of the plan (HOLIS architecture, sections 10 and 12) and
+gate nothing.
 
 2. Core
 =======
@@ -167,10 +170,10 @@ following table.
 
 The wiring capacitance of each net, summed over every extracted capacitor
 that touches it, is compared in the following table with the budget of the
-plan (HOLIS architecture, section 10). The coupling between the two plates
-of C_c, which Magic extracts at the plate edge (42.8 fF from fold_p to out),
-belongs to the capacitor, whose fitted value in the model includes it, and
-is left out. The schematic has no wiring inside the core, so all of it is
+plan (HOLIS architecture, section 10). Magic extracts 42.8 fF between
+the two plates of C_c. The plate edge's 42.2 fF of it belongs to the
+capacitor, whose fitted value in the model includes it, and is left out,
+and the other 0.5 fF counts on fold_p and out. The schematic has no wiring inside the core, so all of it is
 added.
 
 .. list-table::
@@ -198,10 +201,10 @@ added.
      - Over. 8.6 fF to VDD in the mirror row, the riser to xcasnn
    * - fold_p, fold_n
      - 25
-     - 52.1, 50.9
+     - 52.7, 50.9
      - Over. 20.9 fF to tail in the pair rows, 10.7 fF between the two
        nodes, 7.4 fF of fold_p to VSS from its metal 4 strap. Matched
-       within 1.2 fF.
+       within 1.8 fF.
    * - src_p, src_n
      - 25
      - 12.9, 14.0
@@ -214,7 +217,7 @@ added.
        fingers.
    * - out
      - 30
-     - 28.8
+     - 29.3
      - Within. 16.4 fF to VSS
 
 The capacitance on fold_p sits inside the core's local loop through C_c and
@@ -298,9 +301,10 @@ following table with the limits.
      - 30.6
      - Within. 8.1 fF to CORE_OUT, 5.6 fF to fh
 
-Left out as plate coupling are 13.3 fF between fh and IIN and 38.7 fF
-between fl and IIN, which add to C_high and C_low. The extracted core's
-0.48 fF per um of MIM perimeter predicts 23 fF and 40 fF. The model bench
+Left out as plate-edge coupling are 13.3 fF between fh and IIN and
+38.7 fF between fl and IIN, which add to C_high and C_low. Both are under
+the 23 fF and 40 fF that the core's 0.48 fF per um of perimeter allows,
+so nothing between those plate nets counts as wiring. The model bench
 fits C_F of 323 fF and 952 fF at tt (HOLIS datasheet, section 7), against
 295 fF and 900 fF from the schematic. The 8.1 fF from CORE_OUT to fl is
 the one coupling that the schematic has no counterpart for: in the
@@ -335,7 +339,8 @@ of the plate, and the bias pins, VSS, VDD and EN follow the core's scheme.
 
 A metal 2 shield on sink_right is drawn under the OUT plate. It turns the
 plate's area capacitance to the substrate into capacitance to sink_right,
-which is in parallel with C_c. Section 4.3 gives its effect.
+which is in parallel with C_c, and it gives the buffer 2.4 deg more phase
+margin at ff_cold. Section 4.3 gives its cost.
 
 4.2 Matching
 ------------
@@ -386,29 +391,33 @@ buffer's loops is listed in the following table.
      - Within. 6.6 fF to fold_right, 6.0 fF to tail, 3.4 fF to VSS
    * - out
      - 40
-     - 27.3
-     - Within with the shield, 59.9 fF without it. The shield's own
-       coupling to sink_right is left out with C_c's plates (below).
+     - 293.8
+     - Over. 266.5 fF to sink_right beyond C_c's plate edges, most of it
+       the shield, 14.6 fF to VSS. 105.9 fF without the shield.
    * - stage1
      - none
      - 39.6
      -
    * - sink_right
      - none
-     - 79.2
-     - About 50 fF of it is the shield to VSS
+     - 345.7
+     - 266.5 fF of it to OUT, and about 50 fF the shield to VSS
    * - fold_left, fold_right
      - none
      - 45.2, 49.0
      -
 
-Between OUT and sink_right, 428 fF is left out as plate coupling. C_c's
-three squares account for about 160 fF of it at the core's 0.48 fF per um
-of perimeter, and the shield for about 220 fF, which adds about 4.6 % to
-C_c. The OUT limit is therefore met by moving capacitance into C_c rather
-than by removing it. The shield raised the extracted buffer's phase margin
-at ff_cold from 59.0 deg to 61.4 deg and lowered its unity-gain frequency
-by about 4 %, in block runs on the layouts with and without it.
+Magic extracts 427.8 fF between OUT and sink_right. The edges of C_c's
+three squares account for 161.3 fF of it at the core's 0.48 fF per um of
+perimeter, which is left out; the rest counts on OUT. The shield adds
+about 220 fF of that rest, in parallel with C_c (about 4.6 % more C_c),
+and takes about 32 fF from OUT to VSS. OUT is over its 40 fF limit with
+the shield (293.8 fF) and without it (105.9 fF, a copy of the layout with
+the shield deleted, extracted the same way). The limit gates nothing, and
+the shield stays for the phase margin: it raised the extracted buffer's
+margin at ff_cold from 59.0 deg to 61.4 deg and lowered its unity-gain
+frequency by about 4 %, in block runs on the layouts with and without
+it.
 
 5. Bias tree
 ============

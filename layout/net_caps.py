@@ -29,6 +29,9 @@ LIMITS = {
 
 SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
+# plate-edge coupling of cap_mim_m3_1, measured on the drawn core
+EDGE_FF_PER_UM = 0.48
+
 
 class NetlistError(ValueError):
     pass
@@ -47,21 +50,40 @@ def farads(text):
     raise NetlistError(f"unreadable capacitance {text!r}")
 
 
-def capacitors(lines, plate_coupling=None):
-    """Each wiring capacitor of a netlist as (first net, second net, fF).
+def mim_edges(lines):
+    """Plate-edge coupling in fF that each pair of MIM plate nets may carry.
 
-    Coupling between the two plates of a MIM capacitor, which Magic extracts
-    at the plate edge, belongs to the capacitor and is left out. When a dict
-    is given as plate_coupling, it collects what was left out, per pair.
+    Magic extracts the coupling between a MIM capacitor's two plates at
+    their edge as a capacitor between the plate nets, EDGE_FF_PER_UM times
+    the perimeter (HOLIS architecture, section 12).
+    """
+    edges = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if line[:1] not in ("X", "x") or len(fields) < 4 or "cap_mim" not in fields[3]:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+        try:
+            perimeter = 2 * (float(sizes["w"]) + float(sizes["l"]))
+        except (KeyError, ValueError):
+            raise NetlistError(f"line {number}: MIM capacitor without w and l") from None
+        pair = frozenset(fields[1:3])
+        edges[pair] = edges.get(pair, 0.0) + EDGE_FF_PER_UM * perimeter
+    return edges
+
+
+def capacitors(lines):
+    """Wiring capacitors of a netlist as (first net, second net, fF), and what was left out.
+
+    Between the two plate nets of a MIM capacitor, up to the capacitor's own
+    edge coupling is left out, since it belongs to the capacitor; anything
+    beyond that, such as a shield under a plate, is wiring. The second
+    value maps each such pair to the fF left out.
     """
     lines = list(lines)
-    plates = set()
-    for line in lines:
-        fields = line.split()
-        if line[:1] in ("X", "x") and len(fields) >= 4 and "cap_mim" in fields[3]:
-            plates.add(frozenset(fields[1:3]))
+    edges = mim_edges(lines)
+    between = {}
     found = []
-    any_capacitor = False
     for number, line in enumerate(lines, 1):
         if line[:1] not in ("C", "c"):
             continue
@@ -71,34 +93,39 @@ def capacitors(lines, plate_coupling=None):
         value = farads(fields[3]) * 1e15
         if value < 0:
             raise NetlistError(f"line {number}: negative capacitance")
-        any_capacitor = True
         pair = frozenset(fields[1:3])
-        if pair not in plates:
+        if pair in edges:
+            between[pair] = between.get(pair, 0.0) + value
+        else:
             found.append((fields[1], fields[2], value))
-        elif plate_coupling is not None:
-            plate_coupling[pair] = plate_coupling.get(pair, 0.0) + value
-    if not any_capacitor:
+    if not found and not between:
         raise NetlistError("no capacitor in the netlist")
-    return found
+    left_out = {}
+    for pair, value in between.items():
+        left_out[pair] = min(value, edges[pair])
+        if value > edges[pair]:
+            first, second = sorted(pair)
+            found.append((first, second, value - edges[pair]))
+    return found, left_out
 
 
-def net_totals(lines):
-    """Sum each net's wiring capacitors, in fF, over the lines of a netlist."""
+def net_totals(found):
+    """Sum each net's wiring capacitors, in fF."""
     totals = {}
-    for first, second, value in capacitors(lines):
+    for first, second, value in found:
         for net in (first, second):
             totals[net] = totals.get(net, 0.0) + value
     return totals
 
 
-def coupling(lines, victim):
+def coupling(found, victim):
     """Capacitance in fF from every other net to the victim."""
-    found = {}
-    for first, second, value in capacitors(lines):
+    coupled = {}
+    for first, second, value in found:
         if victim in (first, second) and first != second:
             other = second if first == victim else first
-            found[other] = found.get(other, 0.0) + value
-    return found
+            coupled[other] = coupled.get(other, 0.0) + value
+    return coupled
 
 
 def mismatch(totals, first, second):
@@ -131,18 +158,16 @@ def report(cell, totals, coupled=None):
 
 def main(cell, path):
     with open(path) as netlist:
-        lines = netlist.readlines()
-    totals = net_totals(lines)
+        found, left_out = capacitors(netlist)
+    totals = net_totals(found)
     coupled = None
     if "coupled" in LIMITS.get(cell, {}):
-        coupled = coupling(lines, LIMITS[cell]["coupled"][0])
+        coupled = coupling(found, LIMITS[cell]["coupled"][0])
     print(f"{'net':24s} {'limit_fF':>9s} {'extracted_fF':>13s}")
     for net, limit, value, status in report(cell, totals, coupled):
         print(f"{net:24s} {limit:9.1f} {value:13.2f}  {status}")
-    plate_coupling = {}
-    capacitors(lines, plate_coupling)
-    for pair, value in sorted(plate_coupling.items(), key=lambda item: sorted(item[0])):
-        print(f"left out, between the plates of a MIM: {' - '.join(sorted(pair))} {value:.2f} fF")
+    for pair, value in sorted(left_out.items(), key=lambda item: sorted(item[0])):
+        print(f"left out as MIM plate-edge coupling: {' - '.join(sorted(pair))} {value:.2f} fF")
     print("all nets, largest first:")
     for net, value in sorted(totals.items(), key=lambda item: -item[1])[:12]:
         print(f"  {net:22s} {value:10.2f}")

@@ -177,7 +177,6 @@ def fit_network(frequency, from_co, from_iin):
     for name, value in params.items():
         if value <= 0:
             raise FitError(f"network: {name} = {value:g} is not positive")
-    params["cnode"] = 0.0
     return params
 
 

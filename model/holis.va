@@ -37,13 +37,11 @@ parameter real core_flicker = 1e-12  from [0:inf);
 parameter real rf_high     = 200e3   from (0:inf);
 parameter real cf_high     = 0.3e-12 from [0:inf);
 parameter real rsw_high    = 3e3     from (0:inf);
-parameter real cnode_high  = 50e-15  from [0:inf);
 parameter real cco_high    = 20e-15  from [0:inf);
 parameter real coff_high   = 20e-15  from [0:inf);
 parameter real rf_low      = 20e3    from (0:inf);
 parameter real cf_low      = 0.9e-12 from [0:inf);
 parameter real rsw_low     = 0.4e3   from (0:inf);
-parameter real cnode_low   = 100e-15 from [0:inf);
 parameter real cco_low     = 20e-15  from [0:inf);
 parameter real coff_low    = 20e-15  from [0:inf);
 parameter real rsense      = 5e3     from (0:inf);
@@ -149,9 +147,10 @@ analog begin
     I(fl, iin) <+ V(fl, iin) / rf_low + ddt(cf_low * V(fl, iin));
     I(fl, iin) <+ white_noise(4.0 * `P_K * $temperature / rf_low, "rf_low");
 
-    // The switch channels load the branch node only while they conduct.
-    I(fh, vss)  <+ ddt(((1.0 - select_low) * cnode_high + select_low * coff_high) * V(fh, vss));
-    I(fl, vss)  <+ ddt((select_low * cnode_low + (1.0 - select_low) * coff_low) * V(fl, vss));
+    // The idle branch node's own capacitance. The selected node's is fitted
+    // together with CO's and sits in c_co.
+    I(fh, vss)  <+ ddt(select_low * coff_high * V(fh, vss));
+    I(fl, vss)  <+ ddt((1.0 - select_low) * coff_low * V(fl, vss));
     I(iin, vss) <+ ddt(cin_network * V(iin, vss));
 
     I(fh, sense) <+ g_sense_high * V(fh, sense);

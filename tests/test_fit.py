@@ -143,7 +143,7 @@ def test_network_elements_come_back():
     for name in ("rf", "cf", "rsw", "cin"):
         assert relative(params[name], NETWORK[name]) < 0.01, name
     assert relative(params["cco"], NETWORK["cco"] + NETWORK["cnode"]) < 0.01
-    assert params["cnode"] == 0
+    assert "cnode" not in params
 
 
 @pytest.mark.parametrize("cnode, cco", [(50e-15, 5e-15), (5e-15, 50e-15)])
@@ -274,8 +274,8 @@ def test_swing_ends_in_either_order():
 # ----------------------------------------------------------------------------
 
 LOOP = dict(CORE, cin_core=0.3e-12, cin_network=20e-15, rsense=500.0, cin_buffer=0.13e-12,
-            rf_high=200e3, cf_high=0.3e-12, rsw_high=1e3, cnode_high=50e-15, cco_high=40e-15,
-            rf_low=20e3, cf_low=0.9e-12, rsw_low=0.15e3, cnode_low=100e-15, cco_low=100e-15)
+            rf_high=200e3, cf_high=0.3e-12, rsw_high=1e3, cco_high=40e-15,
+            rf_low=20e3, cf_low=0.9e-12, rsw_low=0.15e3, cco_low=100e-15)
 
 
 def dc_gain(elements, source, probe):

@@ -23,8 +23,13 @@ C2 inp out 4f
 """
 
 
+def totals_of(lines):
+    found, _ = net_caps.capacitors(lines)
+    return net_caps.net_totals(found)
+
+
 def test_sums_each_net_in_femtofarads():
-    totals = net_caps.net_totals(NETLIST.splitlines())
+    totals = totals_of(NETLIST.splitlines())
     assert totals["inp"] == pytest.approx(7.0)
     assert totals["inn"] == pytest.approx(12.0)
     assert totals["tail"] == pytest.approx(15.0)
@@ -32,20 +37,39 @@ def test_sums_each_net_in_femtofarads():
     assert "fold_n" not in totals
 
 
-def test_mim_plate_coupling_is_left_out():
-    lines = ["X5 fold_p out sky130_fd_pr__cap_mim_m3_1 l=22 w=22",
-             "C0 fold_p out 4.2e-14", "C1 out fold_p 1f", "C2 fold_p vss 3f"]
-    totals = net_caps.net_totals(lines)
+# A 10 um square MIM has 40 um of perimeter, so 19.2 fF of plate edge.
+MIM = "X5 fold_p out sky130_fd_pr__cap_mim_m3_1 l=10 w=10"
+
+
+def test_mim_plate_edge_is_left_out():
+    found, left_out = net_caps.capacitors([MIM, "C0 fold_p out 1.82e-14", "C1 out fold_p 1f",
+                                           "C2 fold_p vss 3f"])
+    totals = net_caps.net_totals(found)
     assert totals["fold_p"] == pytest.approx(3.0)
     assert "out" not in totals
+    assert left_out == {frozenset(("fold_p", "out")): pytest.approx(19.2)}
 
 
-def test_plate_coupling_is_collected():
-    lines = ["X5 fold_p out sky130_fd_pr__cap_mim_m3_1 l=22 w=22",
-             "C0 fold_p out 4.2e-14", "C1 out fold_p 1f", "C2 fold_p vss 3f"]
-    left_out = {}
-    net_caps.capacitors(lines, left_out)
-    assert left_out == {frozenset(("fold_p", "out")): pytest.approx(43.0)}
+@pytest.mark.parametrize("lines", [[MIM, "C0 fold_p out 5e-14"], ["C0 out fold_p 5e-14", MIM]])
+def test_coupling_beyond_the_plate_edge_is_wiring(lines):
+    """A shield on one plate net under the other's plate adds to the edge."""
+    found, left_out = net_caps.capacitors(lines)
+    totals = net_caps.net_totals(found)
+    assert totals["out"] == pytest.approx(30.8)
+    assert totals["fold_p"] == pytest.approx(30.8)
+    assert left_out[frozenset(("fold_p", "out"))] == pytest.approx(19.2)
+
+
+def test_edges_of_parallel_squares_add_up():
+    squares = [f"X{index} sink_right out sky130_fd_pr__cap_mim_m3_1 w=28 l=28" for index in range(3)]
+    found, left_out = net_caps.capacitors(squares + ["C0 sink_right out 170f"])
+    assert left_out[frozenset(("sink_right", "out"))] == pytest.approx(3 * 0.48 * 112)
+    assert net_caps.net_totals(found)["out"] == pytest.approx(170 - 3 * 0.48 * 112)
+
+
+def test_mim_without_sizes_fails():
+    with pytest.raises(NetlistError):
+        net_caps.capacitors(["X5 fold_p out sky130_fd_pr__cap_mim_m3_1", "C0 fold_p out 1f"])
 
 
 def test_report_without_a_coupled_decoder_net():
@@ -70,7 +94,7 @@ def test_report_marks_a_net_over_its_budget():
 
 def test_coupling_to_the_victim_in_either_order():
     lines = ["C0 iin range_bar 0.3f", "C1 low_gate_n iin 0.7f", "C2 fh vss 2f", "C3 iin low_gate_n 0.1f"]
-    coupled = net_caps.coupling(lines, "iin")
+    coupled = net_caps.coupling(net_caps.capacitors(lines)[0], "iin")
     assert coupled == pytest.approx({"range_bar": 0.3, "low_gate_n": 0.8})
 
 
@@ -100,12 +124,12 @@ def test_unknown_cell_fails():
 @pytest.mark.parametrize("line", ["Cw0 inp tail", "Cw0 inp tail 3e-15x", "Cw0 inp tail -3e-15"])
 def test_garbled_capacitor_fails(line):
     with pytest.raises(NetlistError):
-        net_caps.net_totals([line])
+        net_caps.capacitors([line])
 
 
 def test_netlist_without_capacitors_fails():
     with pytest.raises(NetlistError):
-        net_caps.net_totals(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1"])
+        net_caps.capacitors(["X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1"])
 
 
 def test_missing_file_fails(tmp_path):
