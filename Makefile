@@ -14,34 +14,66 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap headroom test check clean
+.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap headroom test check clean
 
 all: gds model characterize
 
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-DRAWN := holis_core holis_feedback holis_buffer holis_bias
+DRAWN   := holis_core holis_feedback holis_buffer holis_bias
+MACRO   := holis_top
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+WIRING  := build/wiring/holis_top_wiring.spice
 
-gds: $(DRAWN:%=build/gds/%.gds)
+gds: $(DRAWN:%=build/gds/%.gds) build/gds/$(MACRO).gds
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	$(LAYOUT_PYTHON) $< $@
 
+build/gds/$(MACRO).gds: $(DRAWN:%=build/gds/%.gds)
+
+# LEF abstract of the macro, never committed
+lef: build/lef/$(MACRO).lef
+
+build/lef/$(MACRO).lef: build/gds/$(MACRO).gds layout/lef.tcl
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl $(MACRO) $< $@ > build/lef/$(MACRO).log 2>&1 \
+	  || { cat build/lef/$(MACRO).log; exit 1; }
+	@grep -q "^MACRO $(MACRO)" $@ || { cat build/lef/$(MACRO).log; echo "lef: no macro in $@" >&2; exit 1; }
+
+# Top-level wiring: the extracted macro less its four extracted leaves.
+# The committed benches/holis_top_wiring.spice is a copy of $(WIRING), and
+# signoff/holis_top.toml holds the two equal.
+$(WIRING): gds layout/top_wiring.py layout/net_caps.py circuits/$(MACRO).spice
+	@mkdir -p build/wiring
+	@for cell in $(DRAWN) $(MACRO); do \
+	  signoff extract signoff/$$cell.toml $$cell > build/extract.$$cell.log 2>&1 \
+	    || { cat build/extract.$$cell.log; exit 1; }; \
+	done
+	$(PYTHON) layout/top_wiring.py circuits/$(MACRO).spice build/extracted/$(MACRO).spice \
+	  $(DRAWN:%=build/extracted/%.spice) $@
+
+top-wiring: $(WIRING)
+	cp $(WIRING) benches/holis_top_wiring.spice
+
 # The pictures are committed, so this target is run by hand after a change.
 layout-png: gds
-	@for cell in $(DRAWN); do \
+	@for cell in $(DRAWN) $(MACRO); do \
 	  $(LAYOUT_PYTHON) layout/render.py build/gds/$$cell.gds doc/$${cell}_layout.png layout/$$cell.py || exit 1; \
 	done
 
-# wiring capacitance of each extracted block against the plan's limits
-layout-caps: gds
+# wiring capacitance of each extracted block and of the macro's top level
+# against the plan's limits
+layout-caps: $(WIRING)
 	@for cell in $(DRAWN); do \
-	  signoff extract signoff/$$cell.toml $$cell > build/extract.$$cell.log 2>&1 \
-	    || { cat build/extract.$$cell.log; exit 1; }; \
 	  echo "== $$cell"; \
 	  $(PYTHON) layout/net_caps.py $$cell build/extracted/$$cell.spice || exit 1; \
 	done
+	@echo "== $(MACRO), top-level wiring"
+	@$(PYTHON) layout/top_wiring.py --report circuits/$(MACRO).spice build/extracted/$(MACRO).spice \
+	  $(DRAWN:%=build/extracted/%.spice)
 
 # ----------------------------------------------------------------------------
 # Verilog-A model
@@ -161,7 +193,7 @@ headroom: model
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test gds model
+check: test gds lef model $(WIRING)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -9,6 +9,7 @@
 
 * A configuration that lists only the buffer does not supply the bias tree.
 .include circuits/holis_bias.spice
+.include benches/holis_top_wiring.spice
 
 vdd       vdd         0        {vdd}
 vbuffer   vdd_buffer  0        {vdd}
@@ -27,9 +28,10 @@ rgate     sense_drive inp      5k
 
 xbuffer   vdd_buffer 0 inp inn out bias_p bias_pc bias_nc bias_n en holis_buffer
 
-* sampling capacitor and wire
+* sampling capacitor and the macro's extracted wiring; nets that this bench
+* leaves out are tied to ground
 csample   out         0        2p
-cwire     out         0        20f
+xwiring   vdd 0 0 0 ibias 0 en out bias_p bias_pc bias_nc bias_n 0 inp holis_top_wiring
 
 * Tian probe between out and inn, current injected at the driving side
 vinject   inn         out      dc 0 ac 1

@@ -124,11 +124,11 @@ def fit_blocks(run):
     folder = run_deck(run / "standby", "standby.sp")
     params.update(fit.power_down(read_totals(folder / "standby.txt")))
 
-    # top-level wire estimates
-    wires = fit.wire_estimates(ROOT / "circuits" / "holis_top.spice")
+    # extracted top-level wiring
+    wires = fit.wire_capacitance(ROOT / "benches" / "holis_top_wiring.spice")
     for net in ("iin", "core_out", "sense"):
         if net not in wires:
-            raise BenchError(f"holis_top.spice: no wire estimate on {net}")
+            raise BenchError(f"holis_top_wiring.spice: no capacitance on {net}")
     params["cin_network"] += wires["iin"]
     params["c2"] += wires["core_out"]
     params["cin_buffer"] += wires["sense"]
@@ -160,8 +160,9 @@ def main():
     model = closed_loop(run / "loop_model", [card.rstrip(),
                         "nholis vdd 0 iin vref ibias range en out holis_fitted"])
     transistors = closed_loop(run / "loop_transistors", [
-        f".include {ROOT / 'circuits' / 'holis_top.spice'}",
-        "xtop vdd 0 iin vref ibias range en out holis_top"])
+        f".include {ROOT / 'benches' / 'holis_top_wiring.spice'}",
+        f".include {ROOT / 'benches' / 'holis_top_wired.spice'}",
+        "xtop vdd 0 iin vref ibias range en out holis_top_wired"])
 
     # fitted parameters
     print(f"gm1_ms = {params['gm1'] * 1e3:.4g}")

@@ -6,21 +6,15 @@
 * ----------------------------------------------------------------------------
 * HOLIS wired as holis_top, loop broken at the core output
 * ----------------------------------------------------------------------------
+.include benches/holis_top_wiring.spice
+
 xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n en                holis_bias
 xcore     vdd 0 vref  iin    core_out bias_p bias_pc bias_nc bias_n en holis_core
 xfeedback vdd 0 range probe_return iin sense en                       holis_feedback
 xbuffer   vdd 0 sense out    out      bias_p bias_pc bias_nc bias_n en holis_buffer
 
-cwire_iin      iin          0  5f
-cwire_core_out core_out     0  8f
-cwire_sense    sense        0  5f
-cwire_out      out          0  5f
-cwire_vref     vref         0  3f
-cwire_en       en           0  10f
-cwire_bias_p   bias_p       0  10f
-cwire_bias_pc  bias_pc      0  10f
-cwire_bias_nc  bias_nc      0  10f
-cwire_bias_n   bias_n       0  10f
+* extracted top-level wiring, on the core side of the break
+xwiring   vdd 0 iin vref ibias range en out bias_p bias_pc bias_nc bias_n core_out sense holis_top_wiring
 
 * Tian probe: voltage injection in series, current injection at the core side.
 * benches/post.py combines the two runs into the loop gain.

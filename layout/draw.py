@@ -15,6 +15,7 @@ LAYERS = {
     "via3": (70, 44), "met4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "res": (66, 13),
     "capm": (89, 44), "met2_pin": (69, 16), "met2_label": (69, 5),
+    "met3_pin": (70, 16), "met3_label": (70, 5), "met4_pin": (71, 16), "met4_label": (71, 5),
     "hvi": (75, 20), "hvntm": (125, 20), "lvid": (81, 60),
 }
 
@@ -100,11 +101,11 @@ def stub(x, y_from, target):
         via1(x, y_to)
 
 
-def pin(name, x1, y1, x2, y2):
-    box("met2", x1, y1, x2, y2)
-    box("met2_pin", x1, y1, x2, y2)
+def pin(name, x1, y1, x2, y2, metal="met2"):
+    box(metal, x1, y1, x2, y2)
+    box(f"{metal}_pin", x1, y1, x2, y2)
     label = db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2)))
-    top.shapes(layout.layer(*LAYERS["met2_label"])).insert(label)
+    top.shapes(layout.layer(*LAYERS[f"{metal}_label"])).insert(label)
 
 
 # ----------------------------------------------------------------------------

@@ -303,17 +303,35 @@ def swing_ends(output):
 # Wire estimates and the model card
 # ----------------------------------------------------------------------------
 
-def wire_estimates(path):
-    """Capacitance on each top-level net from the cwire_ lines of the top-level netlist."""
+def wire_capacitance(path):
+    """Capacitance on each net of the holis_top_wiring subcircuit, in F.
+
+    Every capacitor counts on both of its nets, because the model holds
+    each net's load to ground and no coupling between nets.
+    """
     path = Path(path)
     if not path.is_file():
         raise FitError(f"{path}: no such file")
-    scale = {"f": 1e-15, "p": 1e-12}
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12}
     wires = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"^cwire_\S+\s+(\S+)\s+\S+\s+([0-9.]+)([fp])\s*$", line, re.I)
-        if match:
-            wires[match.group(1).lower()] = float(match.group(2)) * scale[match.group(3).lower()]
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if fields[:2] == [".subckt", "holis_top_wiring"]:
+            inside = True
+            continue
+        if not inside or not fields or fields[0].startswith("*"):
+            continue
+        if fields[0] == ".ends":
+            break
+        match = re.match(r"^([0-9.]+(?:e-?[0-9]+)?)([afp])$", fields[3] if len(fields) == 4 else "", re.I)
+        if fields[0][:1].lower() != "c" or not match:
+            raise FitError(f"{path} line {number}: not a capacitor of two nets and a value")
+        value = float(match.group(1)) * scale[match.group(2).lower()]
+        for net in fields[1:3]:
+            wires[net.lower()] = wires.get(net.lower(), 0.0) + value
+    if not inside:
+        raise FitError(f"{path}: no subcircuit holis_top_wiring")
     return wires
 
 

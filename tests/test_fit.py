@@ -317,11 +317,22 @@ def test_cascade_multiplies_denominators():
     assert fit.cascade((5.0, 7.0), (2.0, 3.0)) == (7.0, 20.0)
 
 
-def test_wire_estimates(tmp_path):
-    path = write(tmp_path / "top.spice", "cwire_iin iin vss 5f\ncwire_bias_p bias_p vss 10f\nc1 a b 1p\n")
-    assert fit.wire_estimates(path) == pytest.approx({"iin": 5e-15, "bias_p": 10e-15}, rel=1e-12)
+def test_wire_capacitance(tmp_path):
+    path = write(tmp_path / "wiring.spice", "* generated\n.subckt holis_top_wiring vdd vss iin en\n"
+                 "cground_iin iin vss 5.000f\ncground_en en vss 20.0f\nciin_en iin en 0.200f\n"
+                 ".ends holis_top_wiring\nc1 a b 1p\n")
+    wires = fit.wire_capacitance(path)
+    assert wires["iin"] == pytest.approx(5.2e-15, rel=1e-12)
+    assert wires["en"] == pytest.approx(20.2e-15, rel=1e-12)
+    assert "a" not in wires
     with pytest.raises(fit.FitError):
-        fit.wire_estimates(tmp_path / "none.spice")
+        fit.wire_capacitance(tmp_path / "none.spice")
+    garbled = write(tmp_path / "garbled.spice", ".subckt holis_top_wiring iin vss\ncground_iin iin 5f\n.ends\n")
+    with pytest.raises(fit.FitError):
+        fit.wire_capacitance(garbled)
+    other = write(tmp_path / "other.spice", ".subckt holis_top iin vss\nc1 iin vss 5f\n.ends\n")
+    with pytest.raises(fit.FitError):
+        fit.wire_capacitance(other)
 
 
 def test_model_card():
