@@ -5,11 +5,12 @@ HOLIS layout
 The four leaf blocks of HOLIS are drawn by short klayout.db scripts in
 layout/, one for each block, which write build/gds/CELL.gds from the kit's
 layers. The shapes that every block uses (vias, tracks, risers, MOS
-fingers, tap rings and MIM squares) are in layout/draw.py. ``make gds``
-runs the four scripts, and CI builds the GDS from source before sign-off.
-Every bench of the whole circuit simulates the four extracted blocks, and
-the top level (circuits/holis_top.spice) is still a schematic whose wire
-capacitances are estimated.
+fingers, tap rings and MIM squares) are in layout/draw.py. The macro,
+holis_top, is drawn by layout/holis_top.py, which places the four leaf
+GDS files as cell instances and joins them with straight straps (section
+6). ``make gds`` runs the five scripts, and CI builds the GDS from source
+before sign-off. Every bench of the whole circuit simulates the four
+extracted leaves together with the macro's extracted top-level wiring.
 
 1. Cells
 ========
@@ -451,12 +452,152 @@ No row sees the bias tree's wiring, so it has no limit. The lines carry
 (bias_n), and IBIAS 10.8 fF, against the 10 fF that the top level's
 estimate puts on each line.
 
-6. Layout faults
+6. Macro
+========
+
+The macro (holis_top) is drawn by layout/holis_top.py in 289.35 um by
+110.0 um (31,828 um2), 33.8 % more than the 23,782 um2 of the four leaves'
+bounding boxes. The script reads each leaf's ports from the labels of its
+GDS, so a leaf that moves a port moves the strap with it.
+
+.. image:: holis_top_layout.png
+
+6.1 Floorplan
+-------------
+
+The leaves stand in one row, as listed in the following table from the
+left. The buffer sets the macro's height. The core's inn port is on its
+left edge and the feedback network's iin port on its right edge, so the
+network is mirrored to turn iin towards the core (HOLIS design review,
+DR-20). The bias tree sits under the core, where its four bias pins face
+the core's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 34 46
+
+   * - Leaf
+     - Orientation
+     - Lower left corner of the cell (um)
+   * - holis_bias
+     - as drawn
+     - 0, 0 (under the core)
+   * - holis_core
+     - as drawn
+     - 0, 36.4 (top edge on the macro's)
+   * - holis_feedback
+     - mirrored about its vertical axis
+     - 81.0, 53.4 (its right edge, iin, now at x = 81.0)
+   * - holis_buffer
+     - as drawn
+     - 182.51, 3.4
+
+The straps are listed in the following table. IIN runs on metal 4 from the
+network's iin riser over the core's top band and lands on the core's upper
+inn track beside the input pair. The IIN and VREF pins are the core's own
+input ports at the macro's left edge, so the IIN pin-to-core strap has no
+length. CO leaves the core's right edge and runs on metal 3 under the
+network to its core_out port, and SENSE runs on metal 2 from the network's
+bottom edge into the buffer's non-inverting input. OUT runs round the
+buffer's bottom edge, because the buffer's out and inn ports are on
+opposite edges. The bias lines run straight up from the tree into the
+core, and on metal 3 tracks in the gap under the core and the network to
+the buffer's bottom pins. RANGE, EN and IBIAS enter along the bottom edge,
+away from IIN. EN rises beside the network and crosses to the core and the
+buffer over their top strips. VDD is a metal 4 strap over the top strips
+of core, network and buffer, and reaches the bias tree down the core's
+left side. VSS is a metal 4 strap along the bottom edge.
+
+6.2 Wiring estimate and extracted wiring
+----------------------------------------
+
+Each strap's capacitance was estimated from its length at 0.1 fF per um
+for metal 2 or metal 3 over bare field and 0.16 fF per um for a
+minimum-width metal 4 strap over a leaf's metal (HOLIS design review,
+DR-20), and is compared in the following table with the limit of the plan
+(HOLIS architecture, section 13) and with the top-level wiring that
+``make layout-caps`` reads from the extracted macro, less the four
+leaves' own extracted netlists. The extracted figures are from the run of
+``make layout-caps`` of 2026-12-25. The limits gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 12 12 10 18
+
+   * - Net
+     - Strap
+     - Length (um)
+     - Estimate (fF)
+     - Limit (fF)
+     - Extracted (fF)
+   * - IIN
+     - metal 4 over the core
+     - 83.6
+     - 13.4
+     - 20
+     - 7.63
+   * - IIN to RANGE, EN, OUT
+     - nearest approach 11 um
+     - 
+     - 0
+     - 0.2 each
+     - 0.000, 0.005, 0.000
+   * - CO
+     - metal 3 under the network
+     - 56.2
+     - 5.6
+     - 20
+     - 4.95
+   * - SENSE
+     - metal 2 under the network
+     - 54.5
+     - 5.5
+     - 20
+     - 4.52
+   * - OUT
+     - metal 2 and 3 round the buffer
+     - 171.9
+     - 17.2
+     - 30
+     - 15.76
+   * - bias_p, bias_pc, bias_nc, bias_n
+     - metal 2 and 3, 0.7 um pitch
+     - 219 to 224
+     - 22 each
+     - 50 each
+     - 32.6, 43.8, 42.8, 32.0
+
+Every strap is within its limit. Of IIN's 7.63 fF, 4.22 fF is to ground
+or to nets inside the core, 2.57 fF to VDD (the core's top-band rails
+under the strap) and 0.44 fF to bias_p. The bias lines are above their
+estimate because each couples about 20 fF to its neighbour along the
+tracks under the core and the network. The estimate left out the
+feedback network's own IIN. Its C_high and C_low bottom plates come within
+5 um of the EN strap over the network's top strip, which coupled
+0.235 fF from EN into IIN in the first drawing, over the 0.2 fF limit. A
+metal 3 shield on VDD now runs between them along the plates (HOLIS
+design failures, section 8.1).
+
+6.3 Views
+---------
+
+``make lef`` writes build/lef/holis_top.lef from the GDS with Magic
+(layout/lef.tcl). Each label of the macro's top cell becomes a pin on its
+own metal, numbered in the subcircuit's order, and the rest of the macro
+is obstruction. ``make top-wiring`` writes the generated subcircuit
+holis_top_wiring (benches/holis_top_wiring.spice) from the extracted
+macro less its leaves, and the benches add it to the four extracted
+leaves. signoff/holis_top.toml requires zero DRC errors in both decks, an
+LVS match of the flattened macro against circuits/holis_top.spice, a LEF
+that passes the lef check, the committed wiring file equal to the one just
+built, and the row macro_bandwidth_low on the whole extracted macro.
+
+7. Layout faults
 ================
 
 Each drawn block's configuration may plant a fault in its layout script,
-rebuilt by ``make gds`` and caught by LVS. The two faults are listed in the
-following table. The circuit faults of signoff/holis.toml that fall in a
+rebuilt by ``make gds`` and caught by LVS. The three faults are listed in
+the following table. The circuit faults of signoff/holis.toml that fall in a
 drawn block (range_decoder and c_low in the feedback network, standby_sink
 in the bias tree) patch the circuit file and the layout script together,
 so that LVS still matches and the row must catch the change (HOLIS design
@@ -475,3 +616,7 @@ review, DR-13).
    * - feedback_layout
      - holis_feedback.toml
      - xnfh's gate on the low_gate_n track instead of high_gate_n
+   * - top_layout
+     - holis_top.toml
+     - the SENSE strap drawn at the height of the buffer's inn port instead
+       of inp, so that it lands on OUT and crosses the VSS strap
