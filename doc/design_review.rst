@@ -18,6 +18,13 @@ DR-11 to DR-15. DR-13 and DR-14 concern the drawing of the feedback
 network, buffer and bias tree, and their tests ran once those blocks were
 drawn.
 
+A fourth review read the plan's sections on the top assembly and the
+chopped variant (HOLIS architecture, sections 13 and 14) with the built
+circuits, with figures estimated by hand. It gave DR-16 to DR-20. DR-17
+and DR-20 concern the macro, and their tests run now. DR-16, DR-18 and
+DR-19 concern the chopped variant, which is not built yet, so they name
+no test.
+
 1. Findings
 ===========
 
@@ -195,6 +202,57 @@ following table.
        mirror (benches/replica.spice), which stops near VSS.
      - standby: iin_standby_v and rows standby_out and wakeup;
        enable_toggle (outside CI) at full scale in both ranges
+   * - DR-16
+     - Chopped variant, CH2 between the folding nodes and the NMOS
+       cascodes' sources. The cascodes' threshold mismatch returns to the
+       same cascode in both phases, 105 uV to 210 uV at the input at
+       3 sigma.
+     - Breaks the chopped offset limit of 0.1 mV alone
+     - CH2 and CH3 swap the cascode drains, so every device of a branch
+       is inside a chopper, and compensation returns to a node that no
+       chopper swaps.
+     - None yet. The chopped variant is not built.
+   * - DR-17
+     - One file of capacitors on plain net names cannot serve both the
+       benches that reach the nets inside holis_top and loop.sp, which
+       wires the leaves itself, and it loses the coupling between nets.
+     - Loop rows judged on estimates, or unmeasured
+     - The extracted wiring is a generated subcircuit, holis_top_wiring,
+       with one port per top-level net. The benches use a bench-side top,
+       holis_top_wired, and loop.sp and buffer_loop.sp instantiate the
+       subcircuit on their own nets.
+     - Every bench of signoff/holis.toml with benches/holis_top_wiring.spice;
+       tests/test_views.py (leaf instance lines); rebuilt in
+       signoff/holis_top.toml; tests/test_top_wiring.py
+   * - DR-18
+     - Chopped variant with a break in CH2 and CH3. Each cascode drain
+       slews toward a rail and adds charge of one sign at every edge,
+       about 31 uV to 53 uV at the input.
+     - Uses most of the 0.1 mV budget, and the planned clock fault could
+       not be caught
+     - CH2 and CH3 are make-before-break with 1 ns to 3 ns of overlap, and
+       CH1 stays break-before-make.
+     - None yet. The chopped variant is not built.
+   * - DR-19
+     - Chopped variant at 200 kHz. CH1's charge of one sign at both edges
+       is an input current, 80 uV at OUT per femtocoulomb, 160 uV to
+       240 uV for a few femtocoulombs.
+     - Breaks the chopped offset at every corner
+     - CHOP runs from 20 kHz to 100 kHz, and CH1's net charge per edge is
+       held to 0.75 fC by complementary gates and half-size dummies.
+     - None yet. The chopped variant is not built.
+   * - DR-20
+     - The core's inn port on its left edge and the feedback network's
+       iin on its right edge. Placed side by side unturned, IIN runs about
+       190 um round both blocks' capacitors, about 30 fF over the leaves'
+       metal against 20 fF.
+     - Misses the IIN wiring limit and costs bandwidth and noise gain
+     - The network is mirrored so that iin faces the core, IIN runs
+       83.6 um on metal 4 over the core's top band, and RANGE and EN
+       enter along the bottom edge.
+     - ``make layout-caps`` on the macro, IIN 7.63 fF (HOLIS layout,
+       section 6.2); macro_bandwidth_low at every corner in
+       signoff/holis_top.toml
    * - S-1
      - Range settling was first estimated at 0.3 us; reworked figures are
        0.37 us at tt and up to 0.65 us at ss_hot.

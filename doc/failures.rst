@@ -423,3 +423,20 @@ OUT stays over its limit, which the plan records and does not gate. The
 shield stays, because it gives the buffer_margin row 2.4 deg at ff_cold
 and no row needs OUT's wiring lower. HOLIS layout, section 4.3, records
 both figures.
+
+8. Macro
+========
+
+8.1 IIN coupled to EN over the feedback network
+-----------------------------------------------
+
+The first drawing of the macro ran the EN strap on metal 3 over the top
+strip of the mirrored feedback network, 11 um from the IIN strap and clear
+of every IIN strap that the estimate counted. ``make layout-caps`` read
+0.235 fF from EN to IIN, over the plan's 0.2 fF limit. The coupling was
+not to the strap but to the network's own C_high and C_low bottom plates,
+which are IIN and end 5 um under the EN strap along 27 um, within Magic's
+sidewall halo. A metal 3 shield on VDD now runs between them along the
+plates, tied to the VDD strap by a metal 4 tab, and the coupling reads
+0.005 fF. IIN's top-level wiring fell from 7.80 fF to 7.63 fF, and
+its coupling to VDD rose from 2.17 fF to 2.57 fF.

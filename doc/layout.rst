@@ -264,8 +264,12 @@ the row, so fh and IIN are both at the top. Each unit's resistor marker
 (66/13) is drawn exactly as long as its circuit file's l, because Magic
 reports the marker's length, and each head carries one 0.19 um by 2.0 um
 contact slot. The extracted netlist reads l=41.35 for all eleven units and
-l=50 for xrd, and LVS does not compare resistor bodies, so the lengths were
-read there. The feedback_switch bench measures R_high at 200.01 kOhm and
+l=50 for xrd. LVS compares each resistor's width and length after series
+units are merged. Two plants on copies of the script were refused, a unit
+drawn 0.35 um wide and a unit whose marker was 5 um short ("W=0.69
+L=41.35 in the schematic and W=0.69 L=36.35 in the layout"), so the
+sign-off tool's note that resistor bodies are not compared does not cover
+their size. The feedback_switch bench measures R_high at 200.01 kOhm and
 R_low at 20.001 kOhm at tt on the extracted layout, as on the schematic.
 C_high and C_low are each one MIM square, and no junction of a switch
 touches IIN.
