@@ -928,3 +928,119 @@ is not in those figures. At 10 nA that offset alone would read as up to
 40 nA in the 200 kOhm range, so
 light-load counting needs the offset trimmed or calibrated out.
 
+
+11. Integration
+===============
+
+11.1 Macro
+----------
+
+HOLIS is delivered as one macro, holis_top, of 289.35 um by 110.0 um
+(31,828 um2), drawn by layout/holis_top.py from the four leaf layouts
+(HOLIS layout, section 6). It uses the kit's layers up to metal 4 and
+leaves metal 5 free for the chip's power grid. ``make gds`` writes
+build/gds/holis_top.gds and ``make lef`` writes the abstract
+build/lef/holis_top.lef with Magic. Neither is committed. Every pin is a
+labelled metal shape at the macro's edge, as listed in the following
+table in subcircuit order, in um from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 62
+
+   * - Pin
+     - Metal
+     - Edge
+     - Position
+   * - VDD
+     - metal 4
+     - top
+     - strap from x = 5.0 to 198.0, y = 109.1 to 110.0
+   * - VSS
+     - metal 4
+     - bottom
+     - strap from x = 0 to 198.0, y = 0 to 1.2
+   * - IIN
+     - metal 2
+     - left
+     - y = 70.79 to 71.11
+   * - VREF
+     - metal 2
+     - left
+     - y = 71.79 to 72.11
+   * - IBIAS
+     - metal 2
+     - bottom
+     - x = 39.89 to 40.19
+   * - RANGE
+     - metal 3
+     - bottom
+     - x = 180.86 to 181.16
+   * - EN
+     - metal 3
+     - bottom
+     - x = 180.16 to 180.46
+   * - OUT
+     - metal 2
+     - right
+     - y = 37.80 to 38.20
+
+IIN and VREF leave on the left edge, and RANGE, EN and IBIAS on the
+bottom edge, so that no digital pin is routed past the sense node. The
+chip's route to IIN should be short and kept away from digital lines,
+because the plan's IIN budget of 20 fF covers the macro's own wiring
+alone. The macro's top-level wiring, estimated before drawing and
+extracted after, is listed in HOLIS layout, section 6.2. IIN carries
+7.63 fF of it, against the specification's 3 pF sense node.
+
+signoff/holis_top.toml holds the macro: zero DRC errors in the kit's
+KLayout deck and in Magic's rules, an LVS match of the flattened macro, a
+LEF that passes the sign-off tool's lef check, the committed wiring file
+equal to the one just built, and the row macro_bandwidth_low, the 20 kOhm
+range's bandwidth into 2 pF on the whole extracted macro. The run
+``signoff run signoff/holis_top.toml`` of 2026-12-25 ended SIGNOFF PASS,
+with the row's figures listed in the following table and the planted
+layout fault top_layout refused by LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Row (MHz)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - macro_bandwidth_low
+     - at least 5
+     - 9.33
+     - 6.51
+     - 7.55
+     - 13.75
+     - 12.68
+
+11.2 Instantiation
+------------------
+
+In a netlist, holis_top is the subcircuit of circuits/holis_top.spice,
+which holds the four leaves and needs their own circuit files. For
+post-layout simulation, build/extracted/holis_top.spice from ``signoff
+extract signoff/holis_top.toml holis_top`` is one flat subcircuit with the
+same pins. An instance reads as follows.
+
+::
+
+    .include circuits/holis_top.spice
+    .include circuits/holis_core.spice
+    .include circuits/holis_feedback.spice
+    .include circuits/holis_buffer.spice
+    .include circuits/holis_bias.spice
+    xholis vdd vss iin vref ibias range en out holis_top
+
+In xschem, symbols/holis_top.sym places HOLIS with its pins in subcircuit
+order. The symbol has no schematic behind it. Its spice_sym_def writes a
+comment in place of a definition, so the netlist that includes the files
+above, or the extracted macro, defines holis_top. tests/test_views.py
+holds the symbol's pins equal to the subcircuit's ports.
