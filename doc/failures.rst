@@ -427,16 +427,33 @@ both figures.
 8. Macro
 ========
 
-8.1 IIN coupled to EN over the feedback network
------------------------------------------------
+8.1 IIN coupled to EN and to VDD
+--------------------------------
 
-The first drawing of the macro ran the EN strap on metal 3 over the top
-strip of the mirrored feedback network, 11 um from the IIN strap and clear
-of every IIN strap that the estimate counted. ``make layout-caps`` read
-0.235 fF from EN to IIN, over the plan's 0.2 fF limit. The coupling was
-not to the strap but to the network's own C_high and C_low bottom plates,
-which are IIN and end 5 um under the EN strap along 27 um, within Magic's
-sidewall halo. A metal 3 shield on VDD now runs between them along the
-plates, tied to the VDD strap by a metal 4 tab, and the coupling reads
-0.005 fF. IIN's top-level wiring fell from 7.80 fF to 7.63 fF, and
-its coupling to VDD rose from 2.17 fF to 2.57 fF.
+1. First drawing. IIN ran on metal 4 over the core's top band, 61 um
+   above the core's origin, the bias tree's VDD rose on metal 4 over the
+   core's left edge, and EN crossed on metal 3 over the top strip of the
+   mirrored feedback network. ``make layout-caps`` read 0.235 fF from EN
+   to IIN, over the plan's 0.2 fF limit. The coupling was not to the IIN
+   strap, 11 um away, but to the network's own C_high and C_low bottom
+   plates, which are IIN and end 5 um under the EN strap along 27 um,
+   within Magic's sidewall halo.
+2. A metal 3 shield on VDD between EN and the plates brought the coupling
+   to 0.005 fF. ``signoff run signoff/holis.toml`` with the extracted
+   wiring then missed supply_rejection_1m at ss_hot, 29.67 dB against
+   30 dB, where the estimated wiring had given 30.9 dB. IIN carried
+   2.57 fF to VDD. The same bench with that one capacitor taken out of a
+   copy of the wiring file read 30.64 dB, so IIN's coupling to VDD cost
+   about 0.4 dB per femtofarad. The shield made 0.4 fF of it, the VDD
+   riser beside the core's inn riser 0.7 fF, and the strap over the top
+   band's VDD rails the rest.
+3. The bias tree's VDD now runs under the core and the network and rises
+   beside the network. The strap height was swept on extracted copies from
+   50.5 um to 70 um over the core's origin, and IIN's coupling to VDD rose
+   from 1.1 fF to 5.1 fF with height, so the strap runs at 50.6 um, in the
+   gap between the pair's ring and the top band, and lands on the inn track
+   20 um from the core's edge. The shield is gone. The network instead
+   stands 3.9 um lower, so its IIN plates end 9 um under the EN strap,
+   outside the halo. IIN now carries 5.84 fF of top-level wiring, 0.54 fF
+   of it to VDD, and 0.000 fF to EN. ``signoff sim signoff/holis.toml
+   supply --corner ss_hot`` reads 30.62 dB.

@@ -491,26 +491,30 @@ the core's own.
      - 0, 36.4 (top edge on the macro's)
    * - holis_feedback
      - mirrored about its vertical axis
-     - 81.0, 53.4 (its right edge, iin, now at x = 81.0)
+     - 81.0, 49.5 (its right edge, iin, now at x = 81.0)
    * - holis_buffer
      - as drawn
      - 182.51, 3.4
 
-The straps are listed in the following table. IIN runs on metal 4 from the
-network's iin riser over the core's top band and lands on the core's upper
-inn track beside the input pair. The IIN and VREF pins are the core's own
-input ports at the macro's left edge, so the IIN pin-to-core strap has no
-length. CO leaves the core's right edge and runs on metal 3 under the
-network to its core_out port, and SENSE runs on metal 2 from the network's
-bottom edge into the buffer's non-inverting input. OUT runs round the
-buffer's bottom edge, because the buffer's out and inn ports are on
-opposite edges. The bias lines run straight up from the tree into the
-core, and on metal 3 tracks in the gap under the core and the network to
-the buffer's bottom pins. RANGE, EN and IBIAS enter along the bottom edge,
-away from IIN. EN rises beside the network and crosses to the core and the
-buffer over their top strips. VDD is a metal 4 strap over the top strips
-of core, network and buffer, and reaches the bias tree down the core's
-left side. VSS is a metal 4 strap along the bottom edge.
+IIN runs on metal 4 from the network's iin riser, crosses to the core
+over the gap between the core's pair ring and its top band, and lands on
+the core's upper inn track beside the input pair. The gap is the height
+at which the strap couples least to VDD (HOLIS design failures, section
+8.1). The IIN and VREF pins are the core's own input ports at the macro's
+left edge, so the IIN pin-to-core strap has no length. CO leaves the
+core's right edge and runs on metal 3 under the network to its core_out
+port, and SENSE runs on metal 2 under the network and rises beside the
+buffer into its non-inverting input. OUT runs round the buffer's bottom
+edge, because the buffer's out and inn ports are on opposite edges. The
+bias lines run straight up from the tree into the core, and on metal 3
+tracks in the gap under the core and the network to the buffer's bottom
+pins. RANGE, EN and IBIAS enter along the bottom edge, away from IIN. EN
+rises beside the network and crosses to the core and the buffer over
+their top strips, 9 um above the network's IIN plates. VDD is a metal 4
+strap over the top strips of core, network and buffer. The bias tree's
+VDD runs on metal 4 under the core and the network and rises beside the
+network, so that no VDD strap passes the core's inputs. VSS is a metal 4
+strap along the bottom edge.
 
 6.2 Wiring estimate and extracted wiring
 ----------------------------------------
@@ -536,28 +540,28 @@ leaves' own extracted netlists. The extracted figures are from the run of
      - Extracted (fF)
    * - IIN
      - metal 4 over the core
-     - 83.6
-     - 13.4
+     - 69.7
+     - 11.1
      - 20
-     - 7.63
+     - 5.84
    * - IIN to RANGE, EN, OUT
-     - nearest approach 11 um
+     - nearest approach 9 um
      - 
      - 0
      - 0.2 each
-     - 0.000, 0.005, 0.000
+     - 0.000 each
    * - CO
      - metal 3 under the network
-     - 56.2
-     - 5.6
+     - 60.1
+     - 6.0
      - 20
-     - 4.95
+     - 5.38
    * - SENSE
      - metal 2 under the network
-     - 54.5
-     - 5.5
+     - 58.6
+     - 5.9
      - 20
-     - 4.52
+     - 5.03
    * - OUT
      - metal 2 and 3 round the buffer
      - 171.9
@@ -569,18 +573,16 @@ leaves' own extracted netlists. The extracted figures are from the run of
      - 219 to 224
      - 22 each
      - 50 each
-     - 32.6, 43.8, 42.8, 32.0
+     - 37.3, 44.5, 43.1, 31.9
 
-Every strap is within its limit. Of IIN's 7.63 fF, 4.22 fF is to ground
-or to nets inside the core, 2.57 fF to VDD (the core's top-band rails
-under the strap) and 0.44 fF to bias_p. The bias lines are above their
-estimate because each couples about 20 fF to its neighbour along the
-tracks under the core and the network. The estimate left out the
-feedback network's own IIN. Its C_high and C_low bottom plates come within
-5 um of the EN strap over the network's top strip, which coupled
-0.235 fF from EN into IIN in the first drawing, over the 0.2 fF limit. A
-metal 3 shield on VDD now runs between them along the plates (HOLIS
-design failures, section 8.1).
+Every strap is within its limit. Of IIN's 5.84 fF, 4.56 fF is to ground
+or to nets inside the core, 0.54 fF to VDD, 0.47 fF to CO and 0.28 fF to
+VREF. The bias lines are above their estimate because each couples about
+20 fF to its neighbour along the tracks under the core and the network,
+and bias_p a further 6.3 fF to the bias tree's VDD strap beside it. IIN's
+coupling to VDD decides the supply rejection at 1 MHz, about 0.4 dB for
+each femtofarad in the 200 kOhm range, so the floorplan was set by it
+(HOLIS design failures, section 8.1).
 
 6.3 Views
 ---------

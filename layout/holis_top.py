@@ -88,6 +88,7 @@ UNDER_BUFFER = 3.4                 # OUT and four bias tracks under the buffer
 CORE_FEEDBACK_GAP = 2.0            # CO riser and the IIN via stack
 FEEDBACK_BUFFER_GAP = 2.8          # EN, RANGE and the OUT riser
 RIGHT_EDGE = 1.0                   # OUT riser beside the buffer
+FEEDBACK_CLEARANCE = 5.0           # iin plates 9 um under the EN strap
 BUFFER_SIZE = (105.84, 106.6)
 CORE_SIZE = (79.0, 73.6)
 FEEDBACK_SIZE = (98.71, 55.5)
@@ -98,7 +99,7 @@ vdd_y = height - 0.45              # via stacks of the VDD strap
 
 core_x, core_y = 0.0, height - CORE_SIZE[1]
 feedback_x = core_x + CORE_SIZE[0] + CORE_FEEDBACK_GAP
-feedback_y = height - 1.1 - FEEDBACK_SIZE[1]
+feedback_y = height - FEEDBACK_CLEARANCE - FEEDBACK_SIZE[1]
 feedback_right = feedback_x + FEEDBACK_SIZE[0]
 buffer_x = feedback_right + FEEDBACK_BUFFER_GAP
 buffer_y = UNDER_BUFFER
@@ -138,16 +139,18 @@ for net in BIAS_LINES:
 # IIN and VREF
 # ----------------------------------------------------------------------------
 # The feedback network's iin riser reaches its edge on metal 3. The strap
-# runs on metal 4 over the core's top band, clear of the VDD riser, and
-# lands on the core's inn track at the top of the input pair. The pins are
-# the core's own inputs at the macro's left edge.
+# runs on metal 4 over the gap between the core's pair ring and its top
+# band, where it couples least to VDD, and lands on the core's upper inn
+# track. The pins are the core's own inputs at the macro's left edge.
 
-INN_TRACK = (10.0, 48.1)           # a point on the core's upper inn track
+INN_TRACK = (20.0, 48.1)           # a point on the core's upper inn track
+IIN_STRAP_Y = 50.6                 # between the pair ring and the top band
 iin_x, iin_y = feedback("iin")[0], centre(feedback("iin"))[1]
 land_x, land_y = core_x + INN_TRACK[0], core_y + INN_TRACK[1]
 box("met3", iin_x - 0.6, iin_y - 0.2, iin_x + 0.3, iin_y + 0.2)  # joins the network's own riser
 via3(iin_x - 0.4, iin_y)
-wire("met4", [(iin_x - 0.4, iin_y), (land_x, iin_y), (land_x, land_y)])
+strap_y = core_y + IIN_STRAP_Y
+wire("met4", [(iin_x - 0.4, iin_y), (iin_x - 0.4, strap_y), (land_x, strap_y), (land_x, land_y)])
 stack(land_x, land_y, to="met4")
 
 for net, port in (("iin", "inn"), ("vref", "inp")):
@@ -158,8 +161,8 @@ for net, port in (("iin", "inn"), ("vref", "inp")):
 # CO and SENSE
 # ----------------------------------------------------------------------------
 # Both leave the feedback network's bottom edge. CO comes from the core's
-# right edge on metal 3 under the network, SENSE goes on metal 2 straight
-# into the buffer's non-inverting input.
+# right edge on metal 3 under the network, SENSE goes on metal 2 under the
+# network and rises beside the buffer into its non-inverting input.
 
 co_y = centre(core("out"))[1]
 co_riser = core_x + CORE_SIZE[0] + 0.8
@@ -172,8 +175,10 @@ via2(feedback_co_x, co_track)
 wire("met2", [(feedback_co_x, co_track), (feedback_co_x, feedback("core_out")[3])])
 
 sense_x = centre(feedback("sense"))[0]
-sense_y = centre(buffer("inp"))[1]
-wire("met2", [(sense_x, feedback("sense")[3]), (sense_x, sense_y), (buffer("inp")[2], sense_y)])
+sense_y = co_track - 0.7
+sense_riser = buffer_x - 0.7
+wire("met2", [(sense_x, feedback("sense")[3]), (sense_x, sense_y), (sense_riser, sense_y),
+              (sense_riser, centre(buffer("inp"))[1]), (buffer("inp")[2], centre(buffer("inp"))[1])])
 
 # ----------------------------------------------------------------------------
 # OUT
@@ -238,27 +243,23 @@ pin("ibias", ibias_x - 0.15, 0.0, ibias_x + 0.15, 0.5)
 # buffer, and reaches the bias tree down the core's left side. VSS is a
 # metal 4 strap along the bottom edge.
 
-VDD_RISER_X = 5.5
 buffer_vdd_x = centre(buffer("vdd"))[0]
-box("met4", VDD_RISER_X - 0.5, vdd_y - 0.45, buffer_vdd_x + 1.0, height)
+core_vdd_x = centre(core("vdd"))[0]
+box("met4", core_vdd_x - 1.0, vdd_y - 0.45, buffer_vdd_x + 1.0, height)
 for port in (core("vdd"), feedback("vdd"), buffer("vdd")):
     x, _ = centre(port)
     wire("met2", [(x, port[1]), (x, vdd_y)])
     stack(x, vdd_y, to="met4")
 
+# The bias tree's VDD runs under the core and the feedback network and rises
+# beside the network, so that no VDD strap passes the core's inputs.
+vdd_riser_x = feedback_right + 1.0
 bias_vdd_x, bias_vdd_y = centre(bias("vdd"))[0], bias("vdd")[3] + 0.4
 wire("met2", [(bias_vdd_x, bias("vdd")[1]), (bias_vdd_x, bias_vdd_y)])
 stack(bias_vdd_x, bias_vdd_y, to="met4")
-wire("met4", [(bias_vdd_x, bias_vdd_y), (VDD_RISER_X, bias_vdd_y), (VDD_RISER_X, height - 0.5)], width=1.0)
-pin("vdd", VDD_RISER_X, vdd_y - 0.45, VDD_RISER_X + 10.0, height, "met4")
+wire("met4", [(bias_vdd_x, bias_vdd_y), (vdd_riser_x, bias_vdd_y), (vdd_riser_x, height - 0.5)], width=0.6)
+pin("vdd", core_vdd_x, vdd_y - 0.45, core_vdd_x + 10.0, height, "met4")
 
-# The feedback network's iin plates come within 5 um of the EN track, so
-# a metal 3 shield on VDD runs between them along the plates.
-IIN_PLATES = 28.0                  # mirrored extent of the network's iin plates
-shield_y = en_y - 2.3
-box("met3", feedback_x - 0.3, shield_y - 0.15, feedback_x + IIN_PLATES, shield_y + 0.15)
-via3(feedback_x + 1.0, shield_y)
-box("met4", feedback_x + 0.8, shield_y - 0.2, feedback_x + 1.2, vdd_y)
 
 vss_y = 0.6
 buffer_vss_x = centre(buffer("vss"))[0]

@@ -152,10 +152,10 @@ def subcircuit(nets, ground, coupled, left_out, sources):
     for net in nets:
         value = ground.get(net, 0.0)
         if net != GROUND and value >= ROUNDING_FF:
-            lines.append(f"cground_{net:10s} {net:10s} {GROUND:10s} {value:.3f}f")
+            lines.append(f"{'cground_' + net:20s} {net:10s} {GROUND:10s} {value:.3f}f")
     for (first, second), value in sorted(coupled.items(), key=lambda item: (nets.index(item[0][0]), nets.index(item[0][1]))):
         if value >= ROUNDING_FF:
-            lines.append(f"c{first}_{second:14s} {first:10s} {second:10s} {value:.3f}f")
+            lines.append(f"{'c' + first + '_' + second:20s} {first:10s} {second:10s} {value:.3f}f")
     lines += [".ends holis_top_wiring", ""]
     return "\n".join(lines)
 
