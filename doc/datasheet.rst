@@ -955,7 +955,7 @@ table in subcircuit order, in um from the macro's lower left corner.
    * - VDD
      - metal 4
      - top
-     - strap from x = 5.0 to 198.0, y = 109.1 to 110.0
+     - strap from x = 13.5 to 198.0, y = 109.1 to 110.0
    * - VSS
      - metal 4
      - bottom
@@ -991,7 +991,7 @@ chip's route to IIN should be short and kept away from digital lines,
 because the plan's IIN budget of 20 fF covers the macro's own wiring
 alone. The macro's top-level wiring, estimated before drawing and
 extracted after, is listed in HOLIS layout, section 6.2. IIN carries
-7.63 fF of it, against the specification's 3 pF sense node.
+5.84 fF of it, against the specification's 3 pF sense node.
 
 signoff/holis_top.toml holds the macro: zero DRC errors in the kit's
 KLayout deck and in Magic's rules, an LVS match of the flattened macro, a
