@@ -248,9 +248,9 @@ following table.
        metal against 20 fF.
      - Misses the IIN wiring limit and costs bandwidth and noise gain
      - The network is mirrored so that iin faces the core, IIN runs
-       83.6 um on metal 4 over the core's top band, and RANGE and EN
-       enter along the bottom edge.
-     - ``make layout-caps`` on the macro, IIN 7.63 fF (HOLIS layout,
+       69.7 um on metal 4 over the core, between its pair ring and its
+       top band, and RANGE and EN enter along the bottom edge.
+     - ``make layout-caps`` on the macro, IIN 5.84 fF (HOLIS layout,
        section 6.2); macro_bandwidth_low at every corner in
        signoff/holis_top.toml
    * - S-1
