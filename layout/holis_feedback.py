@@ -145,12 +145,19 @@ NMOS_SWITCHES = [
     (5, 0.15, ["low_gate_n"] * 4,  ["fl", "core_out", "fl", "core_out", "fl"]),
     (2, 0.15, ["low_gate_n"],      ["sense", "fl"]),
 ]
+
+# In the 200 kOhm range fl is the idle branch and follows IIN through
+# R_low, so whatever VDD couples into fl flows into IIN. fl therefore takes
+# only inner, shared strips of the PMOS switches, whose junctions sit in the
+# VDD well. The low sense switch is split in two fingers for that, and the
+# PMOS row closes up before it so that the risers and pins stay in place.
 PMOS_SWITCHES = [
     (4, 0.35, ["high_gate_p"],     ["sense", "fh"]),
     (3, 0.35, ["high_gate_p"] * 2, ["fh", "core_out", "fh"]),
-    (5, 0.35, ["low_gate_p"] * 8,  ["fl"] + ["core_out", "fl"] * 4),
-    (4, 0.35, ["low_gate_p"],      ["sense", "fl"]),
+    (5, 0.35, ["low_gate_p"] * 8,  ["core_out"] + ["fl", "core_out"] * 4),
+    (2, 0.35, ["low_gate_p"] * 2,  ["sense", "fl", "sense"]),
 ]
+SWITCH_GAPS = {"n": [SWITCH_GAP] * 3, "p": [1.0, 0.9, 0.3]}
 SWITCH_NETS = ["core_out", "sense", "fh", "fl"]
 
 # ----------------------------------------------------------------------------
@@ -159,10 +166,12 @@ SWITCH_NETS = ["core_out", "sense", "fh", "fl"]
 # Side levels count away from the devices, and a decoder net that is not
 # listed takes level 0. Channel levels count up from the NMOS row. The
 # switches' NMOS gate nets are lowest and their PMOS gate nets highest,
-# because gate stubs of different nets share an x there.
+# because gate stubs of different nets share an x there. On the PMOS side
+# fl is nearest the devices and core_out next to the VDD strip, which keeps
+# fl's stubs short over the well.
 
 N_LEVELS = {"core_out": 0, "sense": 1, "fh": 2, "fl": 3, "high_select": 1, "high_gate_p": 1}
-P_LEVELS = {"core_out": 0, "sense": 1, "fh": 2, "fl": 3, "low_gate_n": 1}
+P_LEVELS = {"fl": 0, "fh": 1, "sense": 2, "core_out": 3, "low_gate_n": 1}
 CHANNEL_LEVELS = {
     "high_gate_n":    0,
     "low_gate_n":     1,
@@ -211,16 +220,16 @@ for gates, n_columns, p_columns, n_width, p_width, output in GROUPS:
 # switches
 switch_x0 = x - GAP + 2.0
 n_switch_x, p_switch_x = [], []
-for switches, places, spans in ((NMOS_SWITCHES, n_switch_x, bottom_spans),
-                                (PMOS_SWITCHES, p_switch_x, top_spans)):
+for switches, gaps, places, spans in ((NMOS_SWITCHES, SWITCH_GAPS["n"], n_switch_x, bottom_spans),
+                                      (PMOS_SWITCHES, SWITCH_GAPS["p"], p_switch_x, top_spans)):
     x = switch_x0
-    for w, l, gates, columns in switches:
+    for (w, l, gates, columns), gap in zip(switches, gaps + [0]):
         places.append(x)
         for centre, net in gates_at(x, l, gates):
             extend(channel_spans, net, centre)
         for centre, net in columns_at(x, l, columns):
             extend(spans, net, centre)
-        x += width_of(len(gates), l) + SWITCH_GAP
+        x += width_of(len(gates), l) + gap
 switch_end = max(n_switch_x[-1] + width_of(len(NMOS_SWITCHES[-1][2]), 0.15),
                  p_switch_x[-1] + width_of(len(PMOS_SWITCHES[-1][2]), 0.35))
 for index, net in enumerate(SWITCH_NETS):
@@ -277,6 +286,11 @@ for x0, (w, l, gates, columns) in zip(p_switch_x, PMOS_SWITCHES):
     mos(x0, p_bottom, "p", w, l, gates, columns, "bottom",
         reach(gates, columns, ("vdd", VDD_Y), top_y), lvt=True)
     gate_pads(x0, p_bottom, w, l, len(gates), "bottom")
+
+# implants joined across the 0.3 um gap before the low sense switch
+sense_width = PMOS_SWITCHES[-1][0]
+for layer, margin in (("psdm", 0.125), ("lvtn", 0.18)):
+    box(layer, p_switch_x[-1] - 0.5, p_bottom - margin, p_switch_x[-1] + 0.1, p_bottom + sense_width + margin)
 
 # ----------------------------------------------------------------------------
 # Taps, well and tracks
