@@ -367,10 +367,48 @@ finger by finger, each finger with its own mismatch draw, where its
 schematic draws once for each instance; the offset was not split by device
 to show that this is the cause. The buffer's margin rose from 59.4 deg to
 61.3 deg at ff_cold with the shield under its OUT plate (HOLIS layout,
-section 4.3). Supply rejection at 1 MHz fell from 32.5 dB to 30.9 dB at
-ss_hot, 0.9 dB inside its limit; the change was not traced to a net. The
-model's bandwidth error in the 20 kOhm range fell from 8.38 % to 7.29 % at
-ff_hot.
+section 4.3). The model's bandwidth error in the 20 kOhm range fell from
+8.38 % to 7.29 % at ff_hot.
+
+Supply rejection at 1 MHz fell from 32.5 dB to 30.9 dB at ss_hot, 0.9 dB
+inside its limit. The loss came from fl, the feedback network's idle node
+in the 200 kOhm range, which follows IIN through R_low and so passes on to
+IIN any current that VDD couples into it. The first drawing gave fl 3.1 fF
+of wiring to VDD and to low_gate_p, which the decoder holds at VDD in that
+range, and 1.3 fF more junction to the switches' VDD well than the
+schematic. At each corner the wiring cost 1.5 dB to 1.8 dB and the
+junctions 0.5 dB (HOLIS design failures, section 7.6). The redrawn network
+(HOLIS layout, section 3.1) gives the figures in the following table, from
+the runs ``signoff sim signoff/holis.toml supply --corner CORNER`` of
+2026-12-25 on the four extracted blocks. The table at the head of this
+section comes from the run before that change, and the full run was not
+repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Supply rejection at 1 MHz, worse range (dB)
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - First drawing
+     - at least 30
+     - 32.7
+     - 30.9
+     - 32.1
+     - 34.8
+     - 33.3
+   * - Redrawn feedback network
+     - at least 30
+     - 34.5
+     - 32.8
+     - 33.9
+     - 36.7
+     - 35.2
 
 5. Typical curves
 =================
@@ -419,6 +457,12 @@ shown below. At 10 kHz OUT follows VDD at -69.1 dB (200 kOhm) and
 (section 7).
 
 .. image:: supply_rejection.png
+
+The curve was drawn before the feedback network was redrawn (section 4)
+and was not regenerated. With the redrawn network, the run
+``signoff sim signoff/holis.toml supply --corner tt`` of 2026-12-25 gives
+-69.9 dB and -72.6 dB at 10 kHz, and -34.5 dB and -52.7 dB at 1 MHz, in the
+200 kOhm and 20 kOhm ranges, with IIN at -67.8 dB at 1 MHz.
 
 6. Pole budget
 ==============
@@ -832,7 +876,7 @@ matching and the parts of each figure are described in HOLIS layout.
    * - holis_feedback
      - fh, fl
      - 100
-     - 23.3, 30.6
+     - 23.0, 27.8
      - within
    * - holis_buffer
      - inp (SENSE)

@@ -423,3 +423,157 @@ OUT stays over its limit, which the plan records and does not gate. The
 shield stays, because it gives the buffer_margin row 2.4 deg at ff_cold
 and no row needs OUT's wiring lower. HOLIS layout, section 4.3, records
 both figures.
+
+7.6 Supply rejection at 1 MHz lost in drawing
+---------------------------------------------
+
+With the core alone drawn, supply_rejection_1m read 32.5 dB at ss_hot, and
+with all four blocks drawn 30.9 dB, 0.9 dB inside its limit. The 200 kOhm
+range sets the row at every corner, and the 20 kOhm range read at least
+44.8 dB in every run below. The rejection figures come from
+``signoff sim`` runs of the supply bench of 2026-12-25 on scratch copies of
+signoff/holis.toml, at ss_hot unless a corner is named, and the
+capacitances from ``signoff extract`` of the network.
+
+Simulating one block at a time from its schematic, with the other three
+extracted, gave 32.74 dB for the feedback network, 31.32 dB for the core,
+30.73 dB for the buffer and 30.99 dB for the bias tree, against 30.94 dB
+with all four extracted. The drawn feedback network therefore cost 1.8 dB.
+A copy of the bench that printed the gain from VDD to inner nets at 1 MHz
+showed CORE_OUT, fh and SENSE 1.2 dB to 1.5 dB higher with the network
+drawn, and IIN 0.5 dB higher. The core's folding nodes and cascode sources,
+the buffer's stage1 and the four bias lines moved by 0.1 dB or less. That
+is the pattern of a current entering at IIN, which the loop turns into a
+voltage across R_F || C_F.
+
+The current enters through fl. In the 200 kOhm range fl is the idle
+branch, which follows IIN through R_low, so whatever VDD couples into fl
+flows into IIN. VDD reaches fl through the junctions of xpfl and xpsl in
+their VDD well, through wiring to the well and the VDD strip, and through
+wiring to low_gate_p, which the decoder holds at VDD in that range. The
+capacitors removed from a scratch copy of the extracted netlist are listed
+in the following table with the rejection that remained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 16 28
+
+   * - Removed from the extracted network
+     - fF
+     - rejection_1m (dB)
+   * - nothing
+     -
+     - 30.94
+   * - fl to VDD
+     - 1.96
+     - 31.77
+   * - fl to low_gate_p
+     - 1.14
+     - 31.42
+   * - both of them
+     - 3.10
+     - 32.30
+   * - fh, SENSE or CORE_OUT to VDD, or SENSE or CORE_OUT to low_gate_p,
+       one at a time
+     - 0.5 to 1.3
+     - 30.93 to 30.94
+   * - every wiring capacitor, with 300 fF from VDD to VSS to keep the
+       netlist valid
+     - 289.5
+     - 32.12
+
+The rest of the loss is in the devices. The first drawing put fl on both
+outer strips of xpfl and on one side of the single-finger xpsl, 13.05 um2
+and 63.4 um of junction against 12.76 um2 and 49.2 um in the schematic. An
+operating point of the schematic with those areas gave 16.1 fF of junction
+from fl to the well at ss_hot, against 14.8 fF.
+
+The same capacitances were then added to a scratch copy of the network's
+schematic, first the 3.10 fF of wiring and then the drawn junction areas
+as well. The rejection of those copies is compared at each corner in the
+following table with the extracted network before and after the change
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Feedback network (dB)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - schematic
+     - 34.70
+     - 32.74
+     - 33.79
+     - 37.07
+     - 35.39
+   * - schematic and 3.10 fF of wiring
+     - 33.09
+     - 31.28
+     - 32.27
+     - 35.27
+     - 33.76
+   * - schematic, wiring and drawn junctions
+     - 32.56
+     - 30.75
+     - 31.73
+     - 34.74
+     - 33.24
+   * - extracted, first drawing
+     - 32.68
+     - 30.94
+     - 32.08
+     - 34.82
+     - 33.32
+   * - extracted, 3.10 fF removed
+     - 34.19
+     - 32.30
+     - 33.53
+     - 36.50
+     - 34.85
+   * - extracted, redrawn
+     - 34.53
+     - 32.79
+     - 33.94
+     - 36.68
+     - 35.18
+
+The wiring costs 1.5 dB to 1.8 dB and the junctions another 0.5 dB at each
+corner. Together they account for the whole loss: the schematic with both
+reads 0.1 dB to 0.35 dB below the first drawing. The schematic itself
+loses rejection the same way. With the fl-side junctions of xpfl and xpsl
+set to zero, its network read 38.29 dB. Taking that back would need a
+change to the low-range switches in the circuit, which was not made.
+
+The layout script was changed in steps, each checked for DRC and LVS on a
+scratch configuration and simulated extracted:
+
+1. fl on the PMOS-side track nearest the devices and CORE_OUT on the one
+   beside the VDD strip: fl to VDD fell to 1.34 fF, and the row read
+   31.13 dB.
+2. xpfl's columns exchanged, so that fl takes its four inner strips, each
+   shared by two fingers, and CORE_OUT the outer ones: 32.12 dB.
+3. Steps 1 and 2 together: 32.32 dB.
+4. Step 3 with the n-well cut back from under the switch tracks: Magic
+   reported LU.3 (p-diffusion more than 15 um from an n-tap) at three
+   places. With a well bridge at the right end it passed and read
+   32.40 dB. The 0.08 dB was not worth the notch, and it was not kept.
+5. Step 3 with xpsl split into two 2 um fingers that share fl in the
+   middle. To keep the risers and pins in place the PMOS row closes up to a
+   0.3 um gap before xpsl, which failed psdm.1 (0.38 um spacing) until
+   psdm and lvtn were joined across it. It read 32.79 dB and was kept.
+
+fl now has 9.9 um2 and 48.5 um of junction in the well (13.0 fF at ss_hot),
+0.82 fF to VDD and 1.26 fF to low_gate_p. The bounding box and the seven
+pins are unchanged, shape for shape in the GDS. The run
+``signoff run signoff/holis_feedback.toml -j 2`` ended SIGNOFF PASS with
+force_high_switch unchanged. The loop, buffer_loop, ac, step, noise and
+peaking benches were run at the five corners on the first drawing and on
+the redrawn network, and every row was met on both. The bandwidth of the
+200 kOhm range rose by 0.4 % to 0.6 %, no margin moved by more than
+0.07 deg, the input noise by more than 0.001 nA or an overshoot by more
+than 0.02 points, and core_peaking at ss_hot fell from 0.08 dB to 0.07 dB.
+The full ``signoff run signoff/holis.toml`` was not repeated.

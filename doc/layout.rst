@@ -252,6 +252,17 @@ grows out of the bottom of the cell without reaching another net. The IIN
 pin is on the right edge, RANGE and EN on the left, CORE_OUT, SENSE and
 VSS on the bottom, and VDD on the top.
 
+In the 200 kOhm range fl is the idle branch and follows IIN through R_low,
+so any current that VDD couples into fl reaches IIN and costs supply
+rejection (HOLIS design failures, section 7.6). fl therefore takes only
+inner strips of the low-range PMOS switches, each shared by two fingers:
+the four inner strips of xpfl, whose outer strips are CORE_OUT, and the
+middle strip of xpsl, drawn as two 2 um fingers with SENSE outside. The
+PMOS row closes up to a 0.3 um gap before xpsl, with psdm and lvtn joined
+across it, so that the risers and pins stay where they were. Above the PMOS
+row fl takes the track nearest the devices and CORE_OUT the one beside the
+VDD strip, which keeps fl's stubs short over the well.
+
 3.2 Matching
 ------------
 
@@ -294,19 +305,20 @@ following table with the limits.
      - Within. Magic extracted no capacitor between them.
    * - fh
      - 100
-     - 23.3
-     - Within. 8.1 fF to VSS, 5.8 fF to SENSE, 5.6 fF to fl
+     - 23.0
+     - Within. 8.0 fF to VSS, 5.9 fF to SENSE, 4.7 fF to fl
    * - fl
      - 100
-     - 30.6
-     - Within. 8.1 fF to CORE_OUT, 5.6 fF to fh
+     - 27.8
+     - Within. 8.0 fF to CORE_OUT, 4.7 fF to fh, 1.3 fF to low_gate_p,
+       0.8 fF to VDD
 
 Left out as plate-edge coupling are 13.3 fF between fh and IIN and
 38.7 fF between fl and IIN, which add to C_high and C_low. Both are under
 the 23 fF and 40 fF that the core's 0.48 fF per um of perimeter allows,
 so nothing between those plate nets counts as wiring. The model bench
 fits C_F of 323 fF and 952 fF at tt (HOLIS datasheet, section 7), against
-295 fF and 900 fF from the schematic. The 8.1 fF from CORE_OUT to fl is
+295 fF and 900 fF from the schematic. The 8.0 fF from CORE_OUT to fl is
 the one coupling that the schematic has no counterpart for: in the
 200 kOhm range fl is the idle branch and follows IIN, so it carries a path
 from CORE_OUT straight to IIN that the model bench had to allow for (HOLIS

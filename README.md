@@ -76,7 +76,7 @@ Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-1
 | core_peaking         | at most 1 dB      | extracted      | 0.00      | 0.08      | 0.00      | 0.00      | 0.00      |
 | buffer_peaking       | at most 1 dB      | extracted      | 0.00      | 0.00      | 0.00      | 0.00      | 0.00      |
 
-The units are those of the limit column. The tool's status column reads "met" for every row, since no block is simulated from its SPICE netlist. The feedback resistor makes 0.29 nA of the 0.39 nA input noise at tt (noise bench, figure resistor_na). Drawing the feedback network, buffer and bias tree lowered both bandwidths by about 12 % and supply_rejection_1m at ss_hot from 32.5 dB to 30.9 dB; HOLIS datasheet, section 4, gives the changes. The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
+The units are those of the limit column. The tool's status column reads "met" for every row, since no block is simulated from its SPICE netlist. The feedback resistor makes 0.29 nA of the 0.39 nA input noise at tt (noise bench, figure resistor_na). Drawing the feedback network, buffer and bias tree lowered both bandwidths by about 12 % and supply_rejection_1m at ss_hot from 32.5 dB to 30.9 dB; HOLIS datasheet, section 4, gives the changes. The loss of supply rejection was traced to fl, the feedback network's idle node in the 200 kOhm range, which passes whatever VDD couples into it on to IIN. The network was redrawn with less junction and wiring between fl and VDD, and the supply bench then read supply_rejection_1m at 34.5, 32.8, 33.9, 36.7 and 35.2 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot (`signoff sim signoff/holis.toml supply --corner CORNER` of 2026-12-25, all four blocks extracted). The table above comes from the run before that change, and the full run was not repeated. HOLIS design failures, section 7.6, gives the trace. The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
 
 The rows from standby_current down are the project's own, beyond the specification, in signoff/holis.toml. The power-down rows come from benches/standby.sp, with EN low and 3 uA drawn from IIN by an NMOS replica mirror (benches/replica.spice); the standby current is the mean current into holis_top's VDD pin alone over 2 us after 18 us of power-down, and the wake-up time runs from EN rising at 1.5 uA until OUT stays within 0.5 %. The rejection rows come from benches/supply.sp, an AC source on VDD with 1.5 uA drawn, the worse of the two ranges. The two peaking rows come from benches/peaking.sp and watch the local loops that the compensation of core and buffer makes, up to 500 MHz. EN driven low and high during a range change and at full scale in both ranges is recorded in HOLIS crossing corners, section 4.
 
