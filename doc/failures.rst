@@ -576,4 +576,7 @@ the redrawn network, and every row was met on both. The bandwidth of the
 200 kOhm range rose by 0.4 % to 0.6 %, no margin moved by more than
 0.07 deg, the input noise by more than 0.001 nA or an overshoot by more
 than 0.02 points, and core_peaking at ss_hot fell from 0.08 dB to 0.07 dB.
-The full ``signoff run signoff/holis.toml`` was not repeated.
+The range, transfer and standby benches, run at the five corners on the
+redrawn network alone, met every row at the corners where it is held. The
+offset, power and model benches and the full
+``signoff run signoff/holis.toml`` were not repeated.
