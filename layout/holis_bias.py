@@ -51,6 +51,7 @@ INSET = 0.745                      # ring centre line to the first diffusion
 UNIT_GAP = 1.0
 SWITCH_GAP = 0.65
 BOTTOM = 0.0
+VSS_X, VDD_X = 9.645, 7.645        # supply pins, fixed for the macro
 
 unit_x0 = RING_X + INSET
 
@@ -66,20 +67,30 @@ n_nets = ["bias_p", "bias_pc", "bias_nc", "bias_n", "ibias", "ibias_copy", "en_b
 n_track = {net: n_top + 1.0 + TRACK * k for k, net in enumerate(n_nets)}
 by2 = n_track["en_bar"] + 0.7
 
+# diode_n shares the en_bar track's height left of xnen
 n_reach = {net: (y, True) for net, y in n_track.items()}
+n_reach["diode_n"] = n_reach["en_bar"]
 n_reach["vss"] = (by1, False)
 
-# units, gates above, every diode beside the devices it feeds
+# The long reference and its two copies grow down towards the ring, where
+# no track runs under the units.
+LONG_W, LONG_L = 5.5, 6
+long_y = n_top - LONG_W
+
+# units, gates above, the reference between the two sinks that copy it
 xndnc = unit_x0
 x = mos(xndnc, n_top - 1.0, "n", 1, 3, ["bias_nc"], ["bias_nc", "vss"], "top", n_reach)
-xnref = x + UNIT_GAP
-x = mos(xnref, n_y, "n", 4, 2, ["ibias"], ["ibias", "vss"], "top", n_reach)
 xnsp = x + UNIT_GAP
-x = mos(xnsp, n_y, "n", 4, 2, ["ibias_copy"], ["bias_p", "vss"], "top", n_reach)
-xndn = x + UNIT_GAP
-x = mos(xndn, n_y, "n", 4, 2, ["bias_n"], ["bias_n", "vss"], "top", n_reach)
+x = mos(xnsp, long_y, "n", LONG_W, LONG_L, ["ibias_copy"], ["bias_p", "vss"], "top", n_reach)
+xnref = x + UNIT_GAP
+x = mos(xnref, long_y, "n", LONG_W, LONG_L, ["ibias"], ["ibias", "vss"], "top", n_reach)
 xnspc = x + UNIT_GAP
-n_units_end = mos(xnspc, n_y, "n", 4, 2, ["bias_n"], ["bias_pc", "vss"], "top", n_reach)
+x = mos(xnspc, long_y, "n", LONG_W, LONG_L, ["ibias_copy"], ["bias_pc", "vss"], "top", n_reach)
+
+# bias_n diode under its cascode, one diffusion
+xncn = x + UNIT_GAP
+n_units_end = mos(xncn, n_y, "n", 4, 2, ["bias_nc", "bias_n"], ["bias_n", "diode_n", "vss"],
+                  "top", n_reach)
 
 # switches, gates below
 switch_x0 = n_units_end + UNIT_GAP
@@ -88,6 +99,8 @@ xnoffnc = switch_x0
 x = switch(xnoffnc, n_y, "n", 1, "en_bar", ["bias_nc", "vss"], "bottom", n_switch_reach)
 xnoffn = x + SWITCH_GAP
 x = switch(xnoffn, n_y, "n", 1, "en_bar", ["bias_n", "vss"], "bottom", n_switch_reach)
+xnoffdn = x + SWITCH_GAP
+x = switch(xnoffdn, n_y, "n", 1, "en_bar", ["diode_n", "vss"], "bottom", n_switch_reach)
 xnoff = x + SWITCH_GAP
 x = switch(xnoff, n_y, "n", 1, "en_bar", ["ibias_copy", "vss"], "bottom", n_switch_reach)
 xnpass = x + SWITCH_GAP
@@ -107,16 +120,25 @@ p_y = p_track["bias_p"] + 1.0
 p_en, p_en_bar = p_y + 3.0, p_y + 3.7
 ty2 = p_y + 8.7
 
+# the cascode sources share the en_bar and ibias_copy heights left of xppass
 p_reach = {net: (y, True) for net, y in p_track.items()}
+p_reach["diode_p"] = p_reach["en_bar"]
+p_reach["source_n"] = p_reach["ibias_copy"]
 p_reach["vdd"] = (ty2, False)
 
 # units, gates below, xpdp between the two sources it feeds
 xpsnc = unit_x0
 x = mos(xpsnc, p_y, "p", 8, 1, ["bias_p"], ["bias_nc", "vdd"], "bottom", p_reach)
 xpdp = x + UNIT_GAP
-x = mos(xpdp, p_y, "p", 8, 1, ["bias_p"], ["bias_p", "vdd"], "bottom", p_reach)
+x = mos(xpdp, p_y, "p", 8, 1, ["bias_p"], ["diode_p", "vdd"], "bottom", p_reach)
 xpsn = x + UNIT_GAP
-mos(xpsn, p_y, "p", 8, 1, ["bias_p"], ["bias_n", "vdd"], "bottom", p_reach)
+x = mos(xpsn, p_y, "p", 8, 1, ["bias_p"], ["source_n", "vdd"], "bottom", p_reach)
+
+# lvt cascodes beside the sources
+xpcp = x + UNIT_GAP
+x = mos(xpcp, p_y, "p", 8, 1, ["bias_pc"], ["bias_p", "diode_p"], "bottom", p_reach, lvt=True)
+xpcn = x + UNIT_GAP
+mos(xpcn, p_y, "p", 8, 1, ["bias_pc"], ["bias_n", "source_n"], "bottom", p_reach, lvt=True)
 
 # bias_pc diode over the sink that feeds it
 xpdpc = xnspc + 0.5
@@ -124,7 +146,11 @@ mos(xpdpc, p_y, "p", 1, 1, ["bias_pc"], ["bias_pc", "vdd"], "bottom", p_reach, l
 
 # switches, gates above
 p_switch_reach = dict(p_reach, vdd=(ty1, False), en=(p_en, True), en_bar=(p_en_bar, True))
-xpoffpc = switch_x0
+xpoffdp = switch_x0
+x = switch(xpoffdp, p_y, "p", 1, "en", ["diode_p", "vdd"], "top", p_switch_reach)
+xpoffsn = x + SWITCH_GAP
+x = switch(xpoffsn, p_y, "p", 1, "en", ["source_n", "vdd"], "top", p_switch_reach)
+xpoffpc = x + SWITCH_GAP
 x = switch(xpoffpc, p_y, "p", 1, "en", ["bias_pc", "vdd"], "top", p_switch_reach)
 xpoffp = x + SWITCH_GAP
 x = switch(xpoffp, p_y, "p", 1, "en", ["bias_p", "vdd"], "top", p_switch_reach)
@@ -150,12 +176,13 @@ IBIAS_COPY_X, EN_BAR_X = ring_x2 + 1.0, ring_x2 + 2.0
 IBIAS_X, EN_X = ring_x2 + 3.0, ring_x2 + 4.0
 
 # NMOS band
-track(n_track["bias_p"], LEFT_BIAS_P, column_x(xnsp, 2, 0))
-track(n_track["bias_pc"], LEFT_BIAS_PC, column_x(xnspc, 2, 0))
+track(n_track["bias_p"], LEFT_BIAS_P, column_x(xnsp, LONG_L, 0))
+track(n_track["bias_pc"], LEFT_BIAS_PC, column_x(xnspc, LONG_L, 0))
 track(n_track["bias_nc"], LEFT_BIAS_NC, column_x(xnoffnc, 0.15, 0))
 track(n_track["bias_n"], LEFT_BIAS_N, column_x(xnoffn, 0.15, 0))
-track(n_track["ibias"], column_x(xnref, 2, 0), IBIAS_X)
-track(n_track["ibias_copy"], gate_x(xnsp, 2), IBIAS_COPY_X)
+track(n_track["ibias"], column_x(xnref, LONG_L, 0), IBIAS_X)
+track(n_track["ibias_copy"], gate_x(xnsp, LONG_L), IBIAS_COPY_X)
+track(n_reach["diode_n"][0], column_x(xncn, 2, 1), column_x(xnoffdn, 0.15, 0))
 track(n_track["en_bar"], column_x(xnen, 0.15, 0), EN_BAR_X)
 track(n_en, gate_x(xnpass, 0.15), EN_X)
 track(n_en_bar, gate_x(xnoffnc, 0.15), EN_BAR_X)
@@ -164,11 +191,13 @@ track(n_en_bar, gate_x(xnoffnc, 0.15), EN_BAR_X)
 track(p_track["bias_p"], LEFT_BIAS_P, column_x(xpoffp, 0.15, 0))
 track(p_track["bias_pc"], LEFT_BIAS_PC, column_x(xpoffpc, 0.15, 0))
 track(p_track["bias_nc"], LEFT_BIAS_NC, column_x(xpsnc, 1, 0))
-track(p_track["bias_n"], LEFT_BIAS_N, column_x(xpsn, 1, 0))
+track(p_track["bias_n"], LEFT_BIAS_N, column_x(xpcn, 1, 0))
 track(p_track["ibias"], column_x(xppass, 0.15, 1), IBIAS_X)
 track(p_track["ibias_copy"], column_x(xppass, 0.15, 0), IBIAS_COPY_X)
+track(p_reach["diode_p"][0], column_x(xpdp, 1, 0), column_x(xpoffdp, 0.15, 0))
+track(p_reach["source_n"][0], column_x(xpsn, 1, 0), column_x(xpoffsn, 0.15, 0))
 track(p_track["en_bar"], column_x(xpen, 0.15, 0), EN_BAR_X)
-track(p_en, gate_x(xpoffpc, 0.15), EN_X)
+track(p_en, gate_x(xpoffdp, 0.15), EN_X)
 track(p_en_bar, gate_x(xppass, 0.15), EN_BAR_X)
 
 # ----------------------------------------------------------------------------
@@ -198,12 +227,10 @@ tapped_riser(EN_X, n_en, en_pin_y, p_en)
 for name, x in (("bias_p", LEFT_BIAS_P), ("bias_pc", LEFT_BIAS_PC),
                 ("bias_nc", LEFT_BIAS_NC), ("bias_n", LEFT_BIAS_N)):
     pin(name, x - 0.2, cell_top - 0.5, x + 0.2, cell_top)
-vss_x = xnref - UNIT_GAP / 2
-via1(vss_x, by1)
-pin("vss", vss_x - 0.16, BOTTOM, vss_x + 0.16, by1)
-vdd_x = xpdp - UNIT_GAP / 2
-via1(vdd_x, ty2)
-pin("vdd", vdd_x - 0.16, ty2, vdd_x + 0.16, cell_top)
+via1(VSS_X, by1)
+pin("vss", VSS_X - 0.16, BOTTOM, VSS_X + 0.16, by1)
+via1(VDD_X, ty2)
+pin("vdd", VDD_X - 0.16, ty2, VDD_X + 0.16, cell_top)
 pin("ibias", IBIAS_X, ibias_pin_y - 0.16, cell_right, ibias_pin_y + 0.16)
 pin("en", EN_X, en_pin_y - 0.16, cell_right, en_pin_y + 0.16)
 
