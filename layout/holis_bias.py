@@ -72,20 +72,22 @@ n_reach = {net: (y, True) for net, y in n_track.items()}
 n_reach["diode_n"] = n_reach["en_bar"]
 n_reach["vss"] = (by1, False)
 
-# The long reference and its two copies grow down towards the ring, where
-# no track runs under the units.
-LONG_W, LONG_L = 5.5, 6
+# The long reference and its two copies, two fingers each, grow down
+# towards the ring, where no track runs under the units.
+LONG_W, LONG_L = 5.5, 5
 long_y = n_top - LONG_W
 
 # units, gates above, the reference between the two sinks that copy it
 xndnc = unit_x0
 x = mos(xndnc, n_top - 1.0, "n", 1, 3, ["bias_nc"], ["bias_nc", "vss"], "top", n_reach)
 xnsp = x + UNIT_GAP
-x = mos(xnsp, long_y, "n", LONG_W, LONG_L, ["ibias_copy"], ["bias_p", "vss"], "top", n_reach)
+x = mos(xnsp, long_y, "n", LONG_W, LONG_L, ["ibias_copy"] * 2, ["vss", "bias_p", "vss"], "top",
+        n_reach)
 xnref = x + UNIT_GAP
-x = mos(xnref, long_y, "n", LONG_W, LONG_L, ["ibias"], ["ibias", "vss"], "top", n_reach)
+x = mos(xnref, long_y, "n", LONG_W, LONG_L, ["ibias"] * 2, ["vss", "ibias", "vss"], "top", n_reach)
 xnspc = x + UNIT_GAP
-x = mos(xnspc, long_y, "n", LONG_W, LONG_L, ["ibias_copy"], ["bias_pc", "vss"], "top", n_reach)
+x = mos(xnspc, long_y, "n", LONG_W, LONG_L, ["ibias_copy"] * 2, ["vss", "bias_pc", "vss"], "top",
+        n_reach)
 
 # bias_n diode under its cascode, one diffusion
 xncn = x + UNIT_GAP
@@ -176,11 +178,11 @@ IBIAS_COPY_X, EN_BAR_X = ring_x2 + 1.0, ring_x2 + 2.0
 IBIAS_X, EN_X = ring_x2 + 3.0, ring_x2 + 4.0
 
 # NMOS band
-track(n_track["bias_p"], LEFT_BIAS_P, column_x(xnsp, LONG_L, 0))
-track(n_track["bias_pc"], LEFT_BIAS_PC, column_x(xnspc, LONG_L, 0))
+track(n_track["bias_p"], LEFT_BIAS_P, column_x(xnsp, LONG_L, 1))
+track(n_track["bias_pc"], LEFT_BIAS_PC, column_x(xnspc, LONG_L, 1))
 track(n_track["bias_nc"], LEFT_BIAS_NC, column_x(xnoffnc, 0.15, 0))
 track(n_track["bias_n"], LEFT_BIAS_N, column_x(xnoffn, 0.15, 0))
-track(n_track["ibias"], column_x(xnref, LONG_L, 0), IBIAS_X)
+track(n_track["ibias"], gate_x(xnref, LONG_L), IBIAS_X)
 track(n_track["ibias_copy"], gate_x(xnsp, LONG_L), IBIAS_COPY_X)
 track(n_reach["diode_n"][0], column_x(xncn, 2, 1), column_x(xnoffdn, 0.15, 0))
 track(n_track["en_bar"], column_x(xnen, 0.15, 0), EN_BAR_X)
