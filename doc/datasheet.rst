@@ -753,9 +753,9 @@ circuit. The top level between them is still a schematic with estimated
 wire loads. Each block has its own configuration, signoff/CELL.toml, which
 requires zero DRC errors in the kit's KLayout deck and in Magic's rules, an
 LVS match and the extracted netlist, and holds one row on the block alone
-at the five corners. The cells and the runs ``signoff run
-signoff/CELL.toml`` of 2026-12-25, each of which ended SIGNOFF PASS, are
-listed in the following table.
+(two for the bias tree) at the five corners. The cells and the runs
+``signoff run signoff/CELL.toml`` of 2026-12-25, each of which ended
+SIGNOFF PASS, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -778,9 +778,10 @@ listed in the following table.
      - buffer_phase_margin, at least 55 deg
      - 61.4 deg (ff_cold) to 76.2 deg (ss_cold)
    * - holis_bias
-     - 39.0 by 30.9
-     - bias_sink, 9 uA to 11 uA
-     - 9.02 uA (ss_cold) to 9.52 uA (ss_hot)
+     - 68.5 by 30.9
+     - bias_sink and bias_source, 9.7 uA to 10.3 uA
+     - sink 9.80 uA (ss_cold) to 10.01 uA (ff_cold), source 9.80 uA
+       (ss_cold) to 10.00 uA (ff_cold)
 
 The core's and the feedback network's configurations each plant a fault in
 the layout script, which LVS catches. The wiring capacitance of the nets

@@ -423,3 +423,137 @@ OUT stays over its limit, which the plan records and does not gate. The
 shield stays, because it gives the buffer_margin row 2.4 deg at ff_cold
 and no row needs OUT's wiring lower. HOLIS layout, section 4.3, records
 both figures.
+
+7.5 Bias tree: copies of IBIAS
+------------------------------
+
+The drawn bias tree copied IBIAS 4.4 % to 9.8 % low into the unit sink
+and the unit source of its bench, each under its cascode, while the
+bias_sink row then asked only for 9 uA to 11 uA. Every diode ran at
+V_DS = V_GS, 0.6 V to 1.3 V, and every copy at the 0.23 V to 0.36 V that
+its cascode leaves, so channel-length modulation set the error. A unit
+sink read 5.0 % below its diode at 0.25 V, 2.1 % at 0.5 V and 0.6 % at
+0.7 V, and a unit source 4.8 %, 2.2 % to 2.7 % and 1.8 %. On top of that
+xnsp, at V(bias_p) of 0.33 V at ss_cold against 0.80 V on xnref, lost
+3.7 %, and xpsn, at 0.83 V against 1.29 V on the bias_p diode, lost more.
+Raising bias_nc and bias_pc would have given the copies more V_DS, but
+the core's x cascode keeps only 0.248 V of margin at ff_hot (``make
+headroom``), so the diodes were brought down to the copies instead. Two
+attempts were run.
+
+1. Each diode was given the V_DS of the copies it feeds, and the
+   reference was made long:
+
+   - xndn runs under a unit NMOS cascode at bias_nc, whose drain is
+     bias_n, and xpdp under a unit lvt PMOS cascode at bias_pc, whose
+     drain is bias_p. Each diode then sits at the V_DS of every copy in
+     the core and the buffer. xpsn, the source of the bias_n branch, gets
+     the same PMOS cascode, so it copies xpdp at the same V_SD.
+   - xnspc takes its gate from the reference instead of bias_n. With
+     bias_n fed through a cascode at bias_pc, bias_pc taken from bias_n
+     would close a loop with a zero-current state. bias_p and bias_pc now
+     hang off IBIAS alone, and bias_n and bias_nc off bias_p.
+   - xnref and its two copies xnsp and xnspc were 5.5 um by 6 um instead
+     of the 4/2 unit. Swept alone at ss_cold in a scratch deck, a copy at
+     0.33 V read 1.9 % below its diode against 3.7 % for the unit.
+   - The three cascode sources (diode_n, diode_p and source_n) get
+     minimum switches to their rails, since both devices beside each of
+     them are off in power-down.
+
+   The copies came within 2.0 % of IBIAS at every corner (9.801 uA at
+   ss_cold), but ``signoff run signoff/holis.toml -j 2`` read
+   supply_rejection_1m at ss_cold at 30.07 dB against 32.1 dB before,
+   0.07 dB inside its limit. Swapping parts back one at a time in the
+   supply bench at ss_cold, with the tree on its schematic, put the loss
+   on the reference's W/L of 0.9. The 4/2 reference with every cascode
+   kept read 32.03 dB, the 5.5/6 reference with every cascode removed
+   30.53 dB,
+   a 5.5/3 reference 32.15 dB and an 11/6 one in two fingers 31.77 dB.
+   Lowering xnsp's width by 8 % to mimic the old copies recovered only
+   0.3 dB. Three two-finger 11/6 devices would not fit the cell's 72 um.
+2. xnref, xnsp and xnspc became two 5.5 um by 5 um fingers each (W/L
+   2.2). supply_rejection_1m read 31.94 dB at ss_cold on the extracted
+   tree (``signoff sim signoff/holis.toml supply --corner ss_cold``), and
+   the copies stayed within 2.1 % of IBIAS. This design stands.
+
+No zero-current state is left. xnsp and xnspc take their gates from the
+reference, so they sink a copy of IBIAS whatever the lines do, bias_p
+falls until xpdp carries it, and bias_n rises until xndn carries xpsn's
+copy. A transient on the schematic tree with both unit loads (a
+scratch deck run by ``signoff sim`` at ss_cold and ff_hot, 2026-12-25)
+started from zero on every node, with VDD and IBIAS ramped over 1 us and
+EN high. The unit sink passed 9.5 uA at 1.22 us (ss_cold) and 0.83 us
+(ff_hot) and was within 0.2 % of its operating point at 5.9 us. With EN
+then low for 24 us, bias_p, bias_pc, diode_p and source_n sat within
+0.2 mV of VDD and bias_n, bias_nc, diode_n and ibias_copy within 0.05 mV
+of VSS, and VDD carried IBIAS and at most 0.04 uA of leakage (ff_hot).
+After EN rose again the sink was back within 0.2 % in 5.9 us.
+
+The copies before and after are listed in the following table, from
+``signoff sim signoff/holis_bias.toml bias --corner C`` on the first
+drawing and from ``signoff run signoff/holis_bias.toml -j 2`` on the
+second attempt, both on the extracted layout (2026-12-25). V_DS and V_SD
+are those of the copies under their cascodes after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sink before (uA)
+     - Sink after (uA)
+     - Source before (uA)
+     - Source after (uA)
+     - Sink V_DS (V)
+     - Source V_SD (V)
+   * - tt
+     - 9.463
+     - 9.968
+     - 9.524
+     - 9.968
+     - 0.287
+     - 0.307
+   * - ss_hot
+     - 9.520
+     - 9.949
+     - 9.552
+     - 9.950
+     - 0.360
+     - 0.358
+   * - ss_cold
+     - 9.022
+     - 9.796
+     - 9.174
+     - 9.803
+     - 0.253
+     - 0.262
+   * - ff_cold
+     - 9.427
+     - 10.009
+     - 9.521
+     - 10.004
+     - 0.235
+     - 0.271
+   * - ff_hot
+     - 9.494
+     - 9.938
+     - 9.557
+     - 9.926
+     - 0.325
+     - 0.357
+
+bias_sink now asks for 9.7 uA to 10.3 uA, and bias_source, the unit
+source under its cascode, for the same. The worst copy is 2.0 % low at
+ss_cold, where xnsp still runs at 0.33 V. The tree grew from 39.0 um to
+68.5 um wide for the long devices and the cascodes.
+
+In ``signoff run signoff/holis.toml -j 2`` of 2026-12-25 on the second
+attempt, which ended SIGNOFF PASS with standby_sink still caught, the core
+and the buffer carry their full currents. Supply power at tt rose from
+1.023 mW to 1.071 mW and buffer_margin fell by 0.6 deg to 1.0 deg
+(60.3 deg at ff_cold). supply_rejection_10k read 64.0 dB at ss_hot
+against 64.9 dB and wake-up took 0.96 us at ss_cold against 0.90 us. The
+worse end of the offset moved from -7.40 mV to -8.07 mV at ff_hot, which
+was not traced to a device. ``make headroom``, on the schematics, read
+the core's x cascode at 0.257 V of margin at ff_hot, and the core's
+output device at OUT = 1.25 V at 2.5 mV of margin there, down from
+9.6 mV.

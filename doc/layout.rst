@@ -17,9 +17,9 @@ capacitances are estimated.
 The cells, their sizes and their own sign-off are listed in the following
 table. Each configuration requires zero errors in the kit's KLayout deck
 and in Magic's rules, an LVS match against the circuit file and the
-extracted netlist, and holds one row on the block alone. Every one of them
-ended SIGNOFF PASS in the runs ``signoff run signoff/CELL.toml`` of
-2026-12-25 recorded in the README.
+extracted netlist, and holds one row on the block alone (two for the bias
+tree). Every one of them ended SIGNOFF PASS in the runs ``signoff run
+signoff/CELL.toml`` of 2026-12-25 recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -42,9 +42,10 @@ ended SIGNOFF PASS in the runs ``signoff run signoff/CELL.toml`` of
      - 11,283
      - buffer_phase_margin, unity-gain margin into 2 pF at least 55 deg
    * - holis_bias
-     - 39.0 by 30.9
-     - 1,206
-     - bias_sink, unit sink copying 9 uA to 11 uA of the 10 uA IBIAS
+     - 68.5 by 30.9
+     - 2,118
+     - bias_sink and bias_source, unit sink and unit source each copying
+       9.7 uA to 10.3 uA of the 10 uA IBIAS
 
 Every split device keeps the total width and length of its circuit file,
 so LVS merges the fingers and compares the sums. A dummy finger has its
@@ -433,23 +434,32 @@ The NMOS band lies at the bottom in a p-tap ring on VSS, and the PMOS band
 above it in an n-well with an n-tap ring on VDD. In each band the unit
 devices stand on the left with their drains on the left and sources on the
 right and every gate contacted on the same side, and the 0.15 um
-power-down switches stand on the right. The NMOS row is xndnc, xnref,
-xnsp, xndn, xnspc, so the reference diode sits beside the sink that
-copies it and the bias_n diode beside the sink it feeds. The PMOS row is
-xpsnc, xpdp, xpsn, so the bias_p diode sits between the two sources it
-feeds. The cascode diode xpdpc stands over xnspc, which feeds it, and xndnc
-under xpsnc. The four bias lines leave on the top edge at x = 0.5 um,
-1.5 um, 2.5 um and 3.5 um, the positions of the core's own bias pins on
-its bottom edge, so a top level can join them with straight wires. IBIAS
-and EN leave on the right edge.
+power-down switches stand on the right. The NMOS row is xndnc, xnsp,
+xnref, xnspc, then the bias_n cascode xncn and its diode xndn in one
+diffusion, so the reference diode sits between the two sinks that copy it.
+Each of the three long devices has two 5.5 um by 5 um fingers about its
+drain and reaches down towards the ring, where no track runs under the
+units. The PMOS row is xpsnc, xpdp, xpsn, then the lvt cascodes xpcp and
+xpcn, so the bias_p diode sits between the two sources it feeds. The
+cascode diode xpdpc stands over xnspc, which feeds it, and xndnc under
+xpsnc. The cascode sources diode_n, diode_p and source_n reach their
+power-down switches on metal 2 at the heights of the en_bar and
+ibias_copy tracks, which run only right of the switches. The four bias
+lines leave on the top edge at x = 0.5 um, 1.5 um, 2.5 um and 3.5 um, the
+positions of the core's own bias pins on its bottom edge, so a top level
+can join them with straight wires. VSS and VDD keep their pins at
+x = 9.645 um and 7.645 um. IBIAS and EN leave on the right edge at
+y = 13.95 um and 14.65 um.
 
 5.2 Extracted capacitance
 -------------------------
 
 No row sees the bias tree's wiring, so it has no limit. The lines carry
-14.4 fF (bias_p), 12.6 fF (bias_pc), 12.9 fF (bias_nc) and 14.0 fF
-(bias_n), and IBIAS 10.8 fF, against the 10 fF that the top level's
-estimate puts on each line.
+19.9 fF (bias_p), 22.4 fF (bias_pc), 18.4 fF (bias_nc) and 18.2 fF
+(bias_n), and IBIAS 16.0 fF, against the 10 fF that the top level's
+estimate puts on each line (``make layout-caps``, 2026-12-25). The long
+devices and the cascodes, with the wider cell, added 4 fF to 10 fF to
+each line.
 
 6. Layout faults
 ================

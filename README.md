@@ -82,16 +82,17 @@ The rows from standby_current down are the project's own, beyond the specificati
 
 The two model rows compare the Verilog-A model with the transistors of the same run, all four blocks extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves (with the supply rejection of both ranges), the pole budget of each range and corner, the model, the layout and the largest sense-node capacitance. That capacitance, the largest on IIN at which a half-scale step overshoots by 10 % or less at every corner in both ranges, is 6 pF on the four extracted blocks (`make sense-cap`, run of 2026-12-25, not gated), against the 3 pF of the specification.
 
-Each drawn block has its own configuration of kind analog, signoff/CELL.toml, which holds the block alone at the five corners: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, the extracted netlist, and one row on the block alone from its own block bench. The runs `signoff run signoff/CELL.toml` of 2026-12-25 all ended SIGNOFF PASS, with the rows listed in the following table on the extracted layouts. The planted layout faults of the core (core_layout) and the feedback network (feedback_layout) were caught by LVS. The layouts, their matching and their extracted capacitance against the plan's limits are described in HOLIS layout, in doc/.
+Each drawn block has its own configuration of kind analog, signoff/CELL.toml, which holds the block alone at the five corners: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, the extracted netlist, and one row on the block alone from its own block bench (two for the bias tree). The runs `signoff run signoff/CELL.toml` of 2026-12-25 all ended SIGNOFF PASS, with the rows listed in the following table on the extracted layouts. The planted layout faults of the core (core_layout) and the feedback network (feedback_layout) were caught by LVS. The layouts, their matching and their extracted capacitance against the plan's limits are described in HOLIS layout, in doc/.
 
 | Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---------------|-----|-------|----|--------|---------|---------|--------|
 | holis_core.toml     | core_gain (dB)            | at least 70       | 92.0  | 86.6  | 92.7  | 93.4  | 75.4  |
 | holis_feedback.toml | force_high_switch (kOhm)  | at most 9         | 1.41  | 2.25  | 4.91  | 0.84  | 1.42  |
 | holis_buffer.toml   | buffer_phase_margin (deg) | at least 55       | 69.2  | 75.4  | 76.2  | 61.4  | 64.6  |
-| holis_bias.toml     | bias_sink (uA)            | 9 to 11           | 9.46  | 9.52  | 9.02  | 9.43  | 9.49  |
+| holis_bias.toml     | bias_sink (uA)            | 9.7 to 10.3       | 9.97  | 9.95  | 9.80  | 10.01 | 9.94  |
+| holis_bias.toml     | bias_source (uA)          | 9.7 to 10.3       | 9.97  | 9.95  | 9.80  | 10.00 | 9.93  |
 
-The bias tree's unit sink copies 9.02 uA at ss_cold, 0.2 % inside its row, because it keeps only 0.25 V of V_DS under its cascode there.
+The bias tree's unit sink and unit source copy IBIAS to within 2.1 % at every corner (9.80 uA at ss_cold), because each diode runs under a unit cascode at the V_DS of the copies it feeds, the 0.23 V to 0.36 V that the cascodes leave.
 
 ## 3. Blocks
 
@@ -102,7 +103,7 @@ Each block is one hand-written SPICE subcircuit in circuits/, with the reason fo
 | holis_core     | circuits/holis_core.spice, layout/holis_core.py | pfet_01v8_lvt pair of 200 um2 per side, folded cascode, lvt common-source output stage, compensation capacitor returned to the folding cascode's source, power-down pull-up, drawn in 79.0 um by 73.6 um | 260 uA |
 | holis_feedback | circuits/holis_feedback.spice, layout/holis_feedback.py | 200 kOhm and 20 kOhm res_high_po, 0.3 pF and 0.9 pF cap_mim_m3_1, four lvt transmission gates, make-before-break decoder, drawn in 98.7 um by 55.5 um | under 5 uA static |
 | holis_buffer   | circuits/holis_buffer.spice, layout/holis_buffer.py | nfet_03v3_nvt pair of 180 um2 per side, folded cascode with 3 um PMOS cascodes, lvt common-source output stage, compensation capacitor returned to the NMOS cascode's source with a damping branch on stage1, power-down switches, drawn in 105.8 um by 106.6 um | 260 uA |
-| holis_bias     | circuits/holis_bias.spice, layout/holis_bias.py | cascode bias tree from IBIAS, drawn in 39.0 um by 30.9 um | 40 uA plus IBIAS |
+| holis_bias     | circuits/holis_bias.spice, layout/holis_bias.py | cascode bias tree from IBIAS, every diode under a unit cascode, reference and its copies 11/5 um in two fingers, drawn in 68.5 um by 30.9 um | 40 uA plus IBIAS |
 | holis_top      | circuits/holis_top.spice      | wiring and estimated wire capacitance | |
 
 HOLIS has three views. The transistors are the four extracted blocks joined by the schematic circuits/holis_top.spice. The layout is the four drawn blocks, each alone; the top level is not drawn yet. The model is model/holis.va, a Verilog-A model of holis_top for both ranges compiled with OpenVAF, whose parameters the model bench (benches/fit_model.py, with its block decks in benches/model/) fits from block simulations at each sign-off corner before it compares the model's closed-loop bandwidth with the transistors'. The records too long for CI run on the model (`make records`, doc/records.rst).
