@@ -209,12 +209,18 @@ pin("out", width - 0.5, out_y - 0.2, width, out_y + 0.2)
 # feedback network and crosses to the core and the buffer over their top
 # strips.
 
+# RANGE rises under the feedback network and joins the gap above the OUT
+# riser, because RANGE beside OUT put a kick of 2 mV on OUT at each edge.
 range_x = feedback_right + 1.3
+range_entry_x = drop_x["bias_n"] - 4.0
+range_entry_y = gap_track["bias_n"] + 7.0
 range_y = centre(feedback("range"))[1]
-wire("met3", [(range_x, 0.15), (range_x, range_y)])
+wire("met2", [(range_entry_x, 0.15), (range_entry_x, range_entry_y), (range_x, range_entry_y)])
+via2(range_x, range_entry_y)
+wire("met3", [(range_x, range_entry_y), (range_x, range_y)])
 via2(range_x, range_y)
 wire("met2", [(range_x, range_y), (feedback("range")[0], range_y)])
-pin("range", range_x - 0.15, 0.0, range_x + 0.15, 0.5, "met3")
+pin("range", range_entry_x - 0.15, 0.0, range_entry_x + 0.15, 0.5)
 
 en_x = feedback_right + 0.6
 core_en_x, buffer_en_x = centre(core("en"))[0], centre(buffer("en"))[0]
