@@ -153,7 +153,7 @@ following table.
        device added in series in its branch.
      - standby: supply_ua in rows standby_current (1.6 nA at tt on the
        schematic) and standby_leakage. The planted fault standby_sink
-       leaves the gate on ibias and reads 10.5 uA at tt.
+       leaves the gate on ibias and reads 10.3 uA at tt.
    * - DR-12
      - AC on VDD, 1.5 uA drawn, ss_hot. The buffer's stage1 is held by
        its ground-referenced NMOS mirror, so the rejection at 10 kHz
