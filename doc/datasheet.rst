@@ -1018,9 +1018,9 @@ table in subcircuit order, in um from the macro's lower left corner.
      - bottom
      - x = 39.89 to 40.19
    * - RANGE
-     - metal 3
+     - metal 2
      - bottom
-     - x = 180.86 to 181.16
+     - x = 172.96 to 173.26
    * - EN
      - metal 3
      - bottom

@@ -748,3 +748,19 @@ offset, power and model benches and the full
    outside the halo. IIN now carries 5.84 fF of top-level wiring, 0.54 fF
    of it to VDD, and 0.000 fF to EN. ``signoff sim signoff/holis.toml
    supply --corner ss_hot`` reads 30.62 dB.
+
+8.2 RANGE beside the OUT riser
+------------------------------
+
+The first drawing ran RANGE up the gap between the feedback network and
+the buffer on metal 3, 0.7 um from the OUT riser that returns OUT to the
+buffer's inverting input. The extracted wiring put 2.3 fF between them,
+and each RANGE edge kicked OUT by about 1.3 mV before the loop answered.
+``signoff run signoff/holis.toml`` then failed range_settling at four
+corners with "still outside the tolerance at the end of the window",
+because the kick of the next RANGE edge fell inside the 0.3 mV band of
+the 20 kOhm range before the edge's midpoint, where the window ends.
+RANGE now rises on metal 2 under the network, 4 um from the bias lines,
+and joins the gap 16 um above the top of the OUT riser. The coupling
+reads under 0.01 fF, and ``signoff sim signoff/holis.toml range`` met
+the row at the five corners, 0.40 us at worst (ss_hot).

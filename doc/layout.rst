@@ -530,8 +530,9 @@ buffer into its non-inverting input. OUT runs round the buffer's bottom
 edge, because the buffer's out and inn ports are on opposite edges. The
 bias lines run straight up from the tree into the core, and on metal 3
 tracks in the gap under the core and the network to the buffer's bottom
-pins. RANGE, EN and IBIAS enter along the bottom edge, away from IIN. EN
-rises beside the network and crosses to the core and the buffer over
+pins. RANGE, EN and IBIAS enter along the bottom edge, away from IIN.
+RANGE rises under the network and joins the gap beside it above the OUT
+riser. EN rises in that gap and crosses to the core and the buffer over
 their top strips, 9 um above the network's IIN plates. VDD is a metal 4
 strap over the top strips of core, network and buffer. The bias tree's
 VDD runs on metal 4 under the core and the network and rises beside the
@@ -589,7 +590,7 @@ leaves' own extracted netlists. The extracted figures are from the run of
      - 171.9
      - 17.2
      - 30
-     - 15.76
+     - 14.82
    * - bias_p, bias_pc, bias_nc, bias_n
      - metal 2 and 3, 0.7 um pitch
      - 219 to 224
