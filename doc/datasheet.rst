@@ -149,8 +149,8 @@ high resistors and capacitors), ss_cold (ss, 1.62 V, -40 C, high), ff_cold
 The characteristics at each corner are listed in the following table. They
 come from the run ``signoff run signoff/holis.toml`` of 2026-12-25 that
 ended SIGNOFF PASS (build/signoff/holis/spec/values.csv). In that run all
-four blocks are their extracted layouts (Magic, capacitance only), and the
-top level between them is a schematic with estimated wire loads. The model
+four blocks are their extracted layouts (Magic, capacitance only), joined
+by the macro's extracted top-level wiring (section 11). The model
 rows compare the Verilog-A model with those same transistors. Offset is the mean minus or plus 3 sigma of 30
 fixed-seed mismatch samples, and the worse end is given. Gain accuracy,
 power and the standby row of 0.1 uA are held at tt alone. The rows from
@@ -171,53 +171,53 @@ loops of the compensation.
      - ff_hot
    * - Input noise, 1 kHz to 1 MHz, 200 kOhm (nA rms)
      - at most 1.0 (0.6 stretch)
-     - 0.392
-     - 0.424
-     - 0.342
-     - 0.375
-     - 0.475
+     - 0.389
+     - 0.419
+     - 0.336
+     - 0.372
+     - 0.471
    * - Bandwidth, 200 kOhm (MHz)
      - at least 1
-     - 3.01
+     - 3.00
      - 2.19
-     - 2.38
-     - 4.18
+     - 2.37
+     - 4.17
      - 3.99
    * - Bandwidth, 20 kOhm (MHz)
      - at least 5
-     - 9.34
-     - 6.51
-     - 7.56
-     - 13.75
-     - 12.67
+     - 9.39
+     - 6.56
+     - 7.61
+     - 13.84
+     - 12.78
    * - Overshoot, half-scale step, 200 kOhm (%)
      - at most 10
      - 0.00
      - 0.00
      - 0.00
      - 0.00
-     - 0.08
+     - 0.02
    * - Overshoot, half-scale step, 20 kOhm (%)
      - at most 10
      - 0.00
      - 0.00
      - 0.01
-     - 0.14
-     - 1.25
+     - 0.06
+     - 1.16
    * - Offset at OUT, 200 kOhm (mV)
      - within 10
-     - 7.82
-     - 7.88
-     - 7.92
-     - 7.80
-     - -7.40
+     - 6.27
+     - 6.34
+     - 6.31
+     - 6.22
+     - -6.57
    * - Offset at OUT, 20 kOhm (mV)
      - within 10
-     - 7.76
-     - 7.77
-     - 7.86
-     - 7.75
-     - -7.37
+     - 6.22
+     - 6.24
+     - 6.25
+     - 6.18
+     - -6.56
    * - Transimpedance, 200 kOhm (kOhm)
      - 198 to 202
      - 200.00
@@ -235,73 +235,73 @@ loops of the compensation.
    * - Linearity, 200 kOhm (% FS)
      - at most 0.1
      - 0.0002
-     - 0.0019
-     - 0.0005
+     - 0.0024
+     - 0.0006
      - 0.0002
      - 0.0007
    * - Linearity, 20 kOhm (% FS)
      - at most 0.1
      - 0.0003
-     - 0.0017
-     - 0.0005
+     - 0.0022
+     - 0.0006
      - 0.0003
-     - 0.0032
+     - 0.0031
    * - Range change settling to 0.5 % (us)
      - at most 2
-     - 0.279
-     - 0.396
-     - 0.369
-     - 0.203
-     - 0.231
+     - 0.281
+     - 0.398
+     - 0.372
+     - 0.201
+     - 0.230
    * - Loop phase margin, 200 kOhm (deg)
      - at least 50
-     - 74.9
-     - 74.1
-     - 72.1
-     - 73.3
-     - 67.7
+     - 75.2
+     - 74.2
+     - 72.0
+     - 73.7
+     - 68.0
    * - Loop phase margin, 20 kOhm (deg)
      - at least 50
      - 69.6
-     - 69.7
-     - 70.2
+     - 69.5
+     - 69.8
      - 66.7
-     - 57.2
+     - 57.4
    * - Buffer phase margin (deg)
      - at least 55
-     - 69.1
-     - 75.3
-     - 76.2
-     - 61.3
-     - 64.5
+     - 68.3
+     - 74.7
+     - 75.2
+     - 60.3
+     - 63.7
    * - Supply power (mW)
      - at most 1.2
-     - 1.023
+     - 1.071
      -
      -
      -
      -
    * - Model bandwidth error, 200 kOhm (%)
      - at most 10
-     - 0.06
-     - 0.12
-     - 1.79
-     - 0.12
-     - 0.72
+     - 0.08
+     - 0.02
+     - 1.81
+     - 0.07
+     - 0.69
    * - Model bandwidth error, 20 kOhm (%)
      - at most 10
-     - 1.61
-     - 0.82
-     - 0.18
-     - 2.11
-     - 7.29
+     - 1.29
+     - 0.54
+     - 0.34
+     - 1.77
+     - 6.18
    * - Standby current into VDD, EN low (uA)
      - at most 0.1 at tt, 5 at every corner
      - 0.0017
-     - 0.0334
+     - 0.0349
      - 0.0001
      - 0.0005
-     - 0.8923
+     - 0.9341
    * - OUT with EN low, 3 uA drawn (mV)
      - at most 20
      - 0.0001
@@ -311,32 +311,32 @@ loops of the compensation.
      - 0.1729
    * - Wake-up to 0.5 %, 1.5 uA, 200 kOhm (us)
      - at most 5
+     - 0.79
      - 0.75
-     - 0.77
-     - 0.90
-     - 0.63
-     - 0.45
+     - 0.96
+     - 0.67
+     - 0.50
    * - Supply rejection at 10 kHz, worse range (dB)
      - at least 60
-     - 69.1
-     - 64.9
-     - 66.5
-     - 72.0
-     - 66.2
+     - 69.6
+     - 64.3
+     - 66.7
+     - 72.6
+     - 68.6
    * - Supply rejection at 1 MHz, worse range (dB)
      - at least 30
-     - 32.7
-     - 30.9
-     - 32.1
-     - 34.8
-     - 33.3
+     - 34.5
+     - 32.9
+     - 33.5
+     - 36.6
+     - 35.6
    * - Highest gain from VDD to OUT, 1 kHz to 100 MHz (dB)
      - at most -3
+     - -15.2
+     - -14.5
+     - -13.8
      - -15.7
-     - -15.0
-     - -14.0
-     - -16.2
-     - -16.9
+     - -16.3
    * - Core output rise with frequency, to 500 MHz (dB)
      - at most 1
      - 0.00
@@ -355,34 +355,41 @@ loops of the compensation.
 The transimpedance follows the absolute value of res_high_po, about 325 Ohm
 per square at nominal and 14 % either way at the resistor corners, so it is
 held at tt. Its linearity is held at every corner. The standby current is
-leakage: it is 1.7 nA at tt and rises to 0.89 uA at ff_hot.
+leakage: it is 1.7 nA at tt and rises to 0.93 uA at ff_hot.
 
-Drawing the feedback network, buffer and bias tree moved these figures
-from the run with the core alone extracted. The bandwidths fell by about
-12 % (3.42 MHz to 3.01 MHz at tt in the 200 kOhm range), because C_F grew
-by the edge coupling of its MIM square and by 8 fF from CORE_OUT through
-the idle branch (HOLIS layout, section 3.3). The offset's worse end moved
-from -8.75 mV to +7.92 mV (ss_cold). The extracted buffer is simulated
-finger by finger, each finger with its own mismatch draw, where its
-schematic draws once for each instance; the offset was not split by device
-to show that this is the cause. The buffer's margin rose from 59.4 deg to
-61.3 deg at ff_cold with the shield under its OUT plate (HOLIS layout,
-section 4.3). The model's bandwidth error in the 20 kOhm range fell from
-8.38 % to 7.29 % at ff_hot.
+Drawing the feedback network, buffer and bias tree first lowered the
+bandwidths by about 12 % (3.42 MHz to 3.01 MHz at tt in the 200 kOhm
+range), because C_F grew by the edge coupling of its MIM square and by
+8 fF from CORE_OUT through the idle branch (HOLIS layout, section 3.3).
+The extracted buffer is simulated finger by finger, each finger with its
+own mismatch draw, where its schematic draws once for each instance. The
+buffer's margin rose from 59.4 deg to 61.3 deg at ff_cold with the shield
+under its OUT plate (HOLIS layout, section 4.3).
 
-Supply rejection at 1 MHz fell from 32.5 dB to 30.9 dB at ss_hot, 0.9 dB
-inside its limit. The loss came from fl, the feedback network's idle node
-in the 200 kOhm range, which follows IIN through R_low and so passes on to
-IIN any current that VDD couples into it. The first drawing gave fl 3.1 fF
-of wiring to VDD and to low_gate_p, which the decoder holds at VDD in that
-range, and 1.3 fF more junction to the switches' VDD well than the
-schematic. At each corner the wiring cost 1.5 dB to 1.8 dB and the
-junctions 0.5 dB (HOLIS design failures, section 7.6). The redrawn network
-(HOLIS layout, section 3.1) gives the figures in the following table, from
-the runs ``signoff sim signoff/holis.toml supply --corner CORNER`` of
-2026-12-25 on the four extracted blocks. The table at the head of this
-section comes from the run before that change, and the full run was not
-repeated.
+The run of this section adds three changes to that drawing: the macro's
+extracted top-level wiring in place of the estimate, the redrawn feedback
+network and the bias tree whose copies now lie within 2.1 % of IBIAS
+(HOLIS design failures, sections 7.5 to 8.2). Against the previous run of
+2026-12-25 on the four extracted blocks with estimated top-level wiring,
+the 20 kOhm bandwidth at tt rose from 9.34 MHz to 9.39 MHz, supply power
+from 1.023 mW to 1.071 mW, because the core and the buffer now draw their
+full bias currents, and the buffer's margin fell from 61.3 deg to 60.3 deg
+at ff_cold. The offset's worse end moved from +7.92 mV (ss_cold) to
+-6.57 mV (ff_hot). It was not split by device, so the cause of that change
+is not shown. The model's bandwidth error in the 20 kOhm range fell from
+7.29 % to 6.18 % at ff_hot.
+
+Supply rejection at 1 MHz had fallen from 32.5 dB to 30.9 dB at ss_hot
+when the blocks were drawn. The loss came from fl, the feedback network's
+idle node in the 200 kOhm range, which follows IIN through R_low and so
+passes on to IIN any current that VDD couples into it. The first drawing
+gave fl 3.1 fF of wiring to VDD and to low_gate_p, which the decoder holds
+at VDD in that range, and 1.3 fF more junction to the switches' VDD well
+than the schematic. At each corner the wiring cost 1.5 dB to 1.8 dB and
+the junctions 0.5 dB (HOLIS design failures, section 7.6). The macro adds
+0.54 fF from IIN to VDD, which costs about 0.2 dB (HOLIS design failures,
+section 8.1). The figures before and after, from the previous run and from
+the run of this section, are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -395,20 +402,20 @@ repeated.
      - ss_cold
      - ff_cold
      - ff_hot
-   * - First drawing
+   * - First drawing, estimated top-level wiring
      - at least 30
      - 32.7
      - 30.9
      - 32.1
      - 34.8
      - 33.3
-   * - Redrawn feedback network
+   * - Redrawn feedback network, extracted macro wiring
      - at least 30
      - 34.5
-     - 32.8
-     - 33.9
-     - 36.7
-     - 35.2
+     - 32.9
+     - 33.5
+     - 36.6
+     - 35.6
 
 5. Typical curves
 =================
@@ -508,98 +515,98 @@ the error of each estimate against ngspice is in parentheses.
      - ngspice (MHz)
    * - 200 kOhm
      - tt
-     - 76.3
-     - 1651
+     - 75.7
+     - 1586
      - 0.53
-     - 2.09 (-31 %)
-     - 3.17 (+6 %)
-     - 2.76 (-8 %)
-     - 3.01
+     - 2.10 (-30 %)
+     - 3.15 (+5 %)
+     - 2.77 (-8 %)
+     - 3.00
    * - 200 kOhm
      - ss_hot
-     - 103.3
-     - 2872
-     - 0.52
-     - 1.54 (-30 %)
-     - 2.27 (+4 %)
+     - 102.5
+     - 2771
+     - 0.51
+     - 1.55 (-29 %)
+     - 2.26 (+3 %)
      - 2.02 (-8 %)
      - 2.19
    * - 200 kOhm
      - ss_cold
-     - 91.5
-     - 2045
-     - 0.49
-     - 1.74 (-27 %)
-     - 2.43 (+2 %)
+     - 90.5
+     - 1916
+     - 0.48
+     - 1.76 (-26 %)
+     - 2.41 (+2 %)
      - 2.23 (-6 %)
-     - 2.38
+     - 2.37
    * - 200 kOhm
      - ff_cold
-     - 56.5
-     - 987
-     - 0.56
-     - 2.81 (-33 %)
-     - 4.55 (+9 %)
-     - 3.78 (-10 %)
-     - 4.18
+     - 56.0
+     - 943
+     - 0.55
+     - 2.84 (-32 %)
+     - 4.50 (+8 %)
+     - 3.80 (-9 %)
+     - 4.17
    * - 200 kOhm
      - ff_hot
-     - 65.6
-     - 1562
+     - 65.0
+     - 1512
      - 0.60
-     - 2.43 (-39 %)
-     - 4.64 (+16 %)
-     - 3.35 (-16 %)
+     - 2.45 (-39 %)
+     - 4.59 (+15 %)
+     - 3.37 (-16 %)
      - 3.99
    * - 20 kOhm
      - tt
-     - 30.6
-     - 351
+     - 30.2
+     - 338
      - 0.61
-     - 5.20 (-44 %)
-     - 10.36 (+11 %)
-     - 7.21 (-23 %)
-     - 9.34
+     - 5.27 (-44 %)
+     - 10.32 (+10 %)
+     - 7.29 (-22 %)
+     - 9.39
    * - 20 kOhm
      - ss_hot
-     - 42.5
-     - 652
+     - 42.0
+     - 630
      - 0.60
-     - 3.75 (-42 %)
+     - 3.79 (-42 %)
      - 7.12 (+9 %)
-     - 5.17 (-21 %)
-     - 6.51
+     - 5.23 (-20 %)
+     - 6.56
    * - 20 kOhm
      - ss_cold
-     - 35.7
-     - 435
+     - 34.9
+     - 406
      - 0.58
-     - 4.46 (-41 %)
-     - 7.91 (+5 %)
-     - 6.09 (-19 %)
-     - 7.56
+     - 4.56 (-40 %)
+     - 7.89 (+4 %)
+     - 6.21 (-18 %)
+     - 7.61
    * - 20 kOhm
      - ff_cold
-     - 22.4
-     - 198
+     - 22.0
+     - 190
      - 0.63
-     - 7.12 (-48 %)
-     - 15.66 (+14 %)
-     - 9.93 (-28 %)
-     - 13.75
+     - 7.22 (-48 %)
+     - 15.47 (+12 %)
+     - 10.06 (-27 %)
+     - 13.84
    * - 20 kOhm
      - ff_hot
-     - 28.2
-     - 348
+     - 27.9
+     - 337
      - 0.66
-     - 5.64 (-56 %)
-     - 15.81 (+25 %)
-     - 7.93 (-37 %)
-     - 12.67
+     - 5.71 (-55 %)
+     - 15.61 (+22 %)
+     - 8.03 (-37 %)
+     - 12.78
 
 The open-circuit time constants at tt are listed in the following table.
 The feedback pair R_F C_F and C_c make almost all of the loop's b1. The
-buffer adds its own b1 of 8.00 ns, with a zero (a1 of -2.27 ns) in the
+buffer adds its own b1 of 7.73 ns, with a zero (a1 of -2.14 ns) in the
 right half plane.
 
 .. list-table::
@@ -610,26 +617,26 @@ right half plane.
      - 200 kOhm (ns)
      - 20 kOhm (ns)
    * - C_F
-     - 64.66
-     - 19.04
+     - 64.43
+     - 19.03
    * - C_c, with R_fold
-     - 3.46
-     - 3.43
+     - 3.32
+     - 3.30
    * - buffer input
      - 0.130
      - 0.130
    * - sense node (3 pF and the input capacitance)
-     - 0.019
+     - 0.020
      - 0.006
    * - first-stage node, output node and first-stage lag
-     - 0.009
-     - 0.009
+     - 0.008
+     - 0.008
    * - buffer b1
-     - 8.00
-     - 8.00
+     - 7.73
+     - 7.73
    * - total b1
-     - 76.3
-     - 30.6
+     - 75.7
+     - 30.2
 
 With C_c on the fold node, its open-circuit time constant at tt is
 3.46 ns, against 7.05 ns for the Miller branch with R_z before. The
@@ -685,7 +692,8 @@ holis_top alone, averaged over the last 2 us of 20 us with 3 uA drawn from
 IIN by the replica mirror, and the pull-down from the buffer alone as a
 1 uA step forced into OUT. model/fit.py turns these responses into element
 values. The closed-loop bandwidth is never a parameter. The bench then runs
-the same closed-loop testbench on the model and on holis_top. The fitted
+the same closed-loop testbench on the model and on the four extracted
+leaves with the macro's extracted top-level wiring. The fitted
 core at tt is listed in the following table, from the run ``signoff run
 signoff/holis.toml`` of 2026-12-25 that ended SIGNOFF PASS.
 
@@ -697,32 +705,32 @@ signoff/holis.toml`` of 2026-12-25 that ended SIGNOFF PASS.
      - tt
      - Note
    * - g_m1
-     - 0.728 mS
-     - input pair, with a 2.00 ns lag from the mirror and folding nodes
+     - 0.759 mS
+     - input pair, with a 1.94 ns lag from the mirror and folding nodes
    * - R_1, C_1
-     - 1.37 MOhm, 255 fF
+     - 1.26 MOhm, 257 fF
      - first-stage node X
    * - g_m2
-     - 0.706 mS
+     - 0.728 mS
      - output device
    * - R_2, C_2
-     - 63.8 kOhm, 300 fF
-     - core output, with the 8 fF wire estimate
+     - 61.5 kOhm, 308 fF
+     - core output, with the extracted top-level wiring of CO
    * - C_c, R_fold
-     - 931 fF, 2.31 kOhm
+     - 932 fF, 2.22 kOhm
      - C_c and the fold node's resistance, about 1/g_m of the folding
        cascode
    * - core input capacitance
-     - 282 fF
+     - 280 fF
      - at IIN, with VREF and CO held
    * - R_F, C_F, 200 kOhm range
-     - 200.0 kOhm, 323 fF
+     - 200.0 kOhm, 322 fF
      - force switch 1.02 kOhm
    * - R_F, C_F, 20 kOhm range
      - 20.0 kOhm, 952 fF
      - force switch 0.14 kOhm
    * - buffer
-     - A 1.0000, b1 8.00 ns, b2 10.3 ns2, a1 -2.27 ns
+     - A 1.0000, b1 7.73 ns, b2 10.5 ns2, a1 -2.14 ns
      - fitted from 1 MHz to 40 MHz
 
 The model is compared with the transistors at each corner in the following
@@ -742,37 +750,37 @@ are printed figures, and only the bandwidths are rows.
      - ff_cold
      - ff_hot
    * - Bandwidth, 200 kOhm (MHz)
-     - 3.00 / 3.01
+     - 3.00 / 3.00
      - 2.19 / 2.19
-     - 2.42 / 2.38
-     - 4.18 / 4.18
+     - 2.41 / 2.37
+     - 4.17 / 4.17
      - 4.02 / 3.99
    * - Bandwidth, 20 kOhm (MHz)
-     - 9.48 / 9.34
-     - 6.56 / 6.51
-     - 7.54 / 7.56
-     - 14.04 / 13.75
-     - 13.59 / 12.67
+     - 9.52 / 9.39
+     - 6.60 / 6.56
+     - 7.58 / 7.61
+     - 14.08 / 13.84
+     - 13.57 / 12.78
    * - Input noise (nA rms)
-     - 0.402 / 0.392
-     - 0.436 / 0.424
-     - 0.348 / 0.342
-     - 0.380 / 0.375
-     - 0.485 / 0.475
+     - 0.398 / 0.389
+     - 0.432 / 0.419
+     - 0.344 / 0.336
+     - 0.377 / 0.372
+     - 0.481 / 0.471
    * - Lowest OUT (V)
      - -0.001 / 0.004
      - 0.006 / 0.007
-     - 0.028 / 0.003
+     - 0.028 / 0.002
      - -0.003 / 0.003
      - 0.009 / 0.014
    * - Highest OUT (V)
-     - 1.760 / 1.738
-     - 1.557 / 1.503
-     - 1.515 / 1.560
-     - 1.952 / 1.941
-     - 1.570 / 1.498
+     - 1.759 / 1.735
+     - 1.554 / 1.498
+     - 1.512 / 1.554
+     - 1.950 / 1.939
+     - 1.568 / 1.495
 
-The model's highest OUT differs from the transistors' by up to 72 mV
+The model's highest OUT differs from the transistors' by up to 73 mV
 (ff_hot), because the model bounds only the core output, at the ends
 measured on the unloaded core, and its buffer has no swing limit of its
 own. For the same reason its lowest OUT dips a few millivolts below ground
@@ -793,8 +801,8 @@ row bandwidth_low.
 
 The four blocks are drawn by klayout.db scripts in layout/ and simulated
 after extraction (Magic, capacitance only) in every bench of the whole
-circuit. The top level between them is still a schematic with estimated
-wire loads. Each block has its own configuration, signoff/CELL.toml, which
+circuit, joined by the macro's extracted top-level wiring (section 11).
+Each block has its own configuration, signoff/CELL.toml, which
 requires zero DRC errors in the kit's KLayout deck and in Magic's rules, an
 LVS match and the extracted netlist, and holds one row on the block alone
 (two for the bias tree) at the five corners. The cells and the runs
@@ -968,10 +976,10 @@ scale, and the output noise spectrum from 10 Hz to 100 MHz. In the run of
 2026-12-25, on the card fitted to the four extracted blocks, the counted
 charge was within 8.9 pC (0.013 %) of the 70.5 nC drawn, and the worst
 deviation from the best-fit line was 1.5 uV in the 20 kOhm range. The model
-holds no mismatch, so the transistors' offset of up to 7.92 mV at 3 sigma
-is not in those figures. At 10 nA that offset alone would read as up to
-40 nA in the 200 kOhm range, so
-light-load counting needs the offset trimmed or calibrated out.
+holds no mismatch, so the transistors' offset of up to 6.57 mV at 3 sigma
+(section 4) is not in those figures. At 10 nA that offset alone would read
+as up to 33 nA in the 200 kOhm range, so light-load counting needs the
+offset trimmed or calibrated out.
 
 
 11. Integration
