@@ -820,7 +820,7 @@ SIGNOFF PASS, are listed in the following table.
    * - holis_core
      - 79.0 by 73.6
      - core_gain, at least 70 dB
-     - 75.4 dB (ff_hot) to 93.4 dB (ff_cold)
+     - 75.0 dB (ff_hot) to 92.8 dB (ff_cold)
    * - holis_feedback
      - 98.7 by 55.5
      - force_high_switch, at most 9 kOhm
@@ -828,15 +828,19 @@ SIGNOFF PASS, are listed in the following table.
    * - holis_buffer
      - 105.8 by 106.6
      - buffer_phase_margin, at least 55 deg
-     - 61.4 deg (ff_cold) to 76.2 deg (ss_cold)
+     - 60.3 deg (ff_cold) to 75.2 deg (ss_cold)
    * - holis_bias
      - 68.5 by 30.9
      - bias_sink and bias_source, 9.7 uA to 10.3 uA
      - sink 9.80 uA (ss_cold) to 10.01 uA (ff_cold), source 9.80 uA
        (ss_cold) to 10.00 uA (ff_cold)
+   * - holis_top
+     - 289.35 by 110.0
+     - macro_bandwidth_low, at least 5 MHz
+     - 6.56 MHz (ss_hot) to 13.84 MHz (ff_cold)
 
-The core's and the feedback network's configurations each plant a fault in
-the layout script, which LVS catches. The wiring capacitance of the nets
+The core's, the feedback network's and the macro's configurations each
+plant a fault in the layout script, which LVS catches. The wiring capacitance of the nets
 that the plan limits is compared with the limits in the following table,
 from ``make layout-caps``. The coupling between a MIM capacitor's own
 plates at their edge (0.48 fF per um of perimeter) is left out, since it
@@ -1068,11 +1072,11 @@ layout fault top_layout refused by LVS.
      - ff_hot
    * - macro_bandwidth_low
      - at least 5
-     - 9.33
-     - 6.51
-     - 7.55
-     - 13.75
-     - 12.68
+     - 9.39
+     - 6.56
+     - 7.61
+     - 13.84
+     - 12.79
 
 11.2 Instantiation
 ------------------

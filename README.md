@@ -84,15 +84,16 @@ The rows from standby_current down are the project's own, beyond the specificati
 
 The two model rows compare the Verilog-A model with the transistors of the same run, all four blocks extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves (with the supply rejection of both ranges), the pole budget of each range and corner, the model, the layout and the largest sense-node capacitance. That capacitance, the largest on IIN at which a half-scale step overshoots by 10 % or less at every corner in both ranges, is 6 pF on the four extracted blocks (`make sense-cap`, run of 2026-12-25, not gated), against the 3 pF of the specification.
 
-Each drawn block has its own configuration of kind analog, signoff/CELL.toml, which holds the block alone at the five corners: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, the extracted netlist, and one row on the block alone from its own block bench (two for the bias tree). The runs `signoff run signoff/CELL.toml` of 2026-12-25 all ended SIGNOFF PASS, with the rows listed in the following table on the extracted layouts. The planted layout faults of the core (core_layout) and the feedback network (feedback_layout) were caught by LVS. The layouts, their matching and their extracted capacitance against the plan's limits are described in HOLIS layout, in doc/.
+Each drawn block has its own configuration of kind analog, signoff/CELL.toml, which holds the block alone at the five corners: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, the extracted netlist, and one row on the block alone from its own block bench (two for the bias tree). The macro has one too, signoff/holis_top.toml, which adds its LEF, the committed wiring file held equal to the one just built, and the row macro_bandwidth_low on the whole extracted macro. The runs `signoff run signoff/CELL.toml` of 2026-12-25 all ended SIGNOFF PASS, with the rows listed in the following table on the extracted layouts. The planted layout faults of the core (core_layout), the feedback network (feedback_layout) and the macro (top_layout) were caught by LVS. The layouts, their matching and their extracted capacitance against the plan's limits are described in HOLIS layout, in doc/.
 
 | Configuration | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---------------|-----|-------|----|--------|---------|---------|--------|
-| holis_core.toml     | core_gain (dB)            | at least 70       | 92.0  | 86.6  | 92.7  | 93.4  | 75.4  |
+| holis_core.toml     | core_gain (dB)            | at least 70       | 91.5  | 86.2  | 92.1  | 92.8  | 75.0  |
 | holis_feedback.toml | force_high_switch (kOhm)  | at most 9         | 1.41  | 2.25  | 4.91  | 0.84  | 1.42  |
-| holis_buffer.toml   | buffer_phase_margin (deg) | at least 55       | 69.2  | 75.4  | 76.2  | 61.4  | 64.6  |
+| holis_buffer.toml   | buffer_phase_margin (deg) | at least 55       | 68.4  | 74.7  | 75.2  | 60.3  | 63.8  |
 | holis_bias.toml     | bias_sink (uA)            | 9.7 to 10.3       | 9.97  | 9.95  | 9.80  | 10.01 | 9.94  |
 | holis_bias.toml     | bias_source (uA)          | 9.7 to 10.3       | 9.97  | 9.95  | 9.80  | 10.00 | 9.93  |
+| holis_top.toml      | macro_bandwidth_low (MHz) | at least 5        | 9.39  | 6.56  | 7.61  | 13.84 | 12.79 |
 
 The bias tree's unit sink and unit source copy IBIAS to within 2.1 % at every corner (9.80 uA at ss_cold), because each diode runs under a unit cascode at the V_DS of the copies it feeds, the 0.23 V to 0.36 V that the cascodes leave.
 
@@ -152,4 +153,4 @@ CI runs `.ci/run`, which installs the Python packages, builds the GDS and the mo
 
 ## 5. Open items
 
-A row or part not yet met would be listed in signoff/pending, which CI prints. The list is empty. In the runs of 2026-12-25, `signoff run signoff/holis.toml` and the four block configurations all ended SIGNOFF PASS, with every row met at the five corners and the five planted faults caught: range_decoder and c_low (circuit and layout script of the feedback network), standby_sink (circuit and layout script of the bias tree), core_layout and feedback_layout (layout scripts alone). The top level is not drawn, so the wiring between the blocks is still the estimate in circuits/holis_top.spice.
+A row or part not yet met would be listed in signoff/pending, which CI prints. The list is empty. In the runs of 2026-12-25, `signoff run signoff/holis.toml`, the four block configurations and signoff/holis_top.toml all ended SIGNOFF PASS, with every row met at the five corners and the six planted faults caught: range_decoder and c_low (circuit and layout script of the feedback network), standby_sink (circuit and layout script of the bias tree), core_layout, feedback_layout and top_layout (layout scripts alone). The chopped variant, HOLIS-C, is later work and is not built.
