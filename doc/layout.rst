@@ -47,6 +47,11 @@ signoff/CELL.toml`` of 2026-12-25 recorded in the README.
      - 2,118
      - bias_sink and bias_source, unit sink and unit source each copying
        9.7 uA to 10.3 uA of the 10 uA IBIAS
+   * - holis_top
+     - 289.35 by 110.0
+     - 31,828
+     - macro_bandwidth_low, 20 kOhm bandwidth of the whole extracted
+       macro at least 5 MHz
 
 Every split device keeps the total width and length of its circuit file,
 so LVS merges the fingers and compares the sums. A dummy finger has its
@@ -482,7 +487,7 @@ each line.
 ========
 
 The macro (holis_top) is drawn by layout/holis_top.py in 289.35 um by
-110.0 um (31,828 um2), 33.8 % more than the 23,782 um2 of the four leaves'
+110.0 um (31,828 um2), 28.9 % more than the 24,693 um2 of the four leaves'
 bounding boxes. The script reads each leaf's ports from the labels of its
 GDS, so a leaf that moves a port moves the strap with it.
 
