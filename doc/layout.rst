@@ -478,8 +478,8 @@ y = 13.95 um and 14.65 um.
 
 No row sees the bias tree's wiring, so it has no limit. The lines carry
 19.9 fF (bias_p), 22.4 fF (bias_pc), 18.4 fF (bias_nc) and 18.2 fF
-(bias_n), and IBIAS 16.0 fF, against the 10 fF that the top level's
-estimate puts on each line (``make layout-caps``, 2026-12-25). The long
+(bias_n), and IBIAS 16.0 fF (``make layout-caps``, 2026-12-25). The
+macro's top-level wiring adds 32 fF to 45 fF to each line (section 6.2). The long
 devices and the cascodes, with the wider cell, added 4 fF to 10 fF to
 each line.
 
