@@ -73,14 +73,17 @@ characterize: gds model
 # ----------------------------------------------------------------------------
 # The pictures in doc/ are committed, so this target is run by hand after a
 # change. Each run uses one core (-j 1) to leave the rest of the machine free.
+# plots.py captions each curve from PLOTS_CONFIG and the cells of its run.
+PLOTS_CONFIG := signoff/holis.toml
+
 plots: gds model
 	@rm -rf build/plots && mkdir -p build/plots
 	@for bench in ac noise step range offset supply; do \
-	  signoff sim signoff/holis.toml $$bench --corner tt -j 1 --out build/plots/$$bench \
+	  signoff sim $(PLOTS_CONFIG) $$bench --corner tt -j 1 --out build/plots/$$bench \
 	    > build/plots/$$bench.log 2>&1; \
 	  head -1 build/plots/$$bench.log; \
 	done
-	$(PYTHON) doc/plots.py build/plots doc
+	$(PYTHON) doc/plots.py build/plots doc $(PLOTS_CONFIG)
 
 # ----------------------------------------------------------------------------
 # Model records

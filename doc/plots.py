@@ -3,9 +3,11 @@
 # plots.py    datasheet curves from the typical-corner benches
 # ============================================================================
 
+import datetime
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib import ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 
 import post  # noqa: E402
 from measure import MeasureError, bandwidth_3db, read_table  # noqa: E402
@@ -32,8 +35,8 @@ OFFSET_BIN  = 0.5
 SUPPLY_BAND = (1e3, 100e6)
 
 
-def run_command(bench):
-    return f"signoff sim {CONFIG} {bench} --corner {CORNER}"
+def run_command(bench, config=CONFIG):
+    return f"signoff sim {config} {bench} --corner {CORNER}"
 
 
 def run_folder(runs, bench):
@@ -41,6 +44,112 @@ def run_folder(runs, bench):
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no run folder, run `{run_command(bench)} --out {Path(runs) / bench}`")
     return folder
+
+
+# ----------------------------------------------------------------------------
+# Views of the cells
+# ----------------------------------------------------------------------------
+
+def read_config(path, root, seen=()):
+    """A sign-off configuration with its includes, as (library keys, cell entries)."""
+    path = Path(path)
+    if path in seen:
+        raise MeasureError(f"{path}: included twice")
+    try:
+        with open(root / path, "rb") as handle:
+            config = tomllib.load(handle)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    library = config.get("library", {})
+    cells = config.get("cell", [])
+    if not isinstance(library, dict) or not isinstance(cells, list) \
+            or not all(isinstance(cell, dict) and isinstance(cell.get("name"), str) for cell in cells):
+        raise MeasureError(f"{path}: [library] or [[cell]] is not a table with names")
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        more_library, more_cells = read_config(include, root, seen + (path,))
+        common = set(library) & set(more_library)
+        if common:
+            raise MeasureError(f"{path}: [library] {', '.join(sorted(common))} set again in {include}")
+        library = {**library, **more_library}
+        cells = cells + more_cells
+    return library, cells
+
+
+def cell_views(config, root=ROOT):
+    """Each cell of a configuration in its order, with True where it has a layout key."""
+    library, entries = read_config(config, root)
+    names = library.get("cells", [])
+    if not isinstance(names, list) or not all(isinstance(name, str) for name in names):
+        raise MeasureError(f"{config}: [library] cells is not a list of names")
+    names = names + [entry["name"] for entry in entries if entry["name"] not in names]
+    if not names:
+        raise MeasureError(f"{config}: no cells")
+
+    views = {}
+    for name in names:
+        layout = library.get("layout", "")
+        for entry in entries:
+            if entry["name"] == name and "layout" in entry:
+                layout = entry["layout"]
+        if not isinstance(layout, str):
+            raise MeasureError(f"{config}: the layout of {name} is not a path")
+        views[name] = layout != ""
+    return views
+
+
+def simulated_views(path):
+    """Each cell of a run's cells.spice, with True where the run used its extracted layout."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    # Each cell's .subckt follows a heading line that names it, with the extractor for a layout
+    views = {}
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    for heading, line in zip(lines, lines[1:]):
+        fields = line.split()
+        if len(fields) < 2 or fields[0].lower() != ".subckt":
+            continue
+        found = re.fullmatch(rf"\* {re.escape(fields[1])}(, extracted by Magic)?", heading)
+        if found:
+            views[fields[1]] = found.group(1) is not None
+    if not views:
+        raise MeasureError(f"{path}: names no cell")
+    return views
+
+
+def english_list(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def caption(bench, folder, config=CONFIG, root=ROOT, options=""):
+    """The run of one figure, its date and the view of each cell as that run simulated it."""
+    configured = cell_views(config, root)
+    simulated = simulated_views(folder / "cells.spice")
+    missing = [name for name in configured if name not in simulated]
+    if missing:
+        raise MeasureError(f"{folder}: the run has no {', '.join(missing)}")
+    undrawn = [name for name in configured if simulated[name] and not configured[name]]
+    if undrawn:
+        raise MeasureError(f"{folder}: {', '.join(undrawn)} extracted without a layout in {config}, "
+                           "so the run used another configuration")
+
+    # A cell with a layout in the configuration but simulated as its schematic marks a --schematic run
+    command = run_command(bench, config) + options
+    if any(configured[name] and not simulated[name] for name in configured):
+        command += " --schematic"
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no such file")
+    date = datetime.date.fromtimestamp(log.stat().st_mtime).isoformat()
+    parts = []
+    for view, wanted in (("extracted", True), ("schematic", False)):
+        names = [name for name in configured if simulated[name] == wanted]
+        if names:
+            parts.append(f"{english_list(names)} {view}")
+    return f"{command}, {date}, {', '.join(parts)}"
 
 
 # ----------------------------------------------------------------------------
@@ -70,13 +179,17 @@ def printed_value(path, name):
     return value
 
 
-def offset_samples(runs):
-    """Offset in mV of every mismatch sample at the typical corner, for each range."""
+def offset_folders(runs):
     base = Path(runs) / "offset" / "spec"
     folders = sorted(base.glob(f"offset/{CORNER}_sample_*"))
     if len(folders) != SAMPLES:
         raise MeasureError(f"{base / 'offset'}: {len(folders)} sample runs at {CORNER}, expected {SAMPLES}")
+    return folders
 
+
+def offset_samples(runs):
+    """Offset in mV of every mismatch sample at the typical corner, for each range."""
+    folders = offset_folders(runs)
     samples = {}
     for name, _ in RANGES:
         samples[name] = np.array([printed_value(folder / "run.log", f"{name}_mv") for folder in folders])
@@ -122,8 +235,11 @@ def read_columns(path, *names):
     return [post.first_column(table)] + [table[name] for name in names]
 
 
-def load(runs):
+def load(runs, config=CONFIG, root=ROOT):
     data = {}
+    data["caption"] = {bench: caption(bench, run_folder(runs, bench), config, root)
+                       for bench in ("ac", "noise", "step", "range", "supply")}
+    data["caption"]["offset"] = caption("offset", offset_folders(runs)[0], config, root)
 
     folder = run_folder(runs, "ac")
     data["ac"] = {}
@@ -167,15 +283,14 @@ def new_figure(rows=1, heights=None):
                         gridspec_kw={"height_ratios": heights} if heights else None)
 
 
-def save(figure, path, bench):
-    source = f"{run_command(bench)}, transistor level with holis_core extracted"
+def save(figure, path, source):
     figure.text(0.01, 0.01, source, fontsize=6, color="0.4")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Comment": f"Generated by make plots from the run {source}"})
     plt.close(figure)
 
 
-def draw_ac(data, path):
+def draw_ac(data, path, source):
     figure, axes = new_figure()
     for name, label in RANGES:
         freq, gain, bandwidth = data[name]
@@ -189,10 +304,10 @@ def draw_ac(data, path):
     axes.set_title("Closed-loop gain into 2 pF, -3 dB points marked", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
-    save(figure, path, "ac")
+    save(figure, path, source)
 
 
-def draw_noise(data, path):
+def draw_noise(data, path, source):
     freq, density, total_na = data
     figure, axes = new_figure()
     axes.loglog(freq, density * 1e12, color=COLOURS["high"])
@@ -204,10 +319,10 @@ def draw_noise(data, path):
     axes.set_title(f"Input-referred noise current, 200 kΩ range, {total_na:.3f} nA rms from 1 kHz to 1 MHz",
                    fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    save(figure, path, "noise")
+    save(figure, path, source)
 
 
-def draw_step(data, path):
+def draw_step(data, path, source):
     figure, axes = new_figure()
     for name, label in RANGES:
         time, out, overshoot = data[name]
@@ -217,10 +332,10 @@ def draw_step(data, path):
     axes.set_title("Half-scale input step (1.5 µA and 15 µA) into 2 pF", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8, loc="center right")
-    save(figure, path, "step")
+    save(figure, path, source)
 
 
-def draw_range(data, path):
+def draw_range(data, path, source):
     time, out, control, settling = data
     figure, (top, bottom) = new_figure(2, heights=(3, 1))
     top.plot(time * 1e6, out, color=COLOURS["high"])
@@ -234,10 +349,10 @@ def draw_range(data, path):
     bottom.set_ylabel("RANGE (V)")
     bottom.set_xlabel("Time (µs)")
     bottom.grid(True, linewidth=0.3)
-    save(figure, path, "range")
+    save(figure, path, source)
 
 
-def draw_offset(data, path):
+def draw_offset(data, path, source):
     figure, axes = new_figure()
     bins = offset_bins(np.concatenate(list(data.values())), OFFSET_BIN)
     labels = []
@@ -253,10 +368,10 @@ def draw_offset(data, path):
     axes.set_ylim(0, axes.get_ylim()[1] * 1.35)
     axes.grid(True, axis="y", linewidth=0.3)
     axes.legend(fontsize=8, loc="upper left")
-    save(figure, path, "offset")
+    save(figure, path, source)
 
 
-def draw_supply(data, path):
+def draw_supply(data, path, source):
     figure, axes = new_figure()
     for name, label in RANGES:
         freq, out_db, (at_10k, at_1m, peak) = data[name]
@@ -270,7 +385,7 @@ def draw_supply(data, path):
     axes.set_title("Supply to output at 1.5 µA input, limits marked", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="upper left")
-    save(figure, path, "supply")
+    save(figure, path, source)
 
 
 FIGURES = (("ac_response.png", "ac", draw_ac),
@@ -281,24 +396,25 @@ FIGURES = (("ac_response.png", "ac", draw_ac),
            ("supply_rejection.png", "supply", draw_supply))
 
 
-def main(argv):
-    if len(argv) != 3:
-        print("usage: plots.py RUNS DOC", file=sys.stderr)
+def main(argv, root=ROOT):
+    if len(argv) not in (3, 4):
+        print("usage: plots.py RUNS DOC [CONFIG]", file=sys.stderr)
         return 2
     runs, doc = Path(argv[1]), Path(argv[2])
+    config = argv[3] if len(argv) == 4 else CONFIG
     if not doc.is_dir():
         print(f"plots.py: {doc}: no such folder", file=sys.stderr)
         return 2
 
     # Every input is read before the first figure is drawn, to avoid leaving a partial set behind
     try:
-        data = load(runs)
+        data = load(runs, config, root)
     except MeasureError as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
 
     for file_name, bench, draw in FIGURES:
-        draw(data[bench], doc / file_name)
+        draw(data[bench], doc / file_name, data["caption"][bench])
         print(f"wrote {doc / file_name}")
     return 0
 
