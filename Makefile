@@ -127,21 +127,39 @@ enable-toggle: gds model
 # ----------------------------------------------------------------------------
 # Sense-node capacitance, outside CI
 # ----------------------------------------------------------------------------
-# Half-scale steps over a grid of sense-node capacitances at the sign-off
-# corners. The largest capacitance whose overshoot stays within 10 % at
-# every corner in both ranges is printed and recorded, not judged.
+# Half-scale steps over a grid of 0.5 pF to 20 pF on IIN at the sign-off
+# corners, 36 transients a corner. Each corner's post prints both ends of
+# the unbroken range around 3 pF whose overshoot stays within 10 % in both
+# ranges, and fails when 3 pF itself does not. The ends are read from each
+# post's log, because signoff shortens a long line of figures. The ends are
+# recorded, not judged. With JOBS=2 the target takes about 15 minutes.
+SENSE_FIGURES := smallest_pf largest_pf smallest_high_pf largest_high_pf smallest_low_pf largest_low_pf
+
 sense-cap: gds model
 	@rm -rf build/sense_cap && mkdir -p build/sense_cap
 	@for corner in $(SIGNOFF_CORNERS); do echo $$corner; done | \
-	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/holis.toml sense_cap --corner $$0 \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/holis.toml sense_cap --corner $$0 -j 1 \
 	    --out build/signoff/sense_cap.$$0 > build/sense_cap/$$0.log 2>&1; \
 	    head -1 build/sense_cap/$$0.log | grep -q "^sense_cap $$0: [a-z_0-9]*=" \
-	    || echo "sense_cap $$0: no figures" >> build/sense_cap/failed'
+	    || { echo "sense_cap $$0: no figures"; head -3 build/sense_cap/$$0.log; } >> build/sense_cap/failed'
 	@test ! -f build/sense_cap/failed || { cat build/sense_cap/failed; exit 1; }
 	@for corner in $(SIGNOFF_CORNERS); do \
-	  printf '%s ' $$corner; grep -o 'largest_pf=[0-9.]*' build/sense_cap/$$corner.log || exit 1; \
-	done | tee build/sense_cap/summary.txt
-	@sort -t= -k2 -g build/sense_cap/summary.txt | head -1 | sed 's/^/every corner, both ranges: /' | tee -a build/sense_cap/summary.txt
+	  printf '%s' $$corner; \
+	  for figure in $(SENSE_FIGURES); do \
+	    value=$$(sed -n "s/^$$figure = //p" build/signoff/sense_cap.$$corner/spec/sense_cap/$$corner/post.log); \
+	    test -n "$$value" || { echo " $$figure missing" >&2; exit 1; }; \
+	    printf ' %s=%s' $$figure $$value; \
+	  done; echo; \
+	done > build/sense_cap/summary.txt
+	@cat build/sense_cap/summary.txt
+	@awk '{ for (i = 2; i <= NF; i++) { split($$i, pair, "="); value[pair[1]] = pair[2] + 0 } \
+	        if (NR == 1 || value["smallest_pf"] > low) { low = value["smallest_pf"]; low_corner = $$1 } \
+	        if (NR == 1 || value["largest_pf"] < high) { high = value["largest_pf"]; high_corner = $$1 } } \
+	      END { if (NR != $(words $(SIGNOFF_CORNERS))) exit 1; \
+	            printf "every corner, both ranges: %g pF (set at %s) to %g pF (set at %s)\n", \
+	                   low, low_corner, high, high_corner }' \
+	  build/sense_cap/summary.txt > build/sense_cap/bounds.txt
+	@cat build/sense_cap/bounds.txt | tee -a build/sense_cap/summary.txt
 
 # ----------------------------------------------------------------------------
 # Output-device headroom, outside CI

@@ -13,12 +13,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import (MeasureError, bandwidth_3db, column, edges, injection_loop_gain, largest_rise,  # noqa: E402
-                     largest_passing, level_before, line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
+                     level_before, line_fit, overshoot_pct, phase_margin, read_table, read_totals, settling_time, value_at)
 
 FULL_SCALE = {"high": 3e-6, "low": 30e-6}
 SWING = 0.6
 SETTLE_SHARE = 0.005
 OVERSHOOT_LIMIT_PCT = 10
+SENSE_PF = 3
 NOISE_PARTS = ("rbody", "rhead")
 
 
@@ -165,27 +166,68 @@ def step(folder):
     return figures
 
 
+def passing_span(points, anchor, limit):
+    """Smallest and largest x of the unbroken run of (x, y) points around anchor with y <= limit."""
+    if not points:
+        raise MeasureError("no points")
+    for x, y in points:
+        if not (np.isfinite(x) and np.isfinite(y)):
+            raise MeasureError(f"point ({x}, {y}) is not finite")
+    ordered = sorted(points)
+    grid = [x for x, _ in ordered]
+    if len(set(grid)) != len(grid):
+        raise MeasureError("a grid value is repeated")
+    if anchor not in grid:
+        raise MeasureError(f"{anchor:g} is not on the grid")
+    index = grid.index(anchor)
+    if ordered[index][1] > limit:
+        raise MeasureError(f"{ordered[index][1]:.3g} at {anchor:g} is over the limit of {limit:g}")
+
+    low = index
+    while low > 0 and ordered[low - 1][1] <= limit:
+        low -= 1
+    high = index
+    while high < len(ordered) - 1 and ordered[high + 1][1] <= limit:
+        high += 1
+    return ordered[low][0], ordered[high][0]
+
+
+def grid_label(picofarads):
+    return f"{picofarads:g}".replace(".", "p")
+
+
 def sense_cap(folder):
-    """Largest sense-node capacitance of the grid with overshoot within the limit in both ranges."""
+    """Both ends of the sense-node capacitance around 3 pF with overshoot within the limit."""
     figures = {}
-    worst = {}
-    grids = {}
+    overshoot = {}
     for name in FULL_SCALE:
         paths = sorted(folder.glob(f"sense_{name}_*.txt"))
         if not paths:
             raise MeasureError(f"sense_cap: no runs of the {name} range")
-        grids[name] = set()
+        overshoot[name] = {}
         for path in paths:
-            picofarads = int(path.stem.rsplit("_", 1)[1])
-            grids[name].add(picofarads)
+            text = path.stem.rsplit("_", 1)[1]
+            try:
+                picofarads = float(text)
+            except ValueError:
+                raise MeasureError(f"sense_cap: {path.name} does not name a capacitance") from None
             value = max(step_overshoot(path).values())
-            figures[f"overshoot_{name}_{picofarads}pf_pct"] = value
-            worst[picofarads] = max(worst.get(picofarads, 0.0), value)
-    if grids["high"] != grids["low"]:
+            overshoot[name][picofarads] = value
+            figures[f"overshoot_{name}_{grid_label(picofarads)}pf_pct"] = value
+    if set(overshoot["high"]) != set(overshoot["low"]):
         raise MeasureError("sense_cap: the two ranges ran different capacitances")
-    largest = largest_passing(list(worst.items()), OVERSHOOT_LIMIT_PCT)
-    figures["largest_pf"] = 0.0 if largest is None else float(largest)
-    figures["grid_top_pf"] = float(max(worst))
+
+    try:
+        for name in FULL_SCALE:
+            ends = passing_span(list(overshoot[name].items()), SENSE_PF, OVERSHOOT_LIMIT_PCT)
+            figures[f"smallest_{name}_pf"], figures[f"largest_{name}_pf"] = ends
+        worst = [(picofarads, max(overshoot[name][picofarads] for name in FULL_SCALE))
+                 for picofarads in overshoot["high"]]
+        figures["smallest_pf"], figures["largest_pf"] = passing_span(worst, SENSE_PF, OVERSHOOT_LIMIT_PCT)
+    except MeasureError as error:
+        raise MeasureError(f"sense_cap: {error}") from None
+    figures["grid_bottom_pf"] = min(overshoot["high"])
+    figures["grid_top_pf"] = max(overshoot["high"])
     return figures
 
 

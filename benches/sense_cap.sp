@@ -20,8 +20,9 @@ set wr_vecnames
 set wr_singlescale
 save v(out) i(vmeter)
 
-* whole picofarads, because the value names each run's file
-foreach picofarads 3 4 5 6 7 8 9 10 11 12 14 17 20
+* Each value names its run's files and is read back as picofarads, so it
+* carries no unit suffix. 18 values in two ranges make 36 transients.
+foreach picofarads 0.5 1 1.5 2 2.5 3 4 5 6 7 8 9 10 11 12 14 17 20
 
 * 200 kOhm range
 alterparam range_level = 0

@@ -289,41 +289,104 @@ def test_step_picks_worst_edge(tmp_path, rise_damping, fall_damping):
     assert figures["overshoot_low_pct"] == pytest.approx(peak_pct(0.7), rel=0.02)
 
 
-def test_sense_cap_stops_at_the_first_miss(tmp_path):
+def write_sense_grid(folder, high, low):
+    """Step runs of both ranges, each grid value with its rising-edge damping."""
+    for name, dampings in (("high", high), ("low", low)):
+        for picofarads, damping in dampings.items():
+            write_step(folder / f"sense_{name}_{picofarads:g}.txt", damping, 0.9, 0.3)
+
+
+def test_sense_cap_both_ends(tmp_path):
     # damping 0.6 gives 9.5 %, 0.55 gives 12.6 %, 0.5 gives 16.3 %
-    for picofarads, damping in ((3, 0.9), (5, 0.7), (8, 0.6), (10, 0.55), (12, 0.6), (20, 0.5)):
-        write_step(tmp_path / f"sense_high_{picofarads}.txt", damping, 0.9, 0.3)
-        write_step(tmp_path / f"sense_low_{picofarads}.txt", 0.9, 0.9, 0.3)
+    high = {0.5: 0.5, 1: 0.6, 1.5: 0.7, 3: 0.9, 5: 0.7, 8: 0.6, 10: 0.55, 12: 0.6, 20: 0.5}
+    low = dict.fromkeys(high, 0.9)
+    write_sense_grid(tmp_path, high, low)
     figures = post.sense_cap(tmp_path)
-    assert figures["largest_pf"] == 8
-    assert figures["grid_top_pf"] == 20
+    assert (figures["smallest_pf"], figures["largest_pf"]) == (1, 8)
+    assert (figures["smallest_high_pf"], figures["largest_high_pf"]) == (1, 8)
+    assert (figures["smallest_low_pf"], figures["largest_low_pf"]) == (0.5, 20)
+    assert (figures["grid_bottom_pf"], figures["grid_top_pf"]) == (0.5, 20)
     assert figures["overshoot_high_10pf_pct"] == pytest.approx(peak_pct(0.55), rel=0.02)
+    assert figures["overshoot_high_0p5pf_pct"] == pytest.approx(peak_pct(0.5), rel=0.02)
+    assert figures["overshoot_low_1p5pf_pct"] < 1
 
 
-def test_sense_cap_takes_the_worse_range(tmp_path):
-    for picofarads, damping in ((3, 0.9), (5, 0.7), (8, 0.55)):
-        write_step(tmp_path / f"sense_high_{picofarads}.txt", 0.9, 0.9, 0.3)
-        write_step(tmp_path / f"sense_low_{picofarads}.txt", 0.9, damping, 0.3)
-    assert post.sense_cap(tmp_path)["largest_pf"] == 5
+@pytest.mark.parametrize("worse", ["high", "low"])
+def test_sense_cap_takes_the_worse_range(tmp_path, worse):
+    grid = (1, 2, 3, 5, 8)
+    dampings = {"high": dict.fromkeys(grid, 0.9), "low": dict.fromkeys(grid, 0.9)}
+    dampings[worse].update({1: 0.55, 8: 0.55})
+    write_sense_grid(tmp_path, dampings["high"], dampings["low"])
+    figures = post.sense_cap(tmp_path)
+    assert (figures["smallest_pf"], figures["largest_pf"]) == (2, 5)
+    assert (figures[f"smallest_{worse}_pf"], figures[f"largest_{worse}_pf"]) == (2, 5)
 
 
-def test_sense_cap_none_within(tmp_path):
-    for picofarads in (3, 5):
-        write_step(tmp_path / f"sense_high_{picofarads}.txt", 0.4, 0.9, 0.3)
-        write_step(tmp_path / f"sense_low_{picofarads}.txt", 0.9, 0.9, 0.3)
-    assert post.sense_cap(tmp_path)["largest_pf"] == 0
+def test_sense_cap_whole_grid_within(tmp_path):
+    grid = dict.fromkeys((0.5, 3, 20), 0.9)
+    write_sense_grid(tmp_path, grid, grid)
+    figures = post.sense_cap(tmp_path)
+    assert (figures["smallest_pf"], figures["largest_pf"]) == (0.5, 20)
+
+
+@pytest.mark.parametrize("name", ["high", "low"])
+def test_sense_cap_fails_when_3pf_overshoots(tmp_path, name):
+    dampings = {"high": dict.fromkeys((1, 3, 5), 0.9), "low": dict.fromkeys((1, 3, 5), 0.9)}
+    dampings[name][3] = 0.5
+    write_sense_grid(tmp_path, dampings["high"], dampings["low"])
+    with pytest.raises(MeasureError, match="at 3 is over"):
+        post.sense_cap(tmp_path)
+
+
+def test_sense_cap_fails_without_3pf(tmp_path):
+    grid = dict.fromkeys((1, 4, 5), 0.9)
+    write_sense_grid(tmp_path, grid, grid)
+    with pytest.raises(MeasureError, match="not on the grid"):
+        post.sense_cap(tmp_path)
 
 
 def test_sense_cap_ranges_must_match(tmp_path):
-    write_step(tmp_path / "sense_high_3.txt", 0.9, 0.9, 0.3)
-    write_step(tmp_path / "sense_low_4.txt", 0.9, 0.9, 0.3)
-    with pytest.raises(MeasureError):
+    write_sense_grid(tmp_path, {3: 0.9, 4: 0.9}, {3: 0.9, 5: 0.9})
+    with pytest.raises(MeasureError, match="different capacitances"):
         post.sense_cap(tmp_path)
 
 
 def test_sense_cap_missing_runs(tmp_path):
     with pytest.raises(MeasureError):
         post.sense_cap(tmp_path)
+
+
+@pytest.mark.parametrize("file_name, text", [("sense_high_3.txt", ""),
+                                             ("sense_high_3.txt", "time v(out) input\n0 0.5 0\n1e-9 x 0\n"),
+                                             ("sense_high_3pf.txt", None)])
+def test_sense_cap_garbled(tmp_path, file_name, text):
+    grid = dict.fromkeys((1, 3, 5), 0.9)
+    write_sense_grid(tmp_path, grid, grid)
+    if text is None:
+        (tmp_path / "sense_high_3.txt").rename(tmp_path / file_name)
+    else:
+        (tmp_path / file_name).write_text(text)
+    with pytest.raises(MeasureError):
+        post.sense_cap(tmp_path)
+
+
+@pytest.mark.parametrize("points", [[(0.5, 12.0), (1, 4.0), (2, 3.0), (3, 1.0), (5, 2.0), (8, 12.0), (10, 4.0)],
+                                    [(10, 4.0), (8, 12.0), (5, 2.0), (3, 1.0), (2, 3.0), (1, 4.0), (0.5, 12.0)]])
+def test_passing_span_in_either_order(points):
+    assert post.passing_span(points, 3, 10) == (1, 5)
+
+
+def test_passing_span_edges_of_the_grid():
+    assert post.passing_span([(3, 1.0), (5, 2.0)], 3, 10) == (3, 5)
+    assert post.passing_span([(1, 2.0), (3, 1.0)], 3, 10) == (1, 3)
+    assert post.passing_span([(1, 11.0), (3, 10.0), (5, 11.0)], 3, 10) == (3, 3)
+
+
+@pytest.mark.parametrize("points", [[], [(3, float("nan"))], [(float("inf"), 1.0), (3, 1.0)],
+                                    [(3, 1.0), (3, 2.0)], [(2, 1.0), (4, 1.0)], [(2, 1.0), (3, 10.5)]])
+def test_passing_span_garbled(points):
+    with pytest.raises(MeasureError):
+        post.passing_span(points, 3, 10)
 
 
 @pytest.mark.parametrize("points", [[(3, 1.0), (5, 2.0), (8, 12.0), (10, 4.0)],
