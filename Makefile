@@ -129,10 +129,11 @@ enable-toggle: gds model
 # ----------------------------------------------------------------------------
 # Half-scale steps over a grid of 0.5 pF to 20 pF on IIN at the sign-off
 # corners, 36 transients a corner. Each corner's post prints both ends of
-# the unbroken range around 3 pF whose overshoot stays within 10 % in both
-# ranges, and fails when 3 pF itself does not. The ends are read from each
-# post's log, because signoff shortens a long line of figures. The ends are
-# recorded, not judged. With JOBS=2 the target takes about 15 minutes.
+# the unbroken range around 3 pF in which both ranges overshoot by 10 % or
+# less and settle to a ripple of 1 % of the step or less, and fails when
+# 3 pF itself does not. The ends are read from each post's log, because
+# signoff shortens a long line of figures. They are recorded, not judged.
+# With JOBS=2 the target takes about 14 minutes.
 SENSE_FIGURES := smallest_pf largest_pf smallest_high_pf largest_high_pf smallest_low_pf largest_low_pf
 
 sense-cap: gds model

@@ -20,6 +20,7 @@ SWING = 0.6
 SETTLE_SHARE = 0.005
 OVERSHOOT_LIMIT_PCT = 10
 SENSE_PF = 3
+RIPPLE_LIMIT_PCT = 2 * SETTLE_SHARE * 100
 NOISE_PARTS = ("rbody", "rhead")
 
 
@@ -192,42 +193,71 @@ def passing_span(points, anchor, limit):
     return ordered[low][0], ordered[high][0]
 
 
+def step_ripple(path):
+    """Peak-to-peak of OUT over the last tenth of both levels of one step run, in % of the step.
+
+    A loop that breaks into a limit cycle late in a level can stay under the
+    overshoot limit, so the sense-node grid also asks that OUT has settled.
+    """
+    table = read_table(path)
+    time = first_column(table)
+    out = column(table, "v(out)")
+    drive = column(table, "input")
+    found = edges(time, drive, (drive.min() + drive.max()) / 2)
+    if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
+        raise MeasureError(f"{path.name}: expected one rising then one falling input edge, found {found}")
+    (rise, _), (fall, _) = found
+    height = abs(level_before(time, out, fall, 0.1 * (fall - rise)) - level_before(time, out, rise, 0.1 * (fall - rise)))
+    if height == 0:
+        raise MeasureError(f"{path.name}: step of zero height")
+    ripple = 0.0
+    for stop, span in ((fall, 0.1 * (fall - rise)), (time[-1], 0.1 * (time[-1] - fall))):
+        inside = (time >= stop - span) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"{path.name}: fewer than two points before {stop:g} s")
+        ripple = max(ripple, float(np.ptp(out[inside])))
+    return ripple / height * 100
+
+
 def grid_label(picofarads):
     return f"{picofarads:g}".replace(".", "p")
 
 
 def sense_cap(folder):
-    """Both ends of the sense-node capacitance around 3 pF with overshoot within the limit."""
+    """Both ends of the sense-node capacitance around 3 pF with overshoot and ripple within their limits."""
     figures = {}
-    overshoot = {}
+    score = {}
     for name in FULL_SCALE:
         paths = sorted(folder.glob(f"sense_{name}_*.txt"))
         if not paths:
             raise MeasureError(f"sense_cap: no runs of the {name} range")
-        overshoot[name] = {}
+        score[name] = {}
         for path in paths:
             text = path.stem.rsplit("_", 1)[1]
             try:
                 picofarads = float(text)
             except ValueError:
                 raise MeasureError(f"sense_cap: {path.name} does not name a capacitance") from None
-            value = max(step_overshoot(path).values())
-            overshoot[name][picofarads] = value
-            figures[f"overshoot_{name}_{grid_label(picofarads)}pf_pct"] = value
-    if set(overshoot["high"]) != set(overshoot["low"]):
+            overshoot = max(step_overshoot(path).values())
+            ripple = step_ripple(path)
+            figures[f"overshoot_{name}_{grid_label(picofarads)}pf_pct"] = overshoot
+            figures[f"ripple_{name}_{grid_label(picofarads)}pf_pct"] = ripple
+            score[name][picofarads] = max(overshoot / OVERSHOOT_LIMIT_PCT, ripple / RIPPLE_LIMIT_PCT)
+    if set(score["high"]) != set(score["low"]):
         raise MeasureError("sense_cap: the two ranges ran different capacitances")
 
+    # Each point is scored as the larger of overshoot and ripple against its own limit
     try:
         for name in FULL_SCALE:
-            ends = passing_span(list(overshoot[name].items()), SENSE_PF, OVERSHOOT_LIMIT_PCT)
+            ends = passing_span(list(score[name].items()), SENSE_PF, 1.0)
             figures[f"smallest_{name}_pf"], figures[f"largest_{name}_pf"] = ends
-        worst = [(picofarads, max(overshoot[name][picofarads] for name in FULL_SCALE))
-                 for picofarads in overshoot["high"]]
-        figures["smallest_pf"], figures["largest_pf"] = passing_span(worst, SENSE_PF, OVERSHOOT_LIMIT_PCT)
+        worst = [(picofarads, max(score[name][picofarads] for name in FULL_SCALE)) for picofarads in score["high"]]
+        figures["smallest_pf"], figures["largest_pf"] = passing_span(worst, SENSE_PF, 1.0)
     except MeasureError as error:
-        raise MeasureError(f"sense_cap: {error}") from None
-    figures["grid_bottom_pf"] = min(overshoot["high"])
-    figures["grid_top_pf"] = max(overshoot["high"])
+        raise MeasureError(f"sense_cap: {error} (overshoot over {OVERSHOOT_LIMIT_PCT} % "
+                           f"or ripple over {RIPPLE_LIMIT_PCT} %)") from None
+    figures["grid_bottom_pf"] = min(score["high"])
+    figures["grid_top_pf"] = max(score["high"])
     return figures
 
 

@@ -296,6 +296,46 @@ def write_sense_grid(folder, high, low):
             write_step(folder / f"sense_{name}_{picofarads:g}.txt", damping, 0.9, 0.3)
 
 
+def add_late_ripple(path, start, stop, amplitude):
+    """A 20 MHz oscillation of the given amplitude on OUT between start and stop."""
+    table = measure.read_table(path)
+    time = table["time"]
+    out = table["v(out)"] + np.where((time >= start) & (time < stop),
+                                     amplitude * np.sin(2 * math.pi * 20e6 * time), 0.0)
+    write_table(path, ["time", "v(out)", "input"], [time, out, table["input"]])
+
+
+def test_ripple_of_a_settled_step(tmp_path):
+    write_step(tmp_path / "sense_low_3.txt", 0.5, 0.5, 0.3)
+    assert post.step_ripple(tmp_path / "sense_low_3.txt") < 0.01
+
+
+@pytest.mark.parametrize("start, stop", [(9e-6, 11e-6), (18e-6, 20.1e-6)])
+def test_ripple_late_in_either_level(tmp_path, start, stop):
+    path = tmp_path / "sense_low_3.txt"
+    write_step(path, 0.9, 0.9, 0.3)
+    add_late_ripple(path, start, stop, 3e-3)
+    assert post.step_ripple(path) == pytest.approx(2.0, rel=0.02)
+
+
+def test_ripple_zero_step(tmp_path):
+    path = tmp_path / "sense_low_3.txt"
+    write_step(path, 0.9, 0.9, 0.0)
+    with pytest.raises(MeasureError, match="zero height"):
+        post.step_ripple(path)
+
+
+def test_sense_cap_counts_a_late_oscillation(tmp_path):
+    grid = dict.fromkeys((0.5, 1, 2, 3, 5), 0.9)
+    write_sense_grid(tmp_path, grid, grid)
+    add_late_ripple(tmp_path / "sense_low_1.txt", 17e-6, 20.1e-6, 3e-3)
+    figures = post.sense_cap(tmp_path)
+    assert figures["overshoot_low_1pf_pct"] < 1
+    assert figures["ripple_low_1pf_pct"] == pytest.approx(2.0, rel=0.02)
+    assert (figures["smallest_pf"], figures["largest_pf"]) == (2, 5)
+    assert (figures["smallest_high_pf"], figures["smallest_low_pf"]) == (0.5, 2)
+
+
 def test_sense_cap_both_ends(tmp_path):
     # damping 0.6 gives 9.5 %, 0.55 gives 12.6 %, 0.5 gives 16.3 %
     high = {0.5: 0.5, 1: 0.6, 1.5: 0.7, 3: 0.9, 5: 0.7, 8: 0.6, 10: 0.55, 12: 0.6, 20: 0.5}
@@ -334,7 +374,7 @@ def test_sense_cap_fails_when_3pf_overshoots(tmp_path, name):
     dampings = {"high": dict.fromkeys((1, 3, 5), 0.9), "low": dict.fromkeys((1, 3, 5), 0.9)}
     dampings[name][3] = 0.5
     write_sense_grid(tmp_path, dampings["high"], dampings["low"])
-    with pytest.raises(MeasureError, match="at 3 is over"):
+    with pytest.raises(MeasureError, match="at 3 is over the limit"):
         post.sense_cap(tmp_path)
 
 
