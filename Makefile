@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap headroom test check clean
+.PHONY: all gds model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap transimpedance headroom test check clean
 
 all: gds model characterize
 
@@ -161,6 +161,25 @@ sense-cap: gds model
 	                   low, low_corner, high, high_corner }' \
 	  build/sense_cap/summary.txt > build/sense_cap/bounds.txt
 	@cat build/sense_cap/bounds.txt | tee -a build/sense_cap/summary.txt
+
+# ----------------------------------------------------------------------------
+# Transimpedance at the corners and against temperature, outside CI
+# ----------------------------------------------------------------------------
+# The transfer bench at the sign-off corners, and at tt from -40 C to 125 C
+# with --at temp, one output folder a run. The figures are recorded, not
+# judged, and doc/transimpedance_temperature.png is committed.
+TEMPERATURES := -40 -20 0 27 50 75 100 125
+
+transimpedance: gds model
+	@rm -rf build/transimpedance && mkdir -p build/transimpedance/runs
+	@{ for corner in $(SIGNOFF_CORNERS); do echo corner_$$corner --corner $$corner; done; \
+	   for temp in $(TEMPERATURES); do echo temp_$$temp --corner tt --at temp=$$temp; done; } | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim signoff/holis.toml transfer "$$@" -j 1 \
+	    --out build/transimpedance/runs/$$0 > build/transimpedance/$$0.log 2>&1; \
+	    head -1 build/transimpedance/$$0.log | grep -q "^transfer [a-z_]*[ a-z0-9=.-]*: [a-z_0-9]*=" \
+	    || { echo "transfer $$0: no figures"; head -3 build/transimpedance/$$0.log; } >> build/transimpedance/failed'
+	@test ! -f build/transimpedance/failed || { cat build/transimpedance/failed; exit 1; }
+	$(PYTHON) doc/transimpedance.py build/transimpedance/runs doc build/transimpedance/table.txt signoff/holis.toml
 
 # ----------------------------------------------------------------------------
 # Output-device headroom, outside CI
