@@ -154,11 +154,14 @@ sense-cap: gds model
 	done > build/sense_cap/summary.txt
 	@cat build/sense_cap/summary.txt
 	@awk '{ for (i = 2; i <= NF; i++) { split($$i, pair, "="); value[pair[1]] = pair[2] + 0 } \
-	        if (NR == 1 || value["smallest_pf"] > low) { low = value["smallest_pf"]; low_corner = $$1 } \
-	        if (NR == 1 || value["largest_pf"] < high) { high = value["largest_pf"]; high_corner = $$1 } } \
+	        corner[NR] = $$1; smallest[NR] = value["smallest_pf"]; largest[NR] = value["largest_pf"]; \
+	        if (NR == 1 || smallest[NR] > low) low = smallest[NR]; \
+	        if (NR == 1 || largest[NR] < high) high = largest[NR] } \
 	      END { if (NR != $(words $(SIGNOFF_CORNERS))) exit 1; \
-	            printf "every corner, both ranges: %g pF (set at %s) to %g pF (set at %s)\n", \
-	                   low, low_corner, high, high_corner }' \
+	            for (i = 1; i <= NR; i++) { \
+	              if (smallest[i] == low) low_at = low_at " " corner[i]; \
+	              if (largest[i] == high) high_at = high_at " " corner[i] } \
+	            printf "every corner, both ranges: %g pF (set at%s) to %g pF (set at%s)\n", low, low_at, high, high_at }' \
 	  build/sense_cap/summary.txt > build/sense_cap/bounds.txt
 	@cat build/sense_cap/bounds.txt | tee -a build/sense_cap/summary.txt
 
@@ -167,7 +170,8 @@ sense-cap: gds model
 # ----------------------------------------------------------------------------
 # The transfer bench at the sign-off corners, and at tt from -40 C to 125 C
 # with --at temp, one output folder a run. The figures are recorded, not
-# judged, and doc/transimpedance_temperature.png is committed.
+# judged, and doc/transimpedance_temperature.png is committed. With JOBS=2
+# the target takes about 10 minutes.
 TEMPERATURES := -40 -20 0 27 50 75 100 125
 
 transimpedance: gds model
