@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap headroom test check clean
+.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap transimpedance headroom test check clean
 
 all: gds model characterize
 
@@ -105,14 +105,17 @@ characterize: gds model
 # ----------------------------------------------------------------------------
 # The pictures in doc/ are committed, so this target is run by hand after a
 # change. Each run uses one core (-j 1) to leave the rest of the machine free.
+# plots.py captions each curve from PLOTS_CONFIG and the cells of its run.
+PLOTS_CONFIG := signoff/holis.toml
+
 plots: gds model
 	@rm -rf build/plots && mkdir -p build/plots
 	@for bench in ac noise step range offset supply; do \
-	  signoff sim signoff/holis.toml $$bench --corner tt -j 1 --out build/plots/$$bench \
+	  signoff sim $(PLOTS_CONFIG) $$bench --corner tt -j 1 --out build/plots/$$bench \
 	    > build/plots/$$bench.log 2>&1; \
 	  head -1 build/plots/$$bench.log; \
 	done
-	$(PYTHON) doc/plots.py build/plots doc
+	$(PYTHON) doc/plots.py build/plots doc $(PLOTS_CONFIG)
 
 # ----------------------------------------------------------------------------
 # Model records
@@ -156,21 +159,63 @@ enable-toggle: gds model
 # ----------------------------------------------------------------------------
 # Sense-node capacitance, outside CI
 # ----------------------------------------------------------------------------
-# Half-scale steps over a grid of sense-node capacitances at the sign-off
-# corners. The largest capacitance whose overshoot stays within 10 % at
-# every corner in both ranges is printed and recorded, not judged.
+# Half-scale steps over a grid of 0.5 pF to 20 pF on IIN at the sign-off
+# corners, 36 transients a corner. Each corner's post prints both ends of
+# the unbroken range around 3 pF in which both ranges overshoot by 10 % or
+# less and settle to a ripple of 1 % of the step or less, and fails when
+# 3 pF itself does not. The ends are read from each post's log, because
+# signoff shortens a long line of figures. They are recorded, not judged.
+# With JOBS=2 the target takes about 14 minutes.
+SENSE_FIGURES := smallest_pf largest_pf smallest_high_pf largest_high_pf smallest_low_pf largest_low_pf
+
 sense-cap: gds model
 	@rm -rf build/sense_cap && mkdir -p build/sense_cap
 	@for corner in $(SIGNOFF_CORNERS); do echo $$corner; done | \
-	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/holis.toml sense_cap --corner $$0 \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/holis.toml sense_cap --corner $$0 -j 1 \
 	    --out build/signoff/sense_cap.$$0 > build/sense_cap/$$0.log 2>&1; \
 	    head -1 build/sense_cap/$$0.log | grep -q "^sense_cap $$0: [a-z_0-9]*=" \
-	    || echo "sense_cap $$0: no figures" >> build/sense_cap/failed'
+	    || { echo "sense_cap $$0: no figures"; head -3 build/sense_cap/$$0.log; } >> build/sense_cap/failed'
 	@test ! -f build/sense_cap/failed || { cat build/sense_cap/failed; exit 1; }
 	@for corner in $(SIGNOFF_CORNERS); do \
-	  printf '%s ' $$corner; grep -o 'largest_pf=[0-9.]*' build/sense_cap/$$corner.log || exit 1; \
-	done | tee build/sense_cap/summary.txt
-	@sort -t= -k2 -g build/sense_cap/summary.txt | head -1 | sed 's/^/every corner, both ranges: /' | tee -a build/sense_cap/summary.txt
+	  printf '%s' $$corner; \
+	  for figure in $(SENSE_FIGURES); do \
+	    value=$$(sed -n "s/^$$figure = //p" build/signoff/sense_cap.$$corner/spec/sense_cap/$$corner/post.log); \
+	    test -n "$$value" || { echo " $$figure missing" >&2; exit 1; }; \
+	    printf ' %s=%s' $$figure $$value; \
+	  done; echo; \
+	done > build/sense_cap/summary.txt
+	@cat build/sense_cap/summary.txt
+	@awk '{ for (i = 2; i <= NF; i++) { split($$i, pair, "="); value[pair[1]] = pair[2] + 0 } \
+	        corner[NR] = $$1; smallest[NR] = value["smallest_pf"]; largest[NR] = value["largest_pf"]; \
+	        if (NR == 1 || smallest[NR] > low) low = smallest[NR]; \
+	        if (NR == 1 || largest[NR] < high) high = largest[NR] } \
+	      END { if (NR != $(words $(SIGNOFF_CORNERS))) exit 1; \
+	            for (i = 1; i <= NR; i++) { \
+	              if (smallest[i] == low) low_at = low_at " " corner[i]; \
+	              if (largest[i] == high) high_at = high_at " " corner[i] } \
+	            printf "every corner, both ranges: %g pF (set at%s) to %g pF (set at%s)\n", low, low_at, high, high_at }' \
+	  build/sense_cap/summary.txt > build/sense_cap/bounds.txt
+	@cat build/sense_cap/bounds.txt | tee -a build/sense_cap/summary.txt
+
+# ----------------------------------------------------------------------------
+# Transimpedance at the corners and against temperature, outside CI
+# ----------------------------------------------------------------------------
+# The transfer bench at the sign-off corners, and at tt from -40 C to 125 C
+# with --at temp, one output folder a run. The figures are recorded, not
+# judged, and doc/transimpedance_temperature.png is committed. With JOBS=2
+# the target takes about 10 minutes.
+TEMPERATURES := -40 -20 0 27 50 75 100 125
+
+transimpedance: gds model
+	@rm -rf build/transimpedance && mkdir -p build/transimpedance/runs
+	@{ for corner in $(SIGNOFF_CORNERS); do echo corner_$$corner --corner $$corner; done; \
+	   for temp in $(TEMPERATURES); do echo temp_$$temp --corner tt --at temp=$$temp; done; } | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim signoff/holis.toml transfer "$$@" -j 1 \
+	    --out build/transimpedance/runs/$$0 > build/transimpedance/$$0.log 2>&1; \
+	    head -1 build/transimpedance/$$0.log | grep -q "^transfer [a-z_]*[ a-z0-9=.-]*: [a-z_0-9]*=" \
+	    || { echo "transfer $$0: no figures"; head -3 build/transimpedance/$$0.log; } >> build/transimpedance/failed'
+	@test ! -f build/transimpedance/failed || { cat build/transimpedance/failed; exit 1; }
+	$(PYTHON) doc/transimpedance.py build/transimpedance/runs doc build/transimpedance/table.txt signoff/holis.toml
 
 # ----------------------------------------------------------------------------
 # Output-device headroom, outside CI
