@@ -267,21 +267,3 @@ def value_at(x, y, point):
         raise MeasureError(f"{point} outside the sweep")
     return float(np.interp(point, x, y))
 
-
-def largest_passing(points, limit):
-    """Largest x of (x, y) points such that y <= limit at it and at every smaller x.
-
-    None when the smallest x already fails.
-    """
-    if not points:
-        raise MeasureError("no points")
-    for x, y in points:
-        if not (np.isfinite(x) and np.isfinite(y)):
-            raise MeasureError(f"point ({x}, {y}) is not finite")
-    largest = None
-    for x, y in sorted(points):
-        if y > limit:
-            break
-        largest = x
-    return largest
-

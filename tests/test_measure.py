@@ -429,22 +429,6 @@ def test_passing_span_garbled(points):
         post.passing_span(points, 3, 10)
 
 
-@pytest.mark.parametrize("points", [[(3, 1.0), (5, 2.0), (8, 12.0), (10, 4.0)],
-                                    [(10, 4.0), (8, 12.0), (5, 2.0), (3, 1.0)]])
-def test_largest_passing_in_either_order(points):
-    assert measure.largest_passing(points, 10) == 5
-
-
-def test_largest_passing_first_fails():
-    assert measure.largest_passing([(3, 11.0), (5, 2.0)], 10) is None
-
-
-@pytest.mark.parametrize("points", [[], [(3, float("nan"))], [(float("inf"), 1.0)]])
-def test_largest_passing_garbled(points):
-    with pytest.raises(MeasureError):
-        measure.largest_passing(points, 10)
-
-
 @pytest.mark.parametrize("tau_to_low, tau_to_high", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
 def test_range_picks_worst_direction(tmp_path, tau_to_low, tau_to_high):
     to_low, to_high = 5e-6, 12e-6
