@@ -12,8 +12,10 @@ crossings/holis_crossings.toml offset --corner NAME --samples 30`` and
 ``signoff sim crossings/holis_crossings.toml power --corner NAME``.
 
 Every figure here comes from those runs of 2026-12-25, made with all four
-blocks as their extracted layouts, the same netlists as the sign-off run. The supply, standby and peaking benches are
-among them.
+blocks as their extracted layouts joined by the macro's extracted
+top-level wiring, the same netlists as the sign-off run, after the bias
+tree's diodes were cascoded and the feedback network was redrawn. The
+supply, standby and peaking benches are among them.
 
 1. Corners
 ==========
@@ -57,44 +59,44 @@ tt alone. Offset is the mean minus and plus 3 sigma of the 30 samples.
      - ss_hot_low_passives
      - ss_cold_low_passives
    * - noise_input (nA)
-     - 0.477
-     - 0.387
+     - 0.473
+     - 0.381
    * - bandwidth_high (MHz)
      - 4.10
-     - 4.42
+     - 4.39
    * - bandwidth_low (MHz)
-     - 12.3
-     - 13.7
+     - 12.4
+     - 13.9
    * - overshoot_high (%)
-     - 0.10
+     - 0.03
      - 0.00
    * - overshoot_low (%)
-     - 0.65
-     - 0.26
+     - 0.57
+     - 0.15
    * - offset_high (mV)
-     - -6.53 to 7.85
-     - -6.47 to 7.90
+     - -5.75 to 6.32
+     - -5.57 to 6.29
    * - offset_low (mV)
-     - -6.51 to 7.77
-     - -6.43 to 7.85
+     - -5.75 to 6.24
+     - -5.53 to 6.25
    * - linearity_high (% of full scale)
-     - 0.0001
+     - 0.0002
      - 0.0002
    * - linearity_low (% of full scale)
      - 0.0003
-     - 0.0001
+     - 0.0002
    * - range_settling (us)
-     - 0.223
-     - 0.200
+     - 0.221
+     - 0.195
    * - loop_margin_high (deg)
-     - 67.6
-     - 64.3
+     - 67.9
+     - 64.5
    * - loop_margin_low (deg)
-     - 60.4
-     - 61.9
+     - 60.5
+     - 62.0
    * - buffer_margin (deg)
-     - 67.1
-     - 67.3
+     - 66.2
+     - 65.9
    * - transimpedance_high (kOhm)
      - 178.0
      - 163.2
@@ -102,37 +104,37 @@ tt alone. Offset is the mean minus and plus 3 sigma of the 30 samples.
      - 17.80
      - 16.32
    * - power (mW)
-     - 0.917
-     - 0.901
+     - 0.955
+     - 0.969
    * - standby_leakage (uA)
-     - 0.0334
+     - 0.0349
      - 0.0001
    * - standby_out (mV)
      - 0.0080
      - 0.0000
    * - wakeup (us)
-     - 0.59
-     - 0.62
+     - 0.53
+     - 0.70
    * - supply_rejection_10k (dB)
-     - 65.9
+     - 65.0
      - 67.4
    * - supply_rejection_1m (dB)
-     - 33.2
-     - 33.9
+     - 35.4
+     - 35.3
    * - supply_gain_peak (dB)
-     - -15.8
-     - -14.4
+     - -15.3
+     - -14.0
    * - core_peaking (dB)
-     - 0.49
+     - 0.50
      - 0.00
    * - buffer_peaking (dB)
-     - 0.14
+     - 0.09
      - 0.00
 
 The low range's loop margin is least at the hot corners. At
-ss_hot_low_passives it is 60.4 deg, against 57.2 deg at the sign-off corner
+ss_hot_low_passives it is 60.5 deg, against 57.4 deg at the sign-off corner
 ff_hot. The core output's rise with frequency is largest there too,
-0.49 dB against the 1 dB limit. An earlier run of the crossings on the
+0.50 dB against the 1 dB limit. An earlier run of the crossings on the
 schematic, when ff_hot was still a crossing, missed two rows there, which
 were mended as HOLIS design failures, section 2.1, records.
 
@@ -148,14 +150,14 @@ The block benches at the crossings gave the following figures.
      - ss_hot_low_passives
      - ss_cold_low_passives
    * - core_open gm1_ms
-     - 0.67
-     - 0.82
+     - 0.69
+     - 0.87
    * - core_open gain_db
-     - 86.6
-     - 92.7
+     - 86.2
+     - 92.1
    * - buffer_loop buffer_ua
-     - 258.4
-     - 252.6
+     - 269.4
+     - 272.0
    * - feedback_switch force_high_max_kohm
      - 2.25
      - 4.92
@@ -163,8 +165,8 @@ The block benches at the crossings gave the following figures.
      - 0.321
      - 0.652
    * - bias sink_ua
-     - 9.52
-     - 9.02
+     - 9.95
+     - 9.80
 
 4. Power-down at full scale
 ===========================
