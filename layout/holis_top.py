@@ -86,7 +86,7 @@ def stack(x, y, to="met3"):
 
 UNDER_BUFFER = 3.4                 # OUT and four bias tracks under the buffer
 CORE_FEEDBACK_GAP = 2.0            # CO riser and the IIN via stack
-FEEDBACK_BUFFER_GAP = 2.8          # EN, RANGE and the OUT riser
+FEEDBACK_BUFFER_GAP = 2.8          # EN, RANGE, SENSE and OUT risers
 RIGHT_EDGE = 1.0                   # OUT riser beside the buffer
 FEEDBACK_CLEARANCE = 5.0           # iin plates 9 um under the EN strap
 BUFFER_SIZE = (105.84, 106.6)
@@ -207,9 +207,7 @@ pin("out", width - 0.5, out_y - 0.2, width, out_y + 0.2)
 # ----------------------------------------------------------------------------
 # All three enter along the bottom edge, away from IIN. EN rises beside the
 # feedback network and crosses to the core and the buffer over their top
-# strips.
-
-# RANGE rises under the feedback network and joins the gap above the OUT
+# strips. RANGE rises under the network and joins the gap above the OUT
 # riser, because RANGE beside OUT put a kick of 2 mV on OUT at each edge.
 range_x = feedback_right + 1.3
 range_entry_x = drop_x["bias_n"] - 4.0
@@ -246,8 +244,7 @@ pin("ibias", ibias_x - 0.15, 0.0, ibias_x + 0.15, 0.5)
 # Supplies
 # ----------------------------------------------------------------------------
 # VDD is a metal 4 strap over the top strips of core, feedback network and
-# buffer, and reaches the bias tree down the core's left side. VSS is a
-# metal 4 strap along the bottom edge.
+# buffer. VSS is a metal 4 strap along the bottom edge.
 
 buffer_vdd_x = centre(buffer("vdd"))[0]
 core_vdd_x = centre(core("vdd"))[0]
@@ -266,7 +263,7 @@ stack(bias_vdd_x, bias_vdd_y, to="met4")
 wire("met4", [(bias_vdd_x, bias_vdd_y), (vdd_riser_x, bias_vdd_y), (vdd_riser_x, height - 0.5)], width=0.6)
 pin("vdd", core_vdd_x, vdd_y - 0.45, core_vdd_x + 10.0, height, "met4")
 
-
+# VSS from each leaf's bottom pin
 vss_y = 0.6
 buffer_vss_x = centre(buffer("vss"))[0]
 box("met4", 0.0, 0.0, buffer_vss_x + 1.0, 1.2)
