@@ -652,5 +652,5 @@ review, DR-13).
      - xnfh's gate on the low_gate_n track instead of high_gate_n
    * - top_layout
      - holis_top.toml
-     - the SENSE strap drawn at the height of the buffer's inn port instead
-       of inp, so that it lands on OUT and crosses the VSS strap
+     - the SENSE strap rising beside the buffer to its inn port instead of
+       inp, so that it lands on OUT
