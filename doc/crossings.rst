@@ -179,7 +179,7 @@ deck is benches/enable_toggle.sp, which only crossings/holis_crossings.toml
 names, so it is outside CI, and ``make enable-toggle`` runs it at the five
 sign-off corners. The figures are listed in the following table, from the
 run of 2026-12-25 (build/enable_toggle/summary.txt), with all four blocks
-as their extracted layouts.
+as their extracted layouts and the macro's extracted top-level wiring.
 
 .. list-table::
    :header-rows: 1
@@ -198,29 +198,29 @@ as their extracted layouts.
      - 0.996
      - 1.046
    * - Highest OUT with EN low, 3 uA, 200 kOhm (mV)
-     - 0.002
+     - 0.001
      - 0.009
-     - 0.000
-     - 0.002
-     - 0.175
+     - 0.001
+     - 0.003
+     - 0.174
    * - Lowest IIN with EN low, 3 uA, 200 kOhm (mV)
      - 1.09
      - 1.45
-     - 0.90
      - 0.89
-     - 4.11
+     - 0.89
+     - 4.15
    * - Highest IIN after EN falls, 3 uA, 200 kOhm (V)
-     - 0.524
+     - 0.523
+     - 0.512
      - 0.513
-     - 0.514
-     - 0.574
-     - 0.543
+     - 0.575
+     - 0.539
    * - Wake-up to 0.5 %, 3 uA, 200 kOhm (us)
-     - 0.83
-     - 1.14
-     - 1.03
-     - 0.63
-     - 0.65
+     - 0.87
+     - 1.19
+     - 1.10
+     - 0.69
+     - 0.68
    * - OUT before EN falls, 30 uA, 20 kOhm (V)
      - 1.086
      - 1.192
@@ -228,58 +228,58 @@ as their extracted layouts.
      - 0.994
      - 1.035
    * - Highest OUT with EN low, 30 uA, 20 kOhm (mV)
-     - 0.000
-     - 0.009
      - 0.001
-     - 0.002
-     - 0.175
+     - 0.009
+     - 0.000
+     - 0.003
+     - 0.174
    * - Lowest IIN with EN low, 30 uA, 20 kOhm (mV)
      - 0.26
-     - 0.32
+     - 0.33
      - 0.22
      - 0.22
-     - 1.03
+     - 1.04
    * - Highest IIN after EN falls, 30 uA, 20 kOhm (V)
-     - 0.591
+     - 0.579
      - 0.545
-     - 0.563
-     - 0.569
-     - 0.581
+     - 0.545
+     - 0.615
+     - 0.571
    * - Wake-up to 0.5 %, 30 uA, 20 kOhm (us)
-     - 0.43
      - 0.46
+     - 0.50
      - 0.51
-     - 0.40
      - 0.43
+     - 0.47
    * - Highest OUT with EN low, range changed, 3 uA (mV)
      - 0.001
      - 0.008
-     - 0.002
      - 0.000
-     - 0.175
+     - 0.000
+     - 0.174
    * - Lowest IIN with EN low, range changed, 3 uA (mV)
      - 1.09
      - 1.45
      - 0.89
      - 0.89
-     - 4.12
+     - 4.15
    * - Highest IIN after EN falls, range changed, 3 uA (V)
-     - 0.533
-     - 0.513
-     - 0.514
-     - 0.582
-     - 0.541
+     - 0.528
+     - 0.512
+     - 0.512
+     - 0.578
+     - 0.543
    * - Wake-up to 0.5 %, range changed back, 3 uA (us)
-     - 0.83
-     - 1.12
-     - 1.01
-     - 0.63
-     - 0.64
+     - 0.87
+     - 1.17
+     - 1.10
+     - 0.69
+     - 0.68
 
 With EN low, OUT is pulled to VSS and stays below 0.18 mV, and the
-replica mirror holds IIN between 0.2 mV and 4.1 mV above VSS, where its
+replica mirror holds IIN between 0.2 mV and 4.2 mV above VSS, where its
 drain junction stays off. The highest IIN comes as the loop restarts after
-EN rises: IIN overshoots VREF by up to 91 mV (tt, 20 kOhm range) before
-the loop pulls it back. OUT settles to 0.5 % of its value before
-power-down in 0.40 us to 1.14 us, the slowest at ss_hot in the 200 kOhm
+EN rises: IIN overshoots VREF by up to 115 mV (ff_cold, 20 kOhm range)
+before the loop pulls it back. OUT settles to 0.5 % of its value before
+power-down in 0.43 us to 1.19 us, the slowest at ss_hot in the 200 kOhm
 range, and the range change made while HOLIS was off adds nothing to it.

@@ -82,7 +82,7 @@ The units are those of the limit column. The tool's status column reads "met" fo
 
 The rows from standby_current down are the project's own, beyond the specification, in signoff/holis.toml. The power-down rows come from benches/standby.sp, with EN low and 3 uA drawn from IIN by an NMOS replica mirror (benches/replica.spice); the standby current is the mean current into holis_top's VDD pin alone over 2 us after 18 us of power-down, and the wake-up time runs from EN rising at 1.5 uA until OUT stays within 0.5 %. The rejection rows come from benches/supply.sp, an AC source on VDD with 1.5 uA drawn, the worse of the two ranges. The two peaking rows come from benches/peaking.sp and watch the local loops that the compensation of core and buffer makes, up to 500 MHz. EN driven low and high during a range change and at full scale in both ranges is recorded in HOLIS crossing corners, section 4.
 
-The two model rows compare the Verilog-A model with the transistors of the same run, all four blocks extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves (with the supply rejection of both ranges), the pole budget of each range and corner, the model, the layout and the range of sense-node capacitance. On IIN, a half-scale step overshoots by 10 % or less and settles at every corner in both ranges from 1 pF to 6 pF on the four extracted blocks (`make sense-cap`, run of 2026-12-25, not gated), around the 3 pF of the specification. The 20 kOhm range sets both ends. It oscillates with 0.5 pF at tt, ss_hot and ss_cold, and overshoots by 11.3 % with 7 pF at ff_hot.
+The two model rows compare the Verilog-A model with the transistors of the same run, all four blocks extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves (with the supply rejection of both ranges), the pole budget of each range and corner, the model, the layout and the range of sense-node capacitance. On IIN, a half-scale step overshoots by 10 % or less and settles at every corner in both ranges from 1 pF to 6 pF on the four extracted blocks (`make sense-cap`, run of 2026-12-25, not gated), around the 3 pF of the specification. The 20 kOhm range sets both ends. It oscillates with 0.5 pF at tt and ss_hot, and overshoots by 11.1 % with 7 pF at ff_hot.
 
 Each drawn block has its own configuration of kind analog, signoff/CELL.toml, which holds the block alone at the five corners: zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS match, the extracted netlist, and one row on the block alone from its own block bench (two for the bias tree). The macro has one too, signoff/holis_top.toml, which adds its LEF, the committed wiring file held equal to the one just built, and the row macro_bandwidth_low on the whole extracted macro. The runs `signoff run signoff/CELL.toml` of 2026-12-25 all ended SIGNOFF PASS, with the rows listed in the following table on the extracted layouts. The planted layout faults of the core (core_layout), the feedback network (feedback_layout) and the macro (top_layout) were caught by LVS. The layouts, their matching and their extracted capacitance against the plan's limits are described in HOLIS layout, in doc/.
 
