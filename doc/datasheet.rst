@@ -1067,8 +1067,8 @@ records``, and are written to HOLIS model records, in doc/. They are a
 with four range changes, fine DC sweeps of both ranges to 1.1 times full
 scale, and the output noise spectrum from 10 Hz to 100 MHz. In the run of
 2026-12-25, on the card fitted to the four extracted blocks, the counted
-charge was within 8.9 pC (0.013 %) of the 70.5 nC drawn, and the worst
-deviation from the best-fit line was 1.5 uV in the 20 kOhm range. The model
+charge was within 9.2 pC (0.013 %) of the 70.5 nC drawn, and the worst
+deviation from the best-fit line was 1.6 uV in the 20 kOhm range. The model
 holds no mismatch, so the transistors' offset of up to 6.57 mV at 3 sigma
 (section 4) is not in those figures. At 10 nA that offset alone would read
 as up to 33 nA in the 200 kOhm range, so light-load counting needs the
