@@ -140,8 +140,8 @@ def peaking(folder):
     return figures
 
 
-def step_overshoot(path):
-    """Overshoot of the rising and the falling edge of one step run, in %."""
+def step_edges(path):
+    """Time, OUT and the rising and falling input edges of one step run."""
     table = read_table(path)
     time = first_column(table)
     out = column(table, "v(out)")
@@ -150,6 +150,12 @@ def step_overshoot(path):
     if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
         raise MeasureError(f"{path.name}: expected one rising then one falling input edge, found {found}")
     (rise, _), (fall, _) = found
+    return time, out, rise, fall
+
+
+def step_overshoot(path):
+    """Overshoot of the rising and the falling edge of one step run, in %."""
+    time, out, rise, fall = step_edges(path)
     span = 0.1 * (fall - rise)
     low = level_before(time, out, rise, span)
     high = level_before(time, out, fall, span)
@@ -199,14 +205,7 @@ def step_ripple(path):
     A loop that breaks into a limit cycle late in a level can stay under the
     overshoot limit, so the sense-node grid also asks that OUT has settled.
     """
-    table = read_table(path)
-    time = first_column(table)
-    out = column(table, "v(out)")
-    drive = column(table, "input")
-    found = edges(time, drive, (drive.min() + drive.max()) / 2)
-    if len(found) != 2 or found[0][1] != 1 or found[1][1] != -1:
-        raise MeasureError(f"{path.name}: expected one rising then one falling input edge, found {found}")
-    (rise, _), (fall, _) = found
+    time, out, rise, fall = step_edges(path)
     height = abs(level_before(time, out, fall, 0.1 * (fall - rise)) - level_before(time, out, rise, 0.1 * (fall - rise)))
     if height == 0:
         raise MeasureError(f"{path.name}: step of zero height")

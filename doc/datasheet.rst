@@ -1066,7 +1066,8 @@ records``, and are written to HOLIS model records, in doc/. They are a
 12 ms coulomb-counting profile from 10 nA to full scale in both ranges
 with four range changes, fine DC sweeps of both ranges to 1.1 times full
 scale, and the output noise spectrum from 10 Hz to 100 MHz. In the run of
-2026-12-25, on the card fitted to the four extracted blocks, the counted
+2026-12-25, on the card fitted to the four extracted blocks and the
+macro's extracted top-level wiring, the counted
 charge was within 9.2 pC (0.013 %) of the 70.5 nC drawn, and the worst
 deviation from the best-fit line was 1.6 uV in the 20 kOhm range. The model
 holds no mismatch, so the transistors' offset of up to 6.57 mV at 3 sigma
