@@ -32,17 +32,21 @@ def first_column(table):
 # Benches
 # ----------------------------------------------------------------------------
 
-def subcircuit_devices(text, name):
-    """(instance, nets and parameters) of each device line in one subcircuit of a netlist."""
+def joined_lines(text):
+    """Lines of a netlist with each + continuation joined to its line."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
-    devices = []
+    return lines
+
+
+def subcircuit_lines(text, name):
+    """Split fields of each line inside one subcircuit of a netlist, continuations joined."""
     inside = False
-    for line in lines:
+    for line in joined_lines(text):
         fields = line.split()
         if not fields:
             continue
@@ -51,9 +55,14 @@ def subcircuit_devices(text, name):
             inside = len(fields) > 1 and fields[1] == name
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword[0] == "x":
-            devices.append((keyword, fields[1:]))
-    return devices
+        elif inside:
+            yield fields
+
+
+def subcircuit_devices(text, name):
+    """(instance, nets and parameters) of each device line in one subcircuit of a netlist."""
+    return [(fields[0].lower(), fields[1:]) for fields in subcircuit_lines(text, name)
+            if fields[0][0] in ("x", "X")]
 
 
 def high_resistor_units(text):
@@ -206,11 +215,12 @@ def step_ripple(path):
     overshoot limit, so the sense-node grid also asks that OUT has settled.
     """
     time, out, rise, fall = step_edges(path)
-    height = abs(level_before(time, out, fall, 0.1 * (fall - rise)) - level_before(time, out, rise, 0.1 * (fall - rise)))
+    span = 0.1 * (fall - rise)
+    height = abs(level_before(time, out, fall, span) - level_before(time, out, rise, span))
     if height == 0:
         raise MeasureError(f"{path.name}: step of zero height")
     ripple = 0.0
-    for stop, span in ((fall, 0.1 * (fall - rise)), (time[-1], 0.1 * (time[-1] - fall))):
+    for stop, span in ((fall, span), (time[-1], 0.1 * (time[-1] - fall))):
         inside = (time >= stop - span) & (time <= stop)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"{path.name}: fewer than two points before {stop:g} s")

@@ -44,16 +44,6 @@ RESISTOR   = "sky130_fd_pr__res_high_po"
 # Kit temperature coefficients
 # ----------------------------------------------------------------------------
 
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def parameter_value(text, params, path):
     """A number, or a {name} that a .param line of the same file sets to a number."""
     text = text.strip()
@@ -73,26 +63,17 @@ def body_coefficients(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = joined_lines(path.read_text())
+    text = path.read_text()
 
     params = {}
-    for line in lines:
+    for line in post.joined_lines(text):
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+|\{[^}]*\})", line[len(".param"):]):
                 params[name] = value
 
-    inside = False
-    for line in lines:
-        fields = line.split()
-        if not fields:
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            inside = len(fields) > 1 and fields[1] == RESISTOR
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword == ".model" and len(fields) > 1 and fields[1] == "rbody_model":
-            values = dict(re.findall(r"\b(tc1|tc2|tnom)\s*=\s*(\{[^}]*\}|[^\s{}]+)", line))
+    for fields in post.subcircuit_lines(text, RESISTOR):
+        if fields[0].lower() == ".model" and len(fields) > 1 and fields[1] == "rbody_model":
+            values = dict(re.findall(r"\b(tc1|tc2|tnom)\s*=\s*(\{[^}]*\}|[^\s{}]+)", " ".join(fields)))
             missing = [name for name in ("tc1", "tc2", "tnom") if name not in values]
             if missing:
                 raise MeasureError(f"{path}: rbody_model of {RESISTOR} has no {', '.join(missing)}")
@@ -103,10 +84,10 @@ def body_coefficients(path):
 def predicted(temperatures, anchor_value, coefficients, anchor_c=ANCHOR_C):
     """Resistance that tc1 and tc2 give at each temperature, scaled to anchor_value at anchor_c."""
     tc1, tc2, tnom = coefficients
-    temperatures = np.asarray(temperatures, float)
-    factor = 1 + tc1 * (temperatures - tnom) + tc2 * (temperatures - tnom) ** 2
-    anchor = 1 + tc1 * (anchor_c - tnom) + tc2 * (anchor_c - tnom) ** 2
-    return anchor_value * factor / anchor
+
+    def factor(temperature):
+        return 1 + tc1 * (temperature - tnom) + tc2 * (temperature - tnom) ** 2
+    return anchor_value * factor(np.asarray(temperatures, float)) / factor(anchor_c)
 
 
 # ----------------------------------------------------------------------------

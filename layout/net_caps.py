@@ -72,6 +72,20 @@ def mim_edges(lines):
     return edges
 
 
+def capacitor_lines(lines):
+    """(first net, second net, fF) of each capacitor line of a netlist."""
+    for number, line in enumerate(lines, 1):
+        if line[:1] not in ("C", "c"):
+            continue
+        fields = line.split()
+        if len(fields) < 4:
+            raise NetlistError(f"line {number}: capacitor without two nets and a value")
+        value = farads(fields[3]) * 1e15
+        if value < 0:
+            raise NetlistError(f"line {number}: negative capacitance")
+        yield fields[1], fields[2], value
+
+
 def capacitors(lines):
     """Wiring capacitors of a netlist as (first net, second net, fF), and what was left out.
 
@@ -84,20 +98,12 @@ def capacitors(lines):
     edges = mim_edges(lines)
     between = {}
     found = []
-    for number, line in enumerate(lines, 1):
-        if line[:1] not in ("C", "c"):
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise NetlistError(f"line {number}: capacitor without two nets and a value")
-        value = farads(fields[3]) * 1e15
-        if value < 0:
-            raise NetlistError(f"line {number}: negative capacitance")
-        pair = frozenset(fields[1:3])
+    for first, second, value in capacitor_lines(lines):
+        pair = frozenset((first, second))
         if pair in edges:
             between[pair] = between.get(pair, 0.0) + value
         else:
-            found.append((fields[1], fields[2], value))
+            found.append((first, second, value))
     if not found and not between:
         raise NetlistError("no capacitor in the netlist")
     left_out = {}

@@ -5,7 +5,7 @@
 import os
 import sys
 
-from net_caps import NetlistError, farads
+from net_caps import NetlistError, capacitor_lines
 
 GROUND = "vss"
 ROUNDING_FF = 0.01                 # smaller differences are extraction noise
@@ -32,22 +32,19 @@ def subckt_line(lines, what):
 
 
 def read_capacitors(lines, what):
-    """Ports and capacitance between each unordered pair of nets, in fF."""
+    """Cell, ports and capacitance between each unordered pair of nets, in fF."""
     lines = list(lines)
-    _, ports = subckt_line(lines, what)
+    cell, ports = subckt_line(lines, what)
     pairs = {}
-    for number, line in enumerate(lines, 1):
-        if line[:1] not in ("C", "c"):
-            continue
-        fields = line.split()
-        if len(fields) < 4:
-            raise NetlistError(f"{what} line {number}: capacitor without two nets and a value")
-        value = farads(fields[3]) * 1e15
-        pair = frozenset(fields[1:3])
-        pairs[pair] = pairs.get(pair, 0.0) + value
+    try:
+        for first, second, value in capacitor_lines(lines):
+            pair = frozenset((first, second))
+            pairs[pair] = pairs.get(pair, 0.0) + value
+    except NetlistError as error:
+        raise NetlistError(f"{what} {error}") from None
     if not pairs:
         raise NetlistError(f"{what}: no capacitor")
-    return ports, pairs
+    return cell, ports, pairs
 
 
 def read_instances(lines, what):
@@ -194,15 +191,11 @@ def wiring(schematic, macro_path, leaf_paths):
     """Nets, ground capacitance, coupling and what was left out, from the files."""
     ports, instances = read(schematic, read_instances)
     nets = top_nets(ports, instances)
-    _, macro = read(macro_path, read_capacitors)
+    _, _, macro = read(macro_path, read_capacitors)
     leaves = {}
     for path in leaf_paths:
-        if not os.path.isfile(path):
-            raise NetlistError(f"no file {path}")
-        with open(path) as stream:
-            lines = list(stream)
-        cell, _ = subckt_line(lines, path)
-        leaves[cell] = read_capacitors(lines, os.path.basename(path))
+        cell, ports, pairs = read(path, read_capacitors)
+        leaves[cell] = (ports, pairs)
     return (nets,) + split(added_capacitance(macro, instances, leaves), nets)
 
 
