@@ -154,4 +154,4 @@ CI runs `.ci/run`, which installs the Python packages, builds the GDS, the macro
 
 ## 5. Open items
 
-A row or part not yet met would be listed in signoff/pending, which CI prints. The list is empty. In the runs of 2026-12-25, `signoff run signoff/holis.toml`, the four block configurations and signoff/holis_top.toml all ended SIGNOFF PASS, with every row met at the five corners and the six planted faults caught: range_decoder and c_low (circuit and layout script of the feedback network), standby_sink (circuit and layout script of the bias tree), core_layout, feedback_layout and top_layout (layout scripts alone). The chopped variant, HOLIS-C, is later work and is not built.
+A row or part not yet met is listed in signoff/pending, which CI prints. It holds one part and no row: the chopped variant, HOLIS-C (HOLIS architecture, section 14), is not built yet. In the runs of 2026-12-25, `signoff run signoff/holis.toml`, the four block configurations and signoff/holis_top.toml all ended SIGNOFF PASS, with every row met at the five corners and the six planted faults caught: range_decoder and c_low (circuit and layout script of the feedback network), standby_sink (circuit and layout script of the bias tree), core_layout, feedback_layout and top_layout (layout scripts alone).
