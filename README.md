@@ -150,7 +150,7 @@ The other targets are listed in the following table.
 | `make crossings`  | every bench at the crossing corners, outside CI |
 | `make enable-toggle` | EN low and high during a range change and at full scale in both ranges, at the five corners, outside CI |
 
-CI runs `.ci/run`, which installs the Python packages, builds the GDS, the macro's LEF and wiring and the model, and runs `make check`. A whole run on a clean clone beside the project with an empty HOME took 8 min 53 s on 8 cores on 2026-12-25 (`make check`, with its 324 unit tests and six sign-off runs, took 531 s), all six configurations ending SIGNOFF PASS with the row values quoted above.
+CI runs `.ci/run`, which installs the Python packages, builds the GDS, the macro's LEF and wiring and the model, and runs `make check`. A whole run on a clean clone beside the project with an empty HOME took 8 min 26 s on 8 cores on 2026-12-25 (`make check`, with its 324 unit tests and six sign-off runs, took 500 s), all six configurations ending SIGNOFF PASS with the row values quoted above.
 
 ## 5. Open items
 
