@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap transimpedance headroom test check clean
+.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap transimpedance headroom offset-breakdown test check clean
 
 all: gds model characterize
 
@@ -231,6 +231,24 @@ headroom: model
 	    || echo "$$0 $$1: no figures" >> build/headroom/failed'
 	@cat build/headroom/*.log | grep -e '^core_open' -e '^buffer_headroom' | tee build/headroom/summary.txt
 	@test ! -f build/headroom/failed || { cat build/headroom/failed; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Offset breakdown, outside CI
+# ----------------------------------------------------------------------------
+# OUT's shift for a 1 mV gate offset of each matched device, weighed by the
+# kit's sigma, at the sign-off corners. The bench reads devices by name, so
+# it runs on the schematics. The tables are recorded, not judged.
+offset-breakdown: model
+	@rm -rf build/offset_breakdown && mkdir -p build/offset_breakdown
+	@for corner in $(SIGNOFF_CORNERS); do echo $$corner; done | \
+	  xargs -P $(JOBS) -n 1 sh -c 'signoff sim signoff/holis.toml offset_breakdown --corner $$0 --schematic -j 1 \
+	    --out build/signoff/breakdown.$$0 > build/offset_breakdown/$$0.log 2>&1; \
+	    head -1 build/offset_breakdown/$$0.log | grep -q "^offset_breakdown $$0: [a-z_0-9]*=" \
+	    || echo "offset_breakdown $$0: no figures" >> build/offset_breakdown/failed'
+	@test ! -f build/offset_breakdown/failed || { cat build/offset_breakdown/failed; exit 1; }
+	@for corner in $(SIGNOFF_CORNERS); do \
+	  echo "== $$corner"; cat build/signoff/breakdown.$$corner/spec/offset_breakdown/$$corner/breakdown_table.txt || exit 1; \
+	done | tee build/offset_breakdown/summary.txt
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -464,6 +464,196 @@ the run of this section, are listed in the following table.
      - 36.6
      - 35.6
 
+The offset at OUT was split by device with ``make offset-breakdown``
+(2026-12-25, on the schematics, because the bench reads devices by name).
+Each matched pair in turn takes a 1 mV gate offset on one side, the input
+pairs from a source in series with the gate and the rest as a 1 mV threshold
+shift (delvto), and OUT's shift is weighed by the kit's sigma for the
+device's area. A single device (tail, output driver and sink) takes its own
+sigma, and a pair the root of two times that of one side. The bias tree is
+left out. A 1 mV threshold shift of the core's pair side moves OUT by
+0.93 mV against 1.02 mV for the gate source, so the rows read as shifts may
+be up to 9 % low. The shares at 1 sigma are listed in the following table,
+with the gain from one gate to OUT at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 10 10 10 10 10 10
+
+   * - Device (sigma at the gate, mV)
+     - OUT per gate mV, tt
+     - tt (uV)
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - 3 sigma, worst (uV)
+   * - core input pair (1.089)
+     - -1.020
+     - 1110.8
+     - 1114.9
+     - 1112.7
+     - 1107.4
+     - 1109.7
+     - 3345
+   * - core folding sinks (0.613)
+     - -0.963
+     - 589.8
+     - 547.6
+     - 629.8
+     - 623.1
+     - 554.4
+     - 1889
+   * - core folding cascodes (2.123)
+     - -0.059
+     - 124.7
+     - 132.4
+     - 109.1
+     - 123.5
+     - 184.4
+     - 553
+   * - core mirror (3.144)
+     - -0.276
+     - 866.4
+     - 884.9
+     - 995.2
+     - 836.8
+     - 804.3
+     - 2986
+   * - core mirror cascodes (3.444)
+     - -0.021
+     - 73.6
+     - 61.4
+     - 93.8
+     - 82.7
+     - 60.8
+     - 281
+   * - core output driver (1.722)
+     - 0.001
+     - 1.5
+     - 2.5
+     - 1.7
+     - 1.2
+     - 7.8
+     - 23
+   * - core output sink (0.375)
+     - 0.002
+     - 0.6
+     - 0.9
+     - 0.6
+     - 0.5
+     - 3.2
+     - 10
+   * - core tail (0.655)
+     - 0.000
+     - 0.0
+     - 0.2
+     - 0.2
+     - 0.1
+     - 2.4
+     - 7
+   * - buffer input pair (0.846)
+     - -1.000
+     - 846.2
+     - 846.2
+     - 846.2
+     - 846.2
+     - 846.2
+     - 2539
+   * - buffer folding sources (1.195)
+     - -0.996
+     - 1189.9
+     - 1290.1
+     - 1174.4
+     - 1139.3
+     - 1304.0
+     - 3912
+   * - buffer PMOS cascodes (0.908)
+     - -0.033
+     - 29.9
+     - 38.4
+     - 30.4
+     - 25.4
+     - 38.4
+     - 115
+   * - buffer NMOS cascodes (0.685)
+     - -0.006
+     - 4.4
+     - 4.6
+     - 4.1
+     - 4.5
+     - 5.5
+     - 16
+   * - buffer mirror (0.839)
+     - -0.702
+     - 588.6
+     - 633.8
+     - 581.7
+     - 562.5
+     - 645.1
+     - 1935
+   * - buffer output driver (1.925)
+     - 0.000
+     - 0.4
+     - 0.9
+     - 0.5
+     - 0.2
+     - 2.7
+     - 8
+   * - buffer output sink (0.317)
+     - 0.001
+     - 0.2
+     - 0.3
+     - 0.2
+     - 0.1
+     - 1.1
+     - 3
+   * - buffer tail (0.593)
+     - 0.000
+     - 0.1
+     - 0.0
+     - 0.2
+     - 0.3
+     - 0.1
+     - 1
+   * - root sum of squares
+     - 
+     - 2198
+     - 2265
+     - 2254
+     - 2160
+     - 2249
+     - 6795
+   * - systematic offset (no mismatch)
+     - 
+     - -40.1
+     - -141.8
+     - -100.1
+     - 7.6
+     - -850.0
+     - 
+   * - 30 samples, extracted (sigma, uV)
+     - 
+     - 1952
+     - 2017
+     - 1982
+     - 1919
+     - 2008
+     - 
+
+The root sum of squares lies within 13 % of the sigma of the 30 samples of
+section 4 at every corner, which is the scatter of a 30-sample estimate.
+Three groups carry nearly all of it: the two input pairs, the folding
+sinks and sources, and the two mirrors. HOLIS-C holds every one of them
+inside a chopper. Its cascodes sit inside a chopper too, because the core's
+folding cascodes alone give 110 uV to 184 uV at 1 sigma (DR-16 of the
+design review). Outside every chopper remain the output stages and the
+tails, 4.1 uV to 8.5 uV at 3 sigma at four corners and 27.7 uV at ff_hot,
+where the core's first stage gains least and its output driver moves OUT
+by 4.5 uV for each millivolt at its gate. That is over the 20 uV that the
+plan allows the devices outside the choppers, so HOLIS-C needs more gain
+in the core's first stage at ff_hot than HOLIS has.
+
 5. Typical curves
 =================
 
