@@ -9,17 +9,42 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError  # noqa: E402
-from post import loop_margin  # noqa: E402
+from measure import MeasureError, bandwidth_3db, column, read_table  # noqa: E402
+from post import FULL_SCALE, first_column, loop_margin, noise as noise_totals, step_overshoot  # noqa: E402
 
 PHASES = ("1", "2")
 
 
-def worse(figures, name, values):
-    """Each phase's figure and the worse (smaller) of the two."""
+def worse(figures, name, values, pick=min):
+    """Each phase's figure and the worse of the two, the smaller unless pick says otherwise."""
     for phase, value in zip(PHASES, values):
         figures[f"{name}_phase{phase}"] = value
-    figures[name] = min(values)
+    figures[name] = pick(values)
+
+
+def ac(folder):
+    figures = {}
+    for name in FULL_SCALE:
+        tables = [read_table(folder / f"ac_{phase}_{name}.txt") for phase in PHASES]
+        worse(figures, f"bw_{name}_mhz",
+              [bandwidth_3db(first_column(table), column(table, "gain_db")) / 1e6 for table in tables])
+    return figures
+
+
+def step(folder):
+    figures = {}
+    for name in FULL_SCALE:
+        runs = [step_overshoot(folder / f"step_{phase}_{name}.txt") for phase in PHASES]
+        worse(figures, f"overshoot_{name}_pct", [max(run.values()) for run in runs], pick=max)
+    return figures
+
+
+def noise(folder):
+    figures = {}
+    runs = [noise_totals(folder, f"noise_totals_{phase}.txt") for phase in PHASES]
+    worse(figures, "input_na", [run["input_na"] for run in runs], pick=max)
+    figures["resistor_na"] = min(run["resistor_na"] for run in runs)
+    return figures
 
 
 def loop(folder):
@@ -39,7 +64,7 @@ def buffer_loop(folder):
     return figures
 
 
-BENCHES = {"loop": loop, "buffer_loop": buffer_loop}
+BENCHES = {"ac": ac, "step": step, "noise": noise, "loop": loop, "buffer_loop": buffer_loop}
 
 
 def main(argv):

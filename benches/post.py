@@ -93,8 +93,8 @@ def high_resistor_units(text):
     return units
 
 
-def noise(folder):
-    totals = read_totals(folder / "noise_totals.txt")
+def noise(folder, totals_name="noise_totals.txt"):
+    totals = read_totals(folder / totals_name)
     if "inoise_total" not in totals:
         raise MeasureError("noise: no inoise_total")
     total = totals["inoise_total"]
