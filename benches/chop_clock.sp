@@ -200,5 +200,22 @@ echo "edge_light_ns = $&edge_light_ns"
 echo "supply_ua = $&supply_ua"
 echo "standby_na = $&standby_na"
 echo "rest_phase1 = $&rest"
+
+* both kinds of edge together, for the rows
+let gap_min_ns = phi_gap_rise_min_ns
+if phi_gap_fall_min_ns < gap_min_ns
+  let gap_min_ns = phi_gap_fall_min_ns
+end
+let overlap_min_ns = psi_overlap_rise_min_ns
+if psi_overlap_fall_min_ns < overlap_min_ns
+  let overlap_min_ns = psi_overlap_fall_min_ns
+end
+let overlap_max_ns = psi_overlap_rise_max_ns
+if psi_overlap_fall_max_ns > overlap_max_ns
+  let overlap_max_ns = psi_overlap_fall_max_ns
+end
+echo "gap_min_ns = $&gap_min_ns"
+echo "overlap_min_ns = $&overlap_min_ns"
+echo "overlap_max_ns = $&overlap_max_ns"
 .endc
 .end

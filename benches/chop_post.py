@@ -36,6 +36,7 @@ def step(folder):
     for name in FULL_SCALE:
         runs = [step_overshoot(folder / f"step_{phase}_{name}.txt") for phase in PHASES]
         worse(figures, f"overshoot_{name}_pct", [max(run.values()) for run in runs], pick=max)
+    figures["overshoot_pct"] = max(figures[f"overshoot_{name}_pct"] for name in FULL_SCALE)
     return figures
 
 
@@ -53,6 +54,7 @@ def loop(folder):
         runs = [loop_margin(folder / f"loop_{phase}_{name}.txt") for phase in PHASES]
         worse(figures, f"phase_margin_{name}_deg", [run[0] for run in runs])
         figures[f"crossover_{name}_mhz"] = min(run[1] for run in runs) / 1e6
+    figures["phase_margin_deg"] = min(figures[f"phase_margin_{name}_deg"] for name in ("high", "low"))
     return figures
 
 

@@ -19,6 +19,7 @@ vchop   chop_drive  0     pulse(0 {vdd} 5u 1n 1n 4.999u 10u)
 
 .control
 set num_threads=1
+set settle_worst = 0
 
 foreach level 0 1
   alterparam range_level = $level
@@ -54,6 +55,10 @@ foreach level 0 1
   end
   let settle_pct = worst/step_v*100
   echo "settle_{$name}_pct = $&settle_pct"
+  if settle_pct > $settle_worst
+    set settle_worst = $&settle_pct
+  end
 end
+echo "settle_pct = $settle_worst"
 .endc
 .end

@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import chop_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from test_measure import write_loop  # noqa: E402
+from test_measure import FREQ, peak_pct, write_loop, write_step, write_table  # noqa: E402
 
 # A 10 MHz integrator with a pole at its crossover keeps 51.8 deg.
 RATIO = math.sqrt((math.sqrt(5) - 1) / 2)
@@ -31,6 +32,7 @@ def test_loop_takes_the_worse_phase(tmp_path, first_pole, second_pole):
         phases = figures[f"phase_margin_{name}_deg_phase1"], figures[f"phase_margin_{name}_deg_phase2"]
         assert max(phases) > MARGIN_AT_POLE + 20
         assert figures[f"crossover_{name}_mhz"] == pytest.approx(10 * RATIO, rel=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(MARGIN_AT_POLE, abs=0.3)
 
 
 @pytest.mark.parametrize("first_pole, second_pole", [(10e6, 40e6), (40e6, 10e6)])
@@ -48,3 +50,46 @@ def test_loop_missing_phase(tmp_path):
         write_loop(tmp_path / f"loop_1_{name}.txt", 10e6, 10e6)
     with pytest.raises(MeasureError):
         chop_post.loop(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.7), (0.7, 0.35)])
+def test_step_takes_the_worse_phase_and_range(tmp_path, first, second):
+    write_step(tmp_path / "step_1_high.txt", first, 0.7, 0.3)
+    write_step(tmp_path / "step_2_high.txt", 0.7, second, 0.3)
+    write_step(tmp_path / "step_1_low.txt", 0.7, 0.7, 0.3)
+    write_step(tmp_path / "step_2_low.txt", 0.5, 0.7, 0.3)
+    figures = chop_post.step(tmp_path)
+    assert figures["overshoot_high_pct"] == pytest.approx(peak_pct(0.35), rel=0.02)
+    assert figures["overshoot_low_pct"] == pytest.approx(peak_pct(0.5), rel=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(peak_pct(0.35), rel=0.02)
+
+
+def write_ac(path, pole):
+    write_table(path, ["frequency", "gain_db"], [FREQ, 106 - 10 * np.log10(1 + (FREQ / pole) ** 2)])
+
+
+@pytest.mark.parametrize("first, second", [(2e6, 3e6), (3e6, 2e6)])
+def test_ac_takes_the_narrower_phase(tmp_path, first, second):
+    for name, scale in (("high", 1), ("low", 5)):
+        write_ac(tmp_path / f"ac_1_{name}.txt", first * scale)
+        write_ac(tmp_path / f"ac_2_{name}.txt", second * scale)
+    figures = chop_post.ac(tmp_path)
+    assert figures["bw_high_mhz"] == pytest.approx(2, rel=0.01)
+    assert figures["bw_low_mhz"] == pytest.approx(10, rel=0.01)
+    assert figures["bw_high_mhz_phase1"] == pytest.approx(first / 1e6, rel=0.01)
+
+
+def test_ac_missing_phase(tmp_path):
+    write_ac(tmp_path / "ac_1_high.txt", 2e6)
+    with pytest.raises(MeasureError):
+        chop_post.ac(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.6), (0.6, 0.4)])
+def test_noise_takes_the_noisier_phase(tmp_path, monkeypatch, first, second):
+    totals = {"noise_totals_1.txt": first, "noise_totals_2.txt": second}
+    monkeypatch.setattr(chop_post, "noise_totals",
+                        lambda folder, name: {"input_na": totals[name], "resistor_na": 0.3})
+    figures = chop_post.noise(tmp_path)
+    assert figures["input_na"] == pytest.approx(0.6)
+    assert figures["input_na_phase1"] == pytest.approx(first)
