@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, column, largest_rise, read_table  # noqa: E402
 from post import loop_margin  # noqa: E402
 
 PHASES = ("1", "2")
@@ -39,7 +39,22 @@ def buffer_loop(folder):
     return figures
 
 
-BENCHES = {"loop": loop, "buffer_loop": buffer_loop}
+def buffer_peaking(folder):
+    """Largest rise of the buffer's own gain with frequency, each phase and the worse of the two."""
+    figures = {}
+    rises = []
+    for phase in PHASES:
+        rise = 0.0
+        for name in ("low", "high"):
+            table = read_table(folder / f"peaking_{phase}_{name}.txt")
+            rise = max(rise, largest_rise(next(iter(table.values())), column(table, "buffer_db")))
+        figures[f"buffer_rise_db_phase{phase}"] = rise
+        rises.append(rise)
+    figures["buffer_rise_db"] = max(rises)
+    return figures
+
+
+BENCHES = {"loop": loop, "buffer_loop": buffer_loop, "buffer_peaking": buffer_peaking}
 
 
 def main(argv):
