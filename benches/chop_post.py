@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError, bandwidth_3db, column, read_table  # noqa: E402
+from measure import MeasureError, bandwidth_3db, column, largest_rise, read_table  # noqa: E402
 from post import FULL_SCALE, first_column, loop_margin, noise as noise_totals, step_overshoot  # noqa: E402
 
 PHASES = ("1", "2")
@@ -66,7 +66,23 @@ def buffer_loop(folder):
     return figures
 
 
-BENCHES = {"ac": ac, "step": step, "noise": noise, "loop": loop, "buffer_loop": buffer_loop}
+def buffer_peaking(folder):
+    """Largest rise of the buffer's own gain with frequency, each phase and the worse of the two."""
+    figures = {}
+    rises = []
+    for phase in PHASES:
+        rise = 0.0
+        for name in ("low", "high"):
+            table = read_table(folder / f"peaking_{phase}_{name}.txt")
+            rise = max(rise, largest_rise(first_column(table), column(table, "buffer_db")))
+        figures[f"buffer_rise_db_phase{phase}"] = rise
+        rises.append(rise)
+    figures["buffer_rise_db"] = max(rises)
+    return figures
+
+
+BENCHES = {"ac": ac, "step": step, "noise": noise, "loop": loop, "buffer_loop": buffer_loop,
+           "buffer_peaking": buffer_peaking}
 
 
 def main(argv):
