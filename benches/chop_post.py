@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from measure import MeasureError  # noqa: E402
-from post import loop_margin  # noqa: E402
+from measure import MeasureError, column, largest_rise, read_table  # noqa: E402
+from post import first_column, loop_margin  # noqa: E402
 
 PHASES = ("1", "2")
 
@@ -39,7 +39,20 @@ def buffer_loop(folder):
     return figures
 
 
-BENCHES = {"loop": loop, "buffer_loop": buffer_loop}
+def peaking(folder):
+    figures = {}
+    for name in ("high", "low"):
+        rises = []
+        for phase in PHASES:
+            table = read_table(folder / f"peaking_{phase}_{name}.txt")
+            rises.append(largest_rise(first_column(table), column(table, "core_db")))
+        for phase, rise in zip(PHASES, rises):
+            figures[f"core_rise_{name}_db_phase{phase}"] = rise
+        figures[f"core_rise_{name}_db"] = max(rises)
+    return figures
+
+
+BENCHES = {"loop": loop, "buffer_loop": buffer_loop, "peaking": peaking}
 
 
 def main(argv):
