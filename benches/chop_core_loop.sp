@@ -41,7 +41,7 @@ vpsi2b  psi2_bar 0  dc {vdd*(2-phase)}
 * ----------------------------------------------------------------------------
 
 .param range_level = 0
-.param input_dc = {2u*(1+9*range_level)}
+.param input_dc = {2u*(1+9*range_level)}    $ two thirds of full scale
 vdd     vdd         0      {vdd}
 vref    vref        0      {vref}
 ibias   vdd         ibias  10u
