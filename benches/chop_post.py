@@ -66,6 +66,20 @@ def buffer_loop(folder):
     return figures
 
 
+def core_peaking(folder):
+    """Largest rise of the core output's response with frequency, each range, the worse phase."""
+    figures = {}
+    for name in ("high", "low"):
+        rises = []
+        for phase in PHASES:
+            table = read_table(folder / f"peaking_{phase}_{name}.txt")
+            rises.append(largest_rise(first_column(table), column(table, "core_db")))
+        for phase, rise in zip(PHASES, rises):
+            figures[f"core_rise_{name}_db_phase{phase}"] = rise
+        figures[f"core_rise_{name}_db"] = max(rises)
+    return figures
+
+
 def buffer_peaking(folder):
     """Largest rise of the buffer's own gain with frequency, each phase and the worse of the two."""
     figures = {}
@@ -82,7 +96,7 @@ def buffer_peaking(folder):
 
 
 BENCHES = {"ac": ac, "step": step, "noise": noise, "loop": loop, "buffer_loop": buffer_loop,
-           "buffer_peaking": buffer_peaking}
+           "core_peaking": core_peaking, "buffer_peaking": buffer_peaking}
 
 
 def main(argv):
