@@ -14,7 +14,7 @@ CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives
 CROSSING_BENCHES := transfer ac step noise range loop buffer_loop bias core_open feedback_switch supply standby peaking
 SIGNOFF_CORNERS  := tt ss_hot ss_cold ff_cold ff_hot
 
-.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap transimpedance headroom offset-breakdown test check clean
+.PHONY: all gds lef top-wiring model layout-png layout-caps characterize plots records crossings enable-toggle sense-cap transimpedance headroom offset-breakdown chop-ripple chop-crossings test check clean
 
 all: gds model characterize
 
@@ -249,6 +249,36 @@ offset-breakdown: model
 	@for corner in $(SIGNOFF_CORNERS); do \
 	  echo "== $$corner"; cat build/signoff/breakdown.$$corner/spec/offset_breakdown/$$corner/breakdown_table.txt || exit 1; \
 	done | tee build/offset_breakdown/summary.txt
+
+# ----------------------------------------------------------------------------
+# HOLIS-C crossing corners, outside CI
+# ----------------------------------------------------------------------------
+# The shortest bench of each new block of HOLIS-C at the four crossings.
+CHOP_CROSSING_CONFIG  := crossings/holis_chop_crossings.toml
+CHOP_CROSSING_CORNERS := ss_hot_low_passives ss_cold_low_passives ff_cold_high_passives ff_hot_high_passives
+CHOP_CROSSING_BENCHES := chop_core_static chop_buffer_range chop_clock
+
+chop-crossings: gds
+	@rm -rf build/chop_crossings && mkdir -p build/chop_crossings
+	@for corner in $(CHOP_CROSSING_CORNERS); do for bench in $(CHOP_CROSSING_BENCHES); do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim $(CHOP_CROSSING_CONFIG) $$0 --corner $$1 -j 1 --out build/signoff/chop_crossing.$$0.$$1 \
+	    > build/chop_crossings/$$0.$$1.log 2>&1; head -1 build/chop_crossings/$$0.$$1.log | grep -q "^$$0 $$1: [a-z_0-9]*=" \
+	    || echo "$$0 $$1: no figures" >> build/chop_crossings/failed'
+	@cat build/chop_crossings/*.log | grep -v '^Not a sign-off' | tee build/chop_crossings/summary.txt
+	@test ! -f build/chop_crossings/failed || { cat build/chop_crossings/failed; exit 1; }
+
+# ----------------------------------------------------------------------------
+# HOLIS-C ripple, outside CI
+# ----------------------------------------------------------------------------
+# OUT over four chop periods at zero input and half scale, on the first of
+# two fixed-seed mismatch samples at tt, because signoff takes no single
+# sample. doc/chop_ripple.png is committed, so this target
+# is run by hand after a change.
+chop-ripple: gds
+	@rm -rf build/chop_ripple && mkdir -p build/chop_ripple
+	@signoff sim signoff/holis_chop.toml chop_ripple --corner tt --samples 2 -j 2 --out build/chop_ripple/run \
+	  > build/chop_ripple/sim.log 2>&1; head -1 build/chop_ripple/sim.log
+	$(PYTHON) doc/chop_ripple.py build/chop_ripple/run doc
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -21,9 +21,8 @@ drawn.
 A fourth review read the plan's sections on the top assembly and the
 chopped variant (HOLIS architecture, sections 13 and 14) with the built
 circuits, with figures estimated by hand. It gave DR-16 to DR-20. DR-17
-and DR-20 concern the macro, and their tests run now. DR-16, DR-18 and
-DR-19 concern the chopped variant, which is not built yet, so they name
-no test.
+and DR-20 concern the macro, and DR-16, DR-18 and DR-19 the chopped
+variant, whose rows run in signoff/holis_chop.toml on its schematics.
 
 1. Findings
 ===========
@@ -211,7 +210,10 @@ following table.
      - CH2 and CH3 swap the cascode drains, so every device of a branch
        is inside a chopper, and compensation returns to a node that no
        chopper swaps.
-     - None yet. The chopped variant is not built.
+     - chop_offset: high_uv and low_uv at every corner (signoff/holis_chop.toml,
+       rows chop_offset_high and chop_offset_low); the offset breakdown of
+       HOLIS (offset_breakdown, make offset-breakdown), where the core's
+       folding cascodes give 110 uV to 184 uV at 1 sigma
    * - DR-17
      - One file of capacitors on plain net names cannot serve both the
        benches that reach the nets inside holis_top and loop.sp, which
@@ -232,7 +234,10 @@ following table.
        not be caught
      - CH2 and CH3 are make-before-break with 1 ns to 3 ns of overlap, and
        CH1 stays break-before-make.
-     - None yet. The chopped variant is not built.
+     - chop_clock: gap_min_ns, overlap_min_ns and overlap_max_ns at every
+       corner (rows chop_clock_gap, chop_clock_overlap_min and
+       chop_clock_overlap_max); chop_offset at every corner; the clock
+       fault clock_enable, caught by chop_offset_typical
    * - DR-19
      - Chopped variant at 200 kHz. CH1's charge of one sign at both edges
        is an input current, 80 uV at OUT per femtocoulomb, 160 uV to
@@ -240,7 +245,9 @@ following table.
      - Breaks the chopped offset at every corner
      - CHOP runs from 20 kHz to 100 kHz, and CH1's net charge per edge is
        held to 0.75 fC by complementary gates and half-size dummies.
-     - None yet. The chopped variant is not built.
+     - chop_charge: charge_fc at every corner (row chop_charge), and
+       chop_offset at 100 kHz at every corner. The complementary gates
+       alone held the charge, so CH1 has no dummies.
    * - DR-20
      - The core's inn port on its left edge and the feedback network's
        iin on its right edge. Placed side by side unturned, IIN runs about

@@ -12,6 +12,7 @@ section 5 from the Verilog-A model beside the same transistors in the model
 bench. Section 6 covers the power-down mode and supply rejection, with the
 runs named in each entry, and section 7 the drawing of the feedback
 network, the buffer and the bias tree, with all four blocks extracted.
+Section 8 covers the macro, and section 9 HOLIS-C in transistors.
 
 1. Bias tree
 ============
@@ -764,3 +765,116 @@ RANGE now rises on metal 2 under the network, 4 um from the bias lines,
 and joins the gap 16 um above the top of the OUT riser. The coupling
 reads under 0.01 fF, and ``signoff sim signoff/holis.toml range`` met
 the row at the five corners, 0.40 us at worst (ss_hot).
+
+9. HOLIS-C in transistors
+=========================
+
+The figures of this section come from the schematics of the chopped core,
+the chopped buffer and the clock, with the feedback network and the bias
+tree extracted, in ``signoff sim signoff/holis_chop.toml`` runs of the
+block benches named in each entry (chop_core_loop, chop_core_static,
+chop_core_charge, chop_buffer_loop, chop_buffer_peaking, chop_buffer_offset,
+chop_clock and chop_clock_leakage).
+
+9.1 Core compensation on x
+--------------------------
+
+The chopped core cannot return C_c to fold_p, because CH2 swaps it, so C_c
+returns to x through R_z. With R_z near 1/g_m2 (res_high_po 0.69 by 2.1 um)
+and 1 pF the 20 kOhm loop kept 44.9 deg at tt (chop_core_loop), because
+the output pole stayed near the crossover. Longer resistors of 15 um and
+20 um pulled the zero so low that the loop crossed at 84 MHz and 92 MHz at
+ss_cold with 23 deg and 1 deg. R_z of 10 um (about 5 kOhm) with 1 pF kept
+48.1 deg at ff_hot, and 26 by 26 um kept 56.9 deg. C_c is now 28 by 28 um
+(about 1.6 pF), and the worst margin is 59.6 deg at ff_hot.
+
+9.2 x away from mirror
+----------------------
+
+CH2 and CH3 overlap for 1 ns to 3 ns at each edge and join x to mirror, so
+x must sit at mirror's voltage. A driver of four mirror devices (96/1 um)
+put x 38 mV above mirror at every corner run, and one of 40/1 um 57 mV to
+102 mV below (chop_core_static), because the driver runs at about 1 V more
+V_SD and at 3.4 times the cascodes' current. The driver is now 70/1 um,
+and x lies from -8.2 mV (ff_hot) to +7.7 mV (ss_cold) of mirror.
+
+In the buffer, mirror is the NMOS mirror's gate and stage1 drove a PMOS
+driver, about 0.3 V apart. The chopped buffer drives OUT from an NMOS
+common-source device at the mirror sinks' length with a PMOS load from
+bias_p, and stage1 lies within 5.5 mV of mirror at 0.5 V and 1.25 V in
+(chop_buffer_loop). Folding sources of 96/2 um, tried to lower the static
+offset, moved stage1 27 mV to 33 mV from mirror and raised the chopped
+mean to 27 uV (chop_buffer_offset, tt, 10 samples), which is the charge
+of the overlap that DR-18 of the design review predicts. They were taken
+out again.
+
+9.3 Switch drop at ss_cold
+--------------------------
+
+The cascode choppers carry the branch currents at about 0.75 V at 1.62 V
+and -40 C, where both halves of a transmission gate are weak. The core's
+CH2 and CH3 at 4/8 um dropped 50 mV to 86 mV (1.4 kOhm to 2.5 kOhm) and
+the buffer's at 5/0.15 um 111 mV. They are now 6/8 um in the core (25 mV
+to 34 mV) and 10/40 um in the buffer (25 mV), with the buffer's PMOS half
+four times as wide to cancel the NMOS half's channel charge.
+
+9.4 Buffer margin with the first cascodes
+-----------------------------------------
+
+The first chopped buffer kept holis_buffer's 96/3 um PMOS cascodes and
+kept 11.5 deg at tt (chop_buffer_loop), because their 1.6 pF on each fold
+node made a pole near the crossover. Cascodes of 32/1 um at bias_pc
+density and a larger C_c gave 62.8 deg. A driver and sinks of 2 um length
+then left 52.8 deg at ff_hot, because the driver's 0.66 pF gate with R_z
+made a low third pole, and 1 um lengths gave 61.9 deg. An 8 um R_z
+raised the buffer's gain by 4.8 dB with frequency at ss_cold
+(chop_buffer_peaking), and 5.5 um with 3.6 pF brought it to 0.16 dB.
+
+9.5 Input chopper width
+-----------------------
+
+CH1 at 4 um, tried to lower its noise and the pole that it makes with the
+pair's gate, put -0.45 fC per edge into IIN at ss_hot and ff_hot and
++0.37 fC at ff_cold (chop_core_charge), and doubled the leakage of its
+junctions at 125 C. CH1 stays at 2 um with no dummies.
+
+9.6 Clock timing across the corners
+-----------------------------------
+
+The first clock used single-sense delay cells with cross-coupled keepers on
+its rails. The keepers fought the slowly driven taps and the receivers'
+unequal rise and fall delays added up, so the phi gap reached 8.7 ns at
+the rising and 12.7 ns at the falling edge at ss_cold (chop_clock). Every
+tap is now buffered, the keepers are gone and the cells are paired in
+opposite sense. Standard-Vt receivers still spread the gap from 2.3 ns
+(ff_cold) to 5.2 ns (ss_cold), because a standard inverter has little
+overdrive at its threshold at 1.62 V and -40 C, and lvt receivers narrowed
+it to 2.4 ns to 4.7 ns.
+
+9.7 Clock leakage
+-----------------
+
+pfet_01v8 at 0.15 um leaks about 0.3 nA per um at tt and 0.1 uA per um at
+ff_hot (chop_clock_leakage), and the first clock drew 7 nA at tt and
+3.5 uA at ff_hot with EN low. Every standard PMOS of the clock is 0.25 um
+long, which brought it to 0.15 nA at tt. The lvt receivers then drew 27 nA
+at tt and 4.1 uA at ff_hot, because pfet_01v8_lvt leaks about 3.4 nA per
+um at tt. The two receivers that sit low in power-down became NOR gates
+with en_bar, which stacks a standard PMOS on the lvt one, and the clock
+draws 0.19 nA at tt and 8.2 nA at ff_hot with EN low.
+
+9.8 Charge measured at the default tolerances
+---------------------------------------------
+
+On a first cut of the chopped core, the first chop_charge deck integrated
+the meter current at the default
+reltol of 1e-3 with a 10 ns step and read -8.4 fC per edge at tt in the
+200 kOhm range and +0.07 fC in the 20 kOhm range, while OUT's average moved
+by under 1 uV, which 8 fC per edge (330 uV at OUT) would not allow. The
+charge that the pair's 1.6 pF gates take and give back at every edge was
+not conserved to a femtocoulomb. At a reltol of 1e-5 the same deck read
+0.011 fC to 0.014 fC in every period. The deck now runs at a reltol of
+1e-4 with a 1 ns step, whose floor the core's own bench put near 0.03 fC,
+and at tt it reads -0.014 fC. In the same way the chopped buffer's offset
+moved by 0.6 uV when vntol was tightened below its default of 1 uV, so the
+offset decks tighten vntol and read OUT minus VREF through a gain of 1000.
