@@ -3,13 +3,13 @@
 # chop_post.py    figures of the HOLIS-C benches from their waveform files
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from measure import MeasureError, bandwidth_3db, column, largest_rise, read_table  # noqa: E402
+import post  # noqa: E402
 from post import FULL_SCALE, first_column, loop_margin, noise as noise_totals, step_overshoot  # noqa: E402
 
 PHASES = ("1", "2")
@@ -99,23 +99,5 @@ BENCHES = {"ac": ac, "step": step, "noise": noise, "loop": loop, "buffer_loop": 
            "core_peaking": core_peaking, "buffer_peaking": buffer_peaking}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: chop_post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("chop_post.py: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]](Path(folder))
-    except MeasureError as error:
-        print(f"chop_post.py {argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    sys.exit(post.main(sys.argv, BENCHES))

@@ -358,18 +358,19 @@ BENCHES = {"noise": noise, "transfer": transfer, "ac": ac, "step": step, "range"
            "peaking": peaking, "sense_cap": sense_cap}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: post.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+def main(argv, benches=BENCHES):
+    script = Path(argv[0]).name
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {script} {{{'|'.join(benches)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("post.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{script}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](Path(folder))
+        figures = benches[argv[1]](Path(folder))
     except MeasureError as error:
-        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        print(f"{script} {argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
