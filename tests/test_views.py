@@ -9,6 +9,18 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("xbias", "xcore", "xfeedback", "xbuffer")
+CHOP_LEAVES = ("xbias", "xclock", "xcore", "xfeedback", "xbuffer")
+
+
+def joined(text):
+    """Lines of a netlist with each + continuation joined to its line."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
 
 
 def symbol_pins(text):
@@ -26,7 +38,7 @@ def symbol_pins(text):
 
 
 def subckt_ports(text, name):
-    for line in text.splitlines():
+    for line in joined(text):
         fields = line.split()
         if fields[:2] == [".subckt", name]:
             return fields[2:]
@@ -47,7 +59,7 @@ def pin_mismatch(pins, ports):
 def instance_lines(text, names):
     """Each named instance line with its whitespace collapsed."""
     lines = {}
-    for line in text.splitlines():
+    for line in joined(text):
         fields = line.split()
         if fields and fields[0] in names:
             lines[fields[0]] = " ".join(fields)
@@ -73,12 +85,29 @@ def test_bench_top_has_the_integrators_leaves():
     assert subckt_ports((ROOT / "benches" / "holis_top_wired.spice").read_text(), "holis_top_wired") == ports
 
 
-def test_wiring_instance_matches_its_subcircuit():
-    wiring = subckt_ports((ROOT / "benches" / "holis_top_wiring.spice").read_text(), "holis_top_wiring")
-    wired = (ROOT / "benches" / "holis_top_wired.spice").read_text()
-    line = next(line.split() for line in wired.splitlines() if line.startswith("xwiring"))
+@pytest.mark.parametrize("top", ["holis_top", "holis_chop_top"])
+def test_wiring_instance_matches_its_subcircuit(top):
+    wiring = subckt_ports((ROOT / "benches" / f"{top}_wiring.spice").read_text(), f"{top}_wiring")
+    wired = (ROOT / "benches" / f"{top}_wired.spice").read_text()
+    line = next(line.split() for line in joined(wired) if line.startswith("xwiring"))
     assert line[1:-1] == wiring
-    assert line[-1] == "holis_top_wiring"
+    assert line[-1] == f"{top}_wiring"
+
+
+def test_chopped_bench_top_has_the_integrators_leaves():
+    top = instance_lines((ROOT / "circuits" / "holis_chop_top.spice").read_text(), CHOP_LEAVES)
+    wired = instance_lines((ROOT / "benches" / "holis_chop_top_wired.spice").read_text(), CHOP_LEAVES)
+    assert set(top) == set(CHOP_LEAVES)
+    assert wired == top
+    ports = subckt_ports((ROOT / "circuits" / "holis_chop_top.spice").read_text(), "holis_chop_top")
+    assert ports == ["vdd", "vss", "iin", "vref", "ibias", "range", "en", "chop", "out"]
+    assert subckt_ports((ROOT / "benches" / "holis_chop_top_wired.spice").read_text(), "holis_chop_top_wired") == ports
+
+
+def test_continuation_lines_are_read():
+    text = ".subckt small a b\n+ c d\nxone a b\n+ c leaf\n.ends\n"
+    assert subckt_ports(text, "small") == ["a", "b", "c", "d"]
+    assert instance_lines(text, ("xone",)) == {"xone": "xone a b c leaf"}
 
 
 # ----------------------------------------------------------------------------
