@@ -41,6 +41,7 @@ ven     en_drive    0      dc {vdd}
 cout    out         0      2p
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(core_out) i(vprobe)

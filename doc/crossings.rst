@@ -283,3 +283,73 @@ EN rises: IIN overshoots VREF by up to 115 mV (ff_cold, 20 kOhm range)
 before the loop pulls it back. OUT settles to 0.5 % of its value before
 power-down in 0.43 us to 1.19 us, the slowest at ss_hot in the 200 kOhm
 range, and the range change made while HOLIS was off adds nothing to it.
+
+5. HOLIS-C blocks
+=================
+
+The shortest bench of each new block of HOLIS-C was run at four crossings
+with ``make chop-crossings`` (2026-12-25), which is outside CI. The
+crossings are defined in crossings/holis_chop_crossings.toml, which
+includes signoff/holis_chop.toml: the slow transistors at 125 C and at
+-40 C with low passives, as for HOLIS, and the fast transistors with high
+passives at -40 C and 1.98 V and at 125 C and 1.62 V. The chopped core,
+the chopped buffer and the clock are their schematics with estimated wire
+loads, and the feedback network and the bias tree their extracted layouts.
+The figures are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - ss_hot_low_passives
+     - ss_cold_low_passives
+     - ff_cold_high_passives
+     - ff_hot_high_passives
+   * - chop_core_static: x minus mirror at zero input (mV)
+     - -3.74
+     - 12.97
+     - 0.63
+     - -10.61
+   * - chop_core_static: rise of the core output, 20 kOhm (dB)
+     - 0.27
+     - 0.01
+     - 2.87
+     - 0
+   * - chop_buffer_range: worst OUT minus input, 0.49 V to 1.25 V (mV)
+     - 0.017
+     - 0.002
+     - 0.001
+     - 0.051
+   * - chop_clock: shortest phi gap (ns)
+     - 3.01
+     - 2.87
+     - 3.81
+     - 4.50
+   * - chop_clock: psi overlap, shortest and longest (ns)
+     - 1.58, 1.69
+     - 1.29, 1.40
+     - 2.06, 2.22
+     - 2.50, 2.58
+   * - chop_clock: slowest edge into 0.25 pF (ns)
+     - 0.72
+     - 0.69
+     - 0.39
+     - 0.61
+   * - chop_clock: current with EN high, 100 kHz (uA)
+     - 0.71
+     - 0.46
+     - 0.65
+     - 4.60
+
+The clock keeps its gap, overlap and edges inside the rows' limits at
+every crossing. x lies 12.97 mV above mirror at ss_cold_low_passives and
+10.61 mV below it at ff_hot_high_passives, a little outside the 10 mV that
+DR-18 of the design review asks for. The chopped offset at the sign-off
+corners includes the charge that this moves. At ff_cold_high_passives the
+core output's response rises by 2.87 dB with frequency in the 20 kOhm
+range, above the 1 dB that HOLIS's core_peaking row allows. HOLIS-C has no
+such row, and its core rose by 0.33 dB at most at the sign-off corners. At that crossing ``signoff sim
+crossings/holis_chop_crossings.toml chop_loop`` gave 67.9 deg of loop
+margin at 53.0 MHz and chop_step an overshoot of 0.65 % in the 20 kOhm
+range, so the rise lies above the loop's crossover. It was not mended.

@@ -24,6 +24,10 @@ to a cascode source rather than to the driver's gate. The figures of this
 paragraph come from the sign-off run of section 4, with all four blocks
 extracted.
 
+HOLIS-C, a chopped variant for sub-microamp sensing, shares the feedback
+network and the bias tree and chops both amplifiers. Its offset at OUT is
+89 uV at worst against HOLIS's 6.57 mV (section 12).
+
 The block diagram is shown below. The force switch joins the core output
 (CO) to the far end of the selected resistor and carries the input current,
 so the loop corrects its resistance. The sense switch carries the same node
@@ -1381,3 +1385,304 @@ order. The symbol has no schematic behind it. Its spice_sym_def writes a
 comment in place of a definition, so the netlist that includes the files
 above, or the extracted macro, defines holis_top. tests/test_views.py
 holds the symbol's pins equal to the subcircuit's ports.
+
+12. HOLIS-C, the chopped variant
+================================
+
+HOLIS-C chops both amplifiers of HOLIS, so that their offsets and flicker
+noise move to the chop frequency and cancel in the average of OUT over
+whole chop periods. It shares the feedback network and the bias tree with
+HOLIS. Its pins are those of HOLIS with CHOP added (section 12.1). Its
+chopped core, chopped buffer and clock are schematics with estimated wire
+loads, and the feedback network and bias tree are their extracted
+layouts. The top-level wiring is estimated from the HOLIS macro's
+(benches/holis_chop_top_wiring.spice). No HOLIS-C block is drawn yet.
+
+The Verilog-A model of section 7 covers HOLIS alone. No model covers the
+chopping, and HOLIS-C's averaged behaviour is that of HOLIS with the
+offset given below.
+
+12.1 Pins and clock
+-------------------
+
+The pins of holis_chop_top are listed in the following table, in
+subcircuit order. The pins that it shares with holis_top behave as in
+section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 70
+
+   * - Pin
+     - Type
+     - Description
+   * - VDD, VSS, IIN, VREF, IBIAS, RANGE, EN
+     - as holis_top
+     - as holis_top
+   * - CHOP
+     - digital input
+     - 50 % square wave, 20 kHz to 100 kHz, driven like RANGE through
+       1 kOhm; held high or low, HOLIS-C is an unchopped amplifier in one
+       of its two phases
+   * - OUT
+     - analog output
+     - VREF + I_IN x R_F into 2 pF, with a square-wave ripple at the chop
+       frequency
+
+The clock makes two pairs of phases from CHOP. phi1 and phi2 drive CH1,
+which swaps the pair's gates between IIN and VREF and breaks before it
+makes, because an overlap would join IIN to VREF. psi1 and psi2 drive CH2
+and CH3, which swap the cascode drains between x and mirror (stage1 and
+mirror in the buffer) and make before they break, because a break would
+let the cascode drains slew. Phase 1, while CHOP is low, wires each block
+as HOLIS's. With EN low the clock rests in phase 1 whatever CHOP does.
+
+12.2 Characteristics
+--------------------
+
+The characteristics of HOLIS-C at each corner are listed in the following
+table. They come from the run ``signoff run signoff/holis_chop.toml`` of
+2026-12-25 that ended SIGNOFF PASS (build/signoff/holis_chop/spec/values.csv),
+with the chopped blocks as schematics and the shared blocks extracted. The
+rows are HOLIS-C's own. The static-phase rows hold CHOP high or low and
+give the worse phase. The offset rows average OUT over two whole periods
+at 100 kHz after two periods of settling, over 30 fixed-seed mismatch
+samples, and give both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 10
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Offset at OUT, 200 kOhm, mean -/+ 3 sigma (uV)
+     - within 100
+     - -12.2 / 11.2
+     - 55.7 / 89.0
+     - 3.8 / 32.5
+     - -15.7 / 5.7
+     - 1.7 / 69.0
+   * - Offset at OUT, 20 kOhm, mean -/+ 3 sigma (uV)
+     - within 100
+     - -10.2 / 14.0
+     - -6.4 / 27.2
+     - 1.2 / 32.0
+     - -12.2 / 10.0
+     - -41.2 / 24.3
+   * - CH1 charge per edge into IIN (fC)
+     - within 0.75
+     - 0.099
+     - -0.283
+     - 0.052
+     - -0.178
+     - -0.247
+   * - Input noise, 1 kHz to 1 MHz, 200 kOhm, worse phase (nA rms, estimate)
+     - at most 1.0
+     - 0.415
+     - 0.451
+     - 0.358
+     - 0.399
+     - 0.512
+   * - Bandwidth, 200 kOhm, worse phase (MHz)
+     - at least 1
+     - 3.19
+     - 2.37
+     - 2.52
+     - 4.34
+     - 4.12
+   * - Bandwidth, 20 kOhm, worse phase (MHz)
+     - at least 5
+     - 9.49
+     - 6.98
+     - 7.35
+     - 13.3
+     - 13.6
+   * - Overshoot, half-scale step, worst phase and range (%)
+     - at most 10
+     - 2.26
+     - 1.55
+     - 0.85
+     - 3.51
+     - 8.61
+   * - Loop phase margin, worst phase and range (deg)
+     - at least 50
+     - 76.0
+     - 76.9
+     - 82.5
+     - 72.3
+     - 54.7
+   * - Buffer phase margin, worst phase and input (deg)
+     - at least 55
+     - 71.4
+     - 77.0
+     - 83.9
+     - 64.8
+     - 62.0
+   * - Settling after a chop edge, from 1.25 us (% of the step)
+     - at most 0.5
+     - 0.0013
+     - 0.0008
+     - 0.0003
+     - 0.0021
+     - 0.0030
+   * - Supply power, CHOP at 100 kHz (mW)
+     - at most 1.2 at tt
+     - 1.158
+     -
+     -
+     -
+     -
+   * - Standby current, CHOP toggling (uA)
+     - at most 0.1 at tt
+     - 0.0018
+     -
+     -
+     -
+     -
+   * - Clock gap of phi1 and phi2 (ns)
+     - at least 1
+     - 3.30
+     - 4.50
+     - 4.23
+     - 2.44
+     - 2.96
+   * - Clock overlap of psi1 and psi2, shortest (ns)
+     - at least 1
+     - 1.75
+     - 2.44
+     - 2.08
+     - 1.28
+     - 1.58
+   * - Clock overlap of psi1 and psi2, longest (ns)
+     - at most 3
+     - 1.87
+     - 2.61
+     - 2.26
+     - 1.40
+     - 1.69
+   * - Slowest clock edge into 0.25 pF (ns)
+     - at most 2
+     - 0.49
+     - 0.73
+     - 0.70
+     - 0.37
+     - 0.55
+
+12.3 Offset against HOLIS
+-------------------------
+
+Chopping leaves an offset at OUT of 89 uV at worst (ss_hot, 200 kOhm),
+against 6.57 mV for HOLIS (ff_hot, section 4). On the 200 kOhm range that
+is 0.45 nA at the input against 33 nA, so a 100 nA load current is read
+to within about 0.5 % without trim. The worst end at ss_hot is mostly not
+mismatch. Its mean is 72 uV, and a scratch run with no mismatch put about
+63 uV of it across the feedback resistor, from the junction leakage of the
+feedback network's idle low-range switches at 125 C. The network is
+shared with HOLIS and was left as it is (signoff/pending). At ff_hot the
+ends reach 69 uV (200 kOhm) and -41 uV (20 kOhm), and at tt, ss_cold and
+ff_cold they lie within 33 uV. The offset breakdown of section 4 showed
+which devices the choppers must hold, and every device whose share in
+HOLIS exceeds 10 uV at 1 sigma is inside a chopper in HOLIS-C.
+
+12.4 Ripple and its removal
+---------------------------
+
+OUT over four chop periods at zero input and at half scale in the 200 kOhm
+range is shown below, on the first of two fixed-seed mismatch samples at
+tt (``make chop-ripple``, schematics of the chopped blocks). OUT is a
+square wave at the chop frequency whose height is twice the unchopped
+offset of the sample, with a spike of up to about 22 mV at each chop edge
+that settles well within 1.25 us (row chop_settling). The ripple can be
+removed in two ways: by averaging OUT over whole chop periods, as a
+coulomb counter does, or by sampling OUT once late in each half period and
+averaging each pair of samples. A sample taken within 1.25 us of a chop
+edge is not valid.
+
+.. image:: chop_ripple.png
+
+12.5 Supply rejection
+---------------------
+
+The chopped core returns its compensation capacitor to x, and the chopped
+buffer to stage1, because every other node of their first stages is
+swapped by a chopper. HOLIS returns them to cascode sources, which leaves
+the drivers' gates free to follow VDD, so HOLIS-C rejects the supply less
+at high frequency. Its rejection is recorded, not held to
+HOLIS's rows. The figures from ``signoff sim signoff/holis_chop.toml
+chop_supply`` (each static phase and range, the worst) are listed beside
+HOLIS's in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 10 10 10 10
+
+   * - VDD to OUT, 1.5 uA drawn from IIN
+     - HOLIS limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - HOLIS-C rejection at 10 kHz (dB)
+     - at least 60
+     - 75.7
+     - 73.2
+     - 74.0
+     - 78.1
+     - 77.0
+   * - HOLIS rejection at 10 kHz (dB)
+     - at least 60
+     - 69.6
+     - 64.3
+     - 66.7
+     - 72.6
+     - 68.6
+   * - HOLIS-C rejection at 1 MHz (dB)
+     - at least 30
+     - 24.0
+     - 20.2
+     - 23.3
+     - 27.6
+     - 23.6
+   * - HOLIS rejection at 1 MHz (dB)
+     - at least 30
+     - 34.5
+     - 32.9
+     - 33.5
+     - 36.6
+     - 35.6
+   * - HOLIS-C highest gain, 1 kHz to 100 MHz (dB)
+     - at most -3
+     - -2.1
+     - -2.3
+     - +1.1
+     - -1.5
+     - 0.0
+   * - HOLIS highest gain, 1 kHz to 100 MHz (dB)
+     - at most -3
+     - -15.2
+     - -14.5
+     - -13.8
+     - -15.7
+     - -16.3
+
+HOLIS-C would miss HOLIS's rows at 1 MHz and its highest gain. A supply
+for HOLIS-C must be quiet at high frequency, or HOLIS-C needs a
+compensation that returns to an unswapped low-impedance node, which is
+left to later work.
+
+12.6 Noise and model
+--------------------
+
+The noise row is an estimate. .noise runs in each static phase, so it
+keeps the flicker noise of both amplifiers that chopping moves to the chop
+frequency, and it is pessimistic below that frequency. It leaves out the
+noise that chopping folds down from the odd harmonics of the chop
+frequency. No model covers the chopping. The Verilog-A model of section 7
+covers HOLIS, and HOLIS-C's averaged behaviour is HOLIS's with the offset
+of section 12.3.

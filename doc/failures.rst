@@ -878,3 +878,59 @@ not conserved to a femtocoulomb. At a reltol of 1e-5 the same deck read
 and at tt it reads -0.014 fC. In the same way the chopped buffer's offset
 moved by 0.6 uV when vntol was tightened below its default of 1 uV, so the
 offset decks tighten vntol and read OUT minus VREF through a gain of 1000.
+
+9.9 Chopped offset at the hot corners
+-------------------------------------
+
+The first ``signoff run signoff/holis_chop.toml`` (2026-12-25) met every
+row but the chopped offset at the hot corners. With 30 samples OUT read
+-448 uV to +217 uV at ff_hot in the 200 kOhm range and -475 uV to +168 uV
+in the 20 kOhm range, and -15 uV to +112 uV at ss_hot in the 200 kOhm
+range. A scratch deck held each static phase, added 1 mV to one device's
+threshold at a time and read OUT at the operating point. Chopping averages
+the two phases, and at ff_hot the core's output driver, output sink and
+tail moved OUT by 15 uV, 21 uV and 35 uV per mV in both phases alike,
+against 1 uV to 3 uV at tt, while the mirror's and the sinks' two phases
+no longer cancelled, by 7 uV and 27 uV per mV. x must sit at mirror's
+voltage (DR-18 of the design review), so at ff_hot both PMOS mirror
+cascodes kept only about 0.17 V of V_SD against a saturation voltage of
+0.31 V, and the first stage's gain from x to the input fell to about
+35 dB. The largest random term then came from the bias tree, because the
+mirror's current is the sink current less half the tail's, so the ratio of
+the bias_n and bias_p units moved x against mirror (37.6 uV per mV on
+xbias.xpsn at ff_hot). A 0.15 um power-down pull-up also put 15 nA into x
+at ff_hot.
+
+The attempts, each run with ``signoff sim`` on chop_offset, chop_loop and
+the core's block benches, were these:
+
+1. A single narrow diode biasing the PMOS cascodes put x 33 mV above
+   mirror at ff_hot and left the mirror devices in triode at the cold
+   corners (0.16 V against 0.19 V at ss_cold).
+2. Mirror devices of 24/2 um with 320/2 um cascodes raised the gain, but
+   the capacitance on mirror left chop_loop 34.5 deg at ff_hot.
+3. NMOS cascodes of 24/4 um cost 7 deg at ff_hot (48.2 deg), from the
+   capacitance on the folding nodes.
+4. A 35/1 um driver at 100 uA kept 48.9 deg at ff_hot, because the
+   driver's gain fell.
+5. The sizes below with the tail still on bias_p read 54 uV to 101 uV at
+   ss_hot (200 kOhm, 30 samples) and -108 uV at ff_hot (20 kOhm,
+   10 samples), from the bias tree's ratio term.
+6. A 37/0.8 um driver, which set x below mirror against the leakage, gave
+   about 95 uV at ff_hot (10 samples).
+
+The core now feeds its tail from a local diode on bias_n, so the tail, the
+sinks and the output sink scale from one unit. The mirror devices are
+12/1 um, at twice the density, for 0.56 V of V_SG at ff_hot, and the PMOS
+cascodes are 160/1 um with a local bias from a triode device under a
+cascode replica that holds the mirror devices near the edge of saturation
+at every corner. The NMOS cascodes are 12/2 um, the driver 52/1 um, the
+output stage runs at 130 uA, and both power-down pull-ups are 1/0.5 um,
+with a matching one on mirror. Both ends of the offset now lie within
+89 uV at every corner (HOLIS datasheet, section 12), and the supply power
+at tt rose from 1.051 mW to 1.158 mW. At ss_hot in the 200 kOhm range,
+55.7 uV to 89.0 uV, a scratch run with no mismatch put about 63 uV across
+the feedback resistor, 44 uV of it with CHOP held, from the junction
+leakage of the feedback network's idle low-range switches at 125 C. The
+feedback network is shared with the signed-off HOLIS and was left as it
+is, and the item stands in signoff/pending.

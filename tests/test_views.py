@@ -3,24 +3,17 @@
 # ============================================================================
 
 import re
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from post import joined_lines as joined  # noqa: E402
 LEAVES = ("xbias", "xcore", "xfeedback", "xbuffer")
 CHOP_LEAVES = ("xbias", "xclock", "xcore", "xfeedback", "xbuffer")
-
-
-def joined(text):
-    """Lines of a netlist with each + continuation joined to its line."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def symbol_pins(text):

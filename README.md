@@ -123,7 +123,75 @@ HOLIS comes in the views listed in the following table.
 
 Every bench of signoff/holis.toml simulates the four extracted blocks joined by the bench-side top benches/holis_top_wired.spice, which is circuits/holis_top.spice plus the generated wiring subcircuit holis_top_wiring. The model is model/holis.va, a Verilog-A model of holis_top for both ranges compiled with OpenVAF, whose parameters the model bench (benches/fit_model.py, with its block decks in benches/model/) fits from block simulations at each sign-off corner before it compares the model's closed-loop bandwidth with the transistors'. The records too long for CI run on the model (`make records`, doc/records.rst).
 
-## 4. Building and testing
+## 4. HOLIS-C, the chopped variant
+
+At light load the untrimmed offset of HOLIS dominates its reading. Up to 6.6 mV at OUT at 3 sigma is 33 nA at the input on the 200 kOhm range, so a 100 nA load current is read to within a third. HOLIS-C chops both amplifiers, so that their offsets and flicker noise move to the chop frequency and cancel in the average of OUT over whole chop periods. It shares the feedback network and the bias tree with HOLIS, and HOLIS stays as it is.
+
+In the core, CH1 swaps the input pair's gates between IIN and VREF, CH2 swaps the drains of the two NMOS folding cascodes between the nodes x and mirror, and CH3 swaps the drains of the two PMOS mirror cascodes between the same two nodes, so that every device of each branch is inside a chopper (DR-16 of the design review). The buffer carries the same three choppers on its native pair's gates and on the drains of its PMOS and NMOS cascodes, between stage1 and mirror. CH1 is break-before-make, because an overlap would join IIN to VREF. CH2 and CH3 are make-before-break with an overlap of 1 ns to 3 ns, because a break would let the cascode drains slew (DR-18). The overlap joins x to mirror, so each output driver is sized to hold its input within about 10 mV of its mirror's voltage at zero input, and the buffer's output stage is an NMOS common-source driver so that stage1 sits where the NMOS mirror sits. No compensation capacitor returns to a swapped node: the core's C_c returns to x and the buffer's to stage1, each through a nulling resistor. The clock, holis_clock, makes the phases from CHOP in transistors, with the gap and overlap set by RC delay cells, and rests in phase 1 with EN low.
+
+```
+                              RANGE, EN
+                                 |
+                   +-------------v--------------+
+                   | holis_feedback (shared)    |
+           +------>| CO -> force -> FH or FL    |
+           |       | FH/FL -> R_F || C_F -> IIN |---------+
+           |       | FH/FL -> sense -> SENSE    |--+      |
+           |       +----------------------------+  |      |
+           | CO  +-----------------+               |      |   +-------------------+
+           +-----| holis_chop_core |<- CH1 <- IIN -|------+   | holis_chop_buffer |
+                 | CH2, CH3        |<- CH1 <- VREF +--------->| CH1, CH2, CH3     |--> OUT (2 pF)
+                 +----^--------^---+                          +---^---------^-----+
+                      |        |            phi, psi              |         |
+                      |        +----------+-------------+---------+         |
+                      |                   | holis_clock |<-- CHOP, EN       |
+                      |                   +-------------+                   |
+                 +----+-----------------------------------------------------+--+
+                 | holis_bias (shared) <-- IBIAS (10 uA)                       |
+                 +-------------------------------------------------------------+
+```
+
+The pins of holis_chop_top are those of holis_top with CHOP added, in the order vdd vss iin vref ibias range en chop out. CHOP is a 50 % square wave from the chip, 20 kHz to 100 kHz, driven like RANGE through 1 kOhm. With CHOP held high or low, HOLIS-C is an unchopped amplifier in one of its two phases.
+
+Every figure below comes from the run `signoff run signoff/holis_chop.toml` of 2026-12-25 (build/signoff/holis_chop/spec/values.csv), which ended SIGNOFF PASS with both planted faults caught (chop_mirror, CH3 wired the same way in both phases, and clock_enable, the clock gated by the complement of EN). In that run the chopped core, the chopped buffer and the clock are their schematics with estimated wire loads, the feedback network and the bias tree are their extracted layouts, and the top-level wiring is the estimate of benches/holis_chop_top_wiring.spice, taken from the HOLIS macro's extracted wiring with 20 fF on each clock line (view "schematic + extracted shared blocks"). The rows are HOLIS-C's own. Offset is the mean minus and plus 3 sigma of 30 fixed-seed samples of OUT minus VREF averaged over two whole periods at 100 kHz, and both ends are given. The results are listed in the following table.
+
+| Row                    | Limit                | tt            | ss_hot        | ss_cold       | ff_cold        | ff_hot         |
+|------------------------|----------------------|---------------|---------------|---------------|----------------|----------------|
+| chop_offset_high (uV)  | within 100           | -12.2 / 11.2  | 55.7 / 89.0   | 3.8 / 32.5    | -15.7 / 5.7    | 1.7 / 69.0     |
+| chop_offset_low (uV)   | within 100           | -10.2 / 14.0  | -6.4 / 27.2   | 1.2 / 32.0    | -12.2 / 10.0   | -41.2 / 24.3   |
+| chop_offset_typical (uV) | within 100, 10 samples | -10.4 / 6.8 | tt only      |               |                |                |
+| chop_charge (fC)       | within 0.75          | 0.099         | -0.283        | 0.052         | -0.178         | -0.247         |
+| chop_noise (nA)        | at most 1.0, estimate | 0.415        | 0.451         | 0.358         | 0.399          | 0.512          |
+| chop_bandwidth_high (MHz) | at least 1        | 3.19          | 2.37          | 2.52          | 4.34           | 4.12           |
+| chop_bandwidth_low (MHz)  | at least 5        | 9.49          | 6.98          | 7.35          | 13.3           | 13.6           |
+| chop_overshoot (%)     | at most 10           | 2.26          | 1.55          | 0.85          | 3.51           | 8.61           |
+| chop_loop_margin (deg) | at least 50          | 76.0          | 76.9          | 82.5          | 72.3           | 54.7           |
+| chop_buffer_margin (deg) | at least 55        | 71.4          | 77.0          | 83.9          | 64.8           | 62.0           |
+| chop_settling (%)      | at most 0.5          | 0.0013        | 0.0008        | 0.0003        | 0.0021         | 0.0030         |
+| chop_power (mW)        | at most 1.2          | 1.158         | tt only       |               |                |                |
+| chop_standby (uA)      | at most 0.1          | 0.0018        | tt only       |               |                |                |
+| chop_clock_gap (ns)    | at least 1           | 3.30          | 4.50          | 4.23          | 2.44           | 2.96           |
+| chop_clock_overlap_min (ns) | at least 1      | 1.75          | 2.44          | 2.08          | 1.28           | 1.58           |
+| chop_clock_overlap_max (ns) | at most 3       | 1.87          | 2.61          | 2.26          | 1.40           | 1.69           |
+| chop_clock_edge (ns)   | at most 2            | 0.49          | 0.73          | 0.70          | 0.37           | 0.55           |
+
+Against HOLIS's -6.57 mV to +6.34 mV over the same corners (section 2), the chopped offset is at most 89 uV, 0.45 nA at the input on the 200 kOhm range, so a 100 nA load current is read to within about half a percent. Its worst end is at ss_hot in the 200 kOhm range, where most of it is leakage of the feedback network's idle switches at 125 C (signoff/pending). The noise rows are estimates from .noise in each static phase. They keep the flicker noise that chopping moves to the chop frequency, so they are pessimistic below it. Supply rejection is recorded, not held to HOLIS's rows, because the chopped core returns its compensation capacitor to x rather than to a cascode's source. `signoff sim signoff/holis_chop.toml chop_supply` gives 73.2 dB to 78.1 dB at 10 kHz, 20.2 dB to 27.6 dB at 1 MHz and a highest gain of -2.3 dB to +1.1 dB at the five corners, where HOLIS has 64.3 dB, 32.9 dB and -13.8 dB at worst.
+
+OUT over four chop periods at zero input and at half scale in the 200 kOhm range is shown below, on one fixed-seed mismatch sample at tt (`make chop-ripple`). OUT is a square wave at the chop frequency of twice that sample's unchopped offset, peak to peak, with a spike of up to about 22 mV at each chop edge that settles within 1.25 us (row chop_settling). The ripple is removed by averaging OUT over whole chop periods, as a coulomb counter does, or by sampling OUT once in each half period, late in it, and averaging each pair of samples.
+
+![OUT of HOLIS-C over four chop periods](doc/chop_ripple.png)
+
+The blocks of HOLIS-C are listed in the following table, with the current of the core and the buffer at tt from their block benches.
+
+| Block             | File                              | Contents | Current |
+|-------------------|-----------------------------------|----------|---------|
+| holis_chop_core   | circuits/holis_chop_core.spice    | holis_core's pair with CH1, CH2 and CH3 as lvt transmission gates, a local diode on bias_n for the tail, denser mirror devices with 160/1 um cascodes on a local bias, C_c returned to x through R_z, estimated wire loads | about 330 uA, the 643 uA of chop_power at tt less the buffer, the clock and the bias tree |
+| holis_chop_buffer | circuits/holis_chop_buffer.spice  | holis_buffer's native pair with the three choppers, 32/1 um PMOS cascodes, an NMOS common-source output stage at the mirror sinks' density, C_c returned to stage1 through R_z, estimated wire loads | 259 uA (chop_buffer_loop) |
+| holis_clock       | circuits/holis_clock.spice        | CHOP gated by EN, RC delay cells with lvt receivers, NAND and NOR decoding of phi1, phi2, psi1 and psi2 with their complements | 0.58 uA at 100 kHz (chop_clock) |
+| holis_chop_top    | circuits/holis_chop_top.spice     | the five blocks, pins vdd vss iin vref ibias range en chop out | |
+
+
+## 5. Building and testing
 
 The project needs the sign-off tool `signoff` on PATH, ngspice 45, OpenVAF, Magic, Netgen and KLayout, the SKY130 PDK (sky130A) under $PDK_ROOT, and Python 3 with the packages in requirements.txt. `signoff` is the project's sign-off, and only a verdict of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -141,7 +209,7 @@ The other targets are listed in the following table.
 | `make model`      | compiles model/holis.va into build/holis.osdi with OpenVAF |
 | `make plots`      | runs the ac, noise, step, range, offset and supply benches at tt and writes the datasheet's curves into doc/ |
 | `make records`    | fits the model at tt and runs the long records on it, writing doc/records.rst |
-| `make check`      | the unit tests, then `signoff run` on signoff/holis.toml, the four block configurations signoff/CELL.toml and the macro's signoff/holis_top.toml |
+| `make check`      | the unit tests, then `signoff run` on signoff/holis.toml, the four block configurations signoff/CELL.toml, the macro's signoff/holis_top.toml and HOLIS-C's signoff/holis_chop.toml |
 | `make layout-caps`| extracts each block and the macro and prints each net's wiring capacitance against the plan's limits |
 | `make layout-png` | writes doc/CELL_layout.png of each block and the macro from the GDS (the committed pictures are generated by it) |
 | `make sense-cap`  | half-scale steps over a grid of sense-node capacitances at the five corners, outside CI |
@@ -149,9 +217,12 @@ The other targets are listed in the following table.
 | `make headroom`   | V_DS margins of the core's and the buffer's output devices on the schematics, at the five corners, outside CI |
 | `make crossings`  | every bench at the crossing corners, outside CI |
 | `make enable-toggle` | EN low and high during a range change and at full scale in both ranges, at the five corners, outside CI |
+| `make offset-breakdown` | OUT's shift for a 1 mV gate offset of each matched device of HOLIS, weighed by the kit's sigma, at the five corners on the schematics, outside CI (HOLIS datasheet, section 4) |
+| `make chop-ripple` | OUT of HOLIS-C over four chop periods on one mismatch sample at tt, writing doc/chop_ripple.png, outside CI |
+| `make chop-crossings` | the shortest bench of each new HOLIS-C block at four crossing corners, outside CI |
 
 CI runs `.ci/run`, which installs the Python packages, builds the GDS, the macro's LEF and wiring and the model, and runs `make check`. A whole run on a clean clone beside the project with an empty HOME took 8 min 26 s on 8 cores on 2026-12-25 (`make check`, with its 324 unit tests and six sign-off runs, took 500 s), all six configurations ending SIGNOFF PASS with the row values quoted above.
 
-## 5. Open items
+## 6. Open items
 
-A row or part not yet met is listed in signoff/pending, which CI prints. It holds one part and no row: the chopped variant, HOLIS-C (HOLIS architecture, section 14), is not built yet. In the runs of 2026-12-25, `signoff run signoff/holis.toml`, the four block configurations and signoff/holis_top.toml all ended SIGNOFF PASS, with every row met at the five corners and the six planted faults caught: range_decoder and c_low (circuit and layout script of the feedback network), standby_sink (circuit and layout script of the bias tree), core_layout, feedback_layout and top_layout (layout scripts alone).
+A row or part not yet met is listed in signoff/pending, which CI prints. It holds no row of a configuration. It holds three items of the project's own: HOLIS-C's chopped core, chopped buffer and clock are not drawn yet, so its rows are judged on their schematics with estimated wire loads; the leakage of the feedback network's idle switches at 125 C, which makes most of HOLIS-C's worst chopped offset (ss_hot, 200 kOhm); and the 0.15 um PMOS of the feedback network's range decoder, whose share of HOLIS's standby current at ff_hot is not traced. The feedback network is shared with the signed-off HOLIS and was left as it is. In the runs of 2026-12-25, `signoff run signoff/holis.toml`, the four block configurations, signoff/holis_top.toml and signoff/holis_chop.toml all ended SIGNOFF PASS, with every row met at the five corners and the eight planted faults caught: range_decoder and c_low (circuit and layout script of the feedback network), standby_sink (circuit and layout script of the bias tree), core_layout, feedback_layout and top_layout (layout scripts alone), chop_mirror (the chopped core) and clock_enable (the clock).
