@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 
 xbias     vdd 0 ibias bias_p bias_pc bias_nc bias_n en                holis_bias
-xcore     vdd 0 vref  iin    core_out bias_p bias_pc bias_nc bias_n en
+xcore     vdd 0 vref  iin    core_out bias_nc bias_n en
 +         phi1 phi1_bar phi2 phi2_bar psi1 psi1_bar psi2 psi2_bar     holis_chop_core
 xfeedback vdd 0 range core_out iin sense en                           holis_feedback
 xbuffer   vdd 0 sense out    out      bias_p bias_pc bias_nc bias_n en holis_buffer

@@ -59,39 +59,32 @@ def loop(folder):
 
 
 def buffer_loop(folder):
-    runs = [loop_margin(folder / f"buffer_loop_{phase}_{name}.txt") for phase in PHASES for name in ("low", "high")]
+    runs = {phase: [loop_margin(folder / f"buffer_loop_{phase}_{name}.txt") for name in ("low", "high")]
+            for phase in PHASES}
     figures = {}
-    worse(figures, "phase_margin_deg", [min(runs[0][0], runs[1][0]), min(runs[2][0], runs[3][0])])
-    figures["unity_gain_mhz"] = min(run[1] for run in runs) / 1e6
+    worse(figures, "phase_margin_deg", [min(run[0] for run in runs[phase]) for phase in PHASES])
+    figures["unity_gain_mhz"] = min(run[1] for phase in PHASES for run in runs[phase]) / 1e6
     return figures
+
+
+def rise(folder, phase, name, part):
+    table = read_table(folder / f"peaking_{phase}_{name}.txt")
+    return largest_rise(first_column(table), column(table, f"{part}_db"))
 
 
 def core_peaking(folder):
     """Largest rise of the core output's response with frequency, each range, the worse phase."""
     figures = {}
     for name in ("high", "low"):
-        rises = []
-        for phase in PHASES:
-            table = read_table(folder / f"peaking_{phase}_{name}.txt")
-            rises.append(largest_rise(first_column(table), column(table, "core_db")))
-        for phase, rise in zip(PHASES, rises):
-            figures[f"core_rise_{name}_db_phase{phase}"] = rise
-        figures[f"core_rise_{name}_db"] = max(rises)
+        worse(figures, f"core_rise_{name}_db", [rise(folder, phase, name, "core") for phase in PHASES], pick=max)
     return figures
 
 
 def buffer_peaking(folder):
-    """Largest rise of the buffer's own gain with frequency, each phase and the worse of the two."""
+    """Largest rise of the buffer's own gain with frequency over both inputs, the worse phase."""
     figures = {}
-    rises = []
-    for phase in PHASES:
-        rise = 0.0
-        for name in ("low", "high"):
-            table = read_table(folder / f"peaking_{phase}_{name}.txt")
-            rise = max(rise, largest_rise(first_column(table), column(table, "buffer_db")))
-        figures[f"buffer_rise_db_phase{phase}"] = rise
-        rises.append(rise)
-    figures["buffer_rise_db"] = max(rises)
+    worse(figures, "buffer_rise_db",
+          [max(rise(folder, phase, name, "buffer") for name in ("low", "high")) for phase in PHASES], pick=max)
     return figures
 
 

@@ -2,11 +2,11 @@
 * holis_chop_core.spice    chopped two-stage folded-cascode core
 * ============================================================================
 
-.subckt holis_chop_core vdd vss inp inn out bias_p bias_pc bias_nc bias_n en
+.subckt holis_chop_core vdd vss inp inn out bias_nc bias_n en
 + phi1 phi1_bar phi2 phi2_bar psi1 psi1_bar psi2 psi2_bar
 
-* bias_p and bias_pc keep their pins for holis_chop_top but are not used
-* inside. The tail and the PMOS cascodes are biased locally (below).
+* The tail and the PMOS cascodes are biased inside the core (below), so
+* bias_p and bias_pc do not reach it.
 
 * ----------------------------------------------------------------------------
 * Input chopper CH1
@@ -14,10 +14,10 @@
 * Break-before-make from phi1 and phi2. Phase 1 puts inp on gate_p and inn on
 * gate_n, as in holis_core. These are the only switch junctions on IIN, so the
 * four gates are one minimum-length device.
-* No dummies are fitted. At 2 um the net charge per edge stayed within
-* 0.24 fC at every corner (chop_core_charge), and at 4 um it doubled, so the
-* switches are not widened for noise either. The junctions' leakage at 125 C
-* is part of that figure.
+* No dummies are fitted. At 2 um the net charge per edge stays within
+* 0.283 fC at every corner (chop_charge, ss_hot), and at 4 um it doubled in
+* the first cut (chop_core_charge), so the switches are not widened for
+* noise either. The junctions' leakage at 125 C is part of that figure.
 
 xs1pn    gate_p    phi1      inp     vss   sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  nf=1  ad=0.58   as=0.58   pd=2.58    ps=2.58    $ 0.26 to 1.1 kOhm, gate pole near 200 MHz
 xs1pp    gate_p    phi1_bar  inp     vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  nf=1  ad=0.58   as=0.58   pd=2.58    ps=2.58    $ same width, so clock feedthrough cancels

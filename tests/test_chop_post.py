@@ -93,3 +93,37 @@ def test_noise_takes_the_noisier_phase(tmp_path, monkeypatch, first, second):
     figures = chop_post.noise(tmp_path)
     assert figures["input_na"] == pytest.approx(0.6)
     assert figures["input_na_phase1"] == pytest.approx(first)
+
+
+def write_peaking(path, part, peak_db):
+    """A flat response with a resonance of peak_db near 50 MHz in the column of one part."""
+    gain = np.where(np.abs(np.log10(FREQ / 50e6)) < 0.05, peak_db, 0.0)
+    write_table(path, ["frequency", f"{part}_db"], [FREQ, gain])
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 1.5), (1.5, 0.3)])
+def test_core_peaking_takes_the_worse_phase(tmp_path, first, second):
+    for name in ("high", "low"):
+        write_peaking(tmp_path / f"peaking_1_{name}.txt", "core", first)
+        write_peaking(tmp_path / f"peaking_2_{name}.txt", "core", second)
+    figures = chop_post.core_peaking(tmp_path)
+    assert figures["core_rise_high_db"] == pytest.approx(1.5)
+    assert figures["core_rise_low_db_phase1"] == pytest.approx(first)
+
+
+@pytest.mark.parametrize("low_input, high_input", [(0.2, 0.9), (0.9, 0.2)])
+def test_buffer_peaking_takes_the_worse_input_and_phase(tmp_path, low_input, high_input):
+    write_peaking(tmp_path / "peaking_1_low.txt", "buffer", low_input)
+    write_peaking(tmp_path / "peaking_1_high.txt", "buffer", high_input)
+    write_peaking(tmp_path / "peaking_2_low.txt", "buffer", 0.4)
+    write_peaking(tmp_path / "peaking_2_high.txt", "buffer", 0.1)
+    figures = chop_post.buffer_peaking(tmp_path)
+    assert figures["buffer_rise_db_phase1"] == pytest.approx(0.9)
+    assert figures["buffer_rise_db_phase2"] == pytest.approx(0.4)
+    assert figures["buffer_rise_db"] == pytest.approx(0.9)
+
+
+def test_peaking_missing_phase(tmp_path):
+    write_peaking(tmp_path / "peaking_1_high.txt", "core", 0.3)
+    with pytest.raises(MeasureError):
+        chop_post.core_peaking(tmp_path)
