@@ -221,7 +221,7 @@ The other targets are listed in the following table.
 | `make chop-ripple` | OUT of HOLIS-C over four chop periods on one mismatch sample at tt, writing doc/chop_ripple.png, outside CI |
 | `make chop-crossings` | the shortest bench of each new HOLIS-C block at four crossing corners, outside CI |
 
-CI runs `.ci/run`, which installs the Python packages, builds the GDS, the macro's LEF and wiring and the model, and runs `make check`. A whole run on a clean clone beside the project with an empty HOME took 18 min 59 s on 8 cores on 2026-12-25 (`make check`, with its 357 unit tests and seven sign-off runs, took 1137 s, of which signoff/holis_chop.toml about 10 minutes), all seven configurations ending SIGNOFF PASS with the row values quoted above, which equal those of the runs quoted in sections 2 and 4.
+CI runs `.ci/run`, which installs the Python packages, builds the GDS, the macro's LEF and wiring and the model, and runs `make check`. A whole run on a clean clone beside the project with an empty HOME took 20 min 9 s on 8 cores on 2026-12-25 (`make check`, with its 362 unit tests and seven sign-off runs, took 1207 s, of which signoff/holis_chop.toml about 10 minutes), all seven configurations ending SIGNOFF PASS with the row values quoted above, which equal those of the runs quoted in sections 2 and 4.
 
 ## 6. Open items
 
