@@ -18,11 +18,11 @@ node to OUT and drives the 2 pF sampling capacitor. The integrated input
 noise over 1 kHz to 1 MHz is 0.39 nA rms at the typical corner, of which
 the 200 kOhm resistor alone makes 0.29 nA. EN low powers HOLIS down to
 1.7 nA from VDD at tt and pulls OUT to VSS, and it wakes up within 0.9 us.
-VDD reaches OUT at -64 dB or less at 10 kHz and -30 dB or less at 1 MHz at
-every corner, because both amplifiers return their compensation capacitor
-to a cascode source rather than to the driver's gate. The figures of this
-paragraph come from the sign-off run of section 4, with all four blocks
-extracted.
+With EN driven from a quiet source, VDD reaches OUT at -64 dB or less at
+10 kHz and -30 dB or less at 1 MHz at every corner, because both
+amplifiers return their compensation capacitor to a cascode source rather
+than to the driver's gate. The figures of this paragraph come from the
+sign-off run of section 4, with all four blocks extracted.
 
 HOLIS-C, a chopped variant for sub-microamp sensing, shares the feedback
 network and the bias tree and chops both amplifiers. Its offset at OUT is
@@ -159,8 +159,8 @@ rows compare the Verilog-A model with those same transistors. Offset is the mean
 fixed-seed mismatch samples, and the worse end is given. Gain accuracy,
 power and the standby row of 0.1 uA are held at tt alone. The rows from
 the standby current down are the project's own, beyond the specification:
-power-down, supply rejection with 1.5 uA drawn from IIN, and the two local
-loops of the compensation.
+power-down, supply rejection with 1.5 uA drawn from IIN and EN driven from
+a quiet source, and the two local loops of the compensation.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +405,10 @@ sheet resistance.
      - -8.1 (200 kOhm), -8.2 (20 kOhm)
      - 10.0033
 
-The two ranges move together within 0.03 %, so one trim serves both.
+Without mismatch the two ranges move together within 0.03 % at every
+corner. R_low is one 20 kOhm res_high_po unit and R_high is ten of them in
+series, so mismatch spreads their ratio, and each range needs its own gain
+trim.
 Section 5 gives the transimpedance against temperature at tt.
 
 Drawing the feedback network, buffer and bias tree first lowered the
@@ -1312,7 +1315,7 @@ table in subcircuit order, in um from the macro's lower left corner.
    * - IBIAS
      - metal 2
      - bottom
-     - x = 39.89 to 40.19
+     - x = 69.39 to 69.69
    * - RANGE
      - metal 2
      - bottom

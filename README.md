@@ -80,7 +80,7 @@ Every figure below comes from the run `signoff run signoff/holis.toml` of 2026-1
 
 The units are those of the limit column. The tool's status column reads "met" for every row, since no block is simulated from its SPICE netlist. The feedback resistor makes 0.29 nA of the 0.39 nA input noise at tt (noise bench, figure resistor_na). Drawing the feedback network, buffer and bias tree first lowered both bandwidths by about 12 % and supply_rejection_1m at ss_hot from 32.5 dB to 30.9 dB (HOLIS datasheet, section 4). The loss of supply rejection was traced to fl, the feedback network's idle node in the 200 kOhm range, which passes whatever VDD couples into it on to IIN, and the network was redrawn (HOLIS design failures, section 7.6). The macro's own wiring couples IIN to VDD by 0.54 fF, which the floorplan keeps low because each femtofarad there costs about 0.4 dB at 1 MHz (HOLIS design failures, section 8.1). The bias tree now copies IBIAS to within 2.1 %, so the core and the buffer draw their full currents, and power rose from 1.023 mW to 1.071 mW at tt. The crossing corners outside CI are reported in HOLIS crossing corners, in doc/.
 
-The rows from standby_current down are the project's own, beyond the specification, in signoff/holis.toml. The power-down rows come from benches/standby.sp, with EN low and 3 uA drawn from IIN by an NMOS replica mirror (benches/replica.spice); the standby current is the mean current into holis_top's VDD pin alone over 2 us after 18 us of power-down, and the wake-up time runs from EN rising at 1.5 uA until OUT stays within 0.5 %. The rejection rows come from benches/supply.sp, an AC source on VDD with 1.5 uA drawn, the worse of the two ranges. The two peaking rows come from benches/peaking.sp and watch the local loops that the compensation of core and buffer makes, up to 500 MHz. EN driven low and high during a range change and at full scale in both ranges is recorded in HOLIS crossing corners, section 4.
+The rows from standby_current down are the project's own, beyond the specification, in signoff/holis.toml. The power-down rows come from benches/standby.sp, with EN low and 3 uA drawn from IIN by an NMOS replica mirror (benches/replica.spice); the standby current is the mean current into holis_top's VDD pin alone over 2 us after 18 us of power-down, and the wake-up time runs from EN rising at 1.5 uA until OUT stays within 0.5 %. The rejection rows come from benches/supply.sp, an AC source on VDD with 1.5 uA drawn and EN driven from a quiet source, the worse of the two ranges. The two peaking rows come from benches/peaking.sp and watch the local loops that the compensation of core and buffer makes, up to 500 MHz. EN driven low and high during a range change and at full scale in both ranges is recorded in HOLIS crossing corners, section 4.
 
 The two model rows compare the Verilog-A model with the transistors of the same run, all four blocks extracted. The datasheet, doc/datasheet.rst, gives the electrical characteristics, the curves (with the supply rejection of both ranges), the pole budget of each range and corner, the model, the layout and the range of sense-node capacitance. On IIN, a half-scale step overshoots by 10 % or less and settles at every corner in both ranges from 1 pF to 6 pF on the four extracted blocks (`make sense-cap`, run of 2026-12-25, not gated), around the 3 pF of the specification. The 20 kOhm range sets both ends. It oscillates with 0.5 pF at tt and ss_hot, and overshoots by 11.1 % with 7 pF at ff_hot.
 
